@@ -1,0 +1,67 @@
+* TESTER LINE
+* One shortened line driven from bench sources through kit buffers, with no
+* free-running clock: mid-scale is sampled during the first reset (4 to 8 us),
+* the reset opens at 10 us, the S/H samples the integrated level from 134 to
+* 140 us, and the reset closes again at 142 us. The edges follow the
+* sequencer's cycle boundaries.
+.param trim_code=16 gain_code=3 r0_active=8e6 r0_blind=8e6 rfactor_active=1 rfactor_blind=1
++ tscene=25 kscene=0 test_step=0 test_cap=0 row_on=1 test_on=0
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vlogic}
+vdd_bench vdd_bench 0 {vdd}
+
+* LINE CONTROLS
+vrow_en row_en_src 0 pwl(0 {vlogic*row_on} 142u {vlogic*row_on} 142.005u 0)
+vctia_rst ctia_rst_src 0 pwl(0 {vlogic} 10u {vlogic} 10.005u 0 142u 0 142.005u {vlogic})
+vsample sample_src 0 pwl(0 0 4u 0 4.005u {vlogic} 8u {vlogic} 8.005u 0 134u 0 134.005u {vlogic}
++ 140u {vlogic} 140.005u 0)
+vtest_en test_en_src 0 {vlogic*test_on}
+
+* STATIC CODES
+vtrim0 trim0_src 0 {vlogic*(floor(trim_code/1)-2*floor(trim_code/2))}
+vtrim1 trim1_src 0 {vlogic*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 trim2_src 0 {vlogic*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3 trim3_src 0 {vlogic*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim4 trim4_src 0 {vlogic*(floor(trim_code/16)-2*floor(trim_code/32))}
+vgain0 gain0_src 0 {vlogic*(floor(gain_code/1)-2*floor(gain_code/2))}
+vgain1 gain1_src 0 {vlogic*(floor(gain_code/2)-2*floor(gain_code/4))}
+vgain2 gain2_src 0 {vlogic*(floor(gain_code/4)-2*floor(gain_code/8))}
+
+* KIT BUFFERS
+xdrive_row_en vlogic 0 row_en_src row_en control_drive
+xdrive_ctia_rst vlogic 0 ctia_rst_src ctia_rst control_drive
+xdrive_sample vlogic 0 sample_src sample control_drive
+xdrive_test_en vlogic 0 test_en_src test_en control_drive
+xdrive_trim0 vlogic 0 trim0_src trim0 control_drive
+xdrive_trim1 vlogic 0 trim1_src trim1 control_drive
+xdrive_trim2 vlogic 0 trim2_src trim2 control_drive
+xdrive_trim3 vlogic 0 trim3_src trim3 control_drive
+xdrive_trim4 vlogic 0 trim4_src trim4 control_drive
+xdrive_gain0 vlogic 0 gain0_src gain0 control_drive
+xdrive_gain1 vlogic 0 gain1_src gain1 control_drive
+xdrive_gain2 vlogic 0 gain2_src gain2 control_drive
+
+* CHANNEL
+xchannel vdd 0 vlogic col blind test out row_en ctia_rst sample test_en
++ trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 channel
+
+* ARRAY
+* The row driver is one more level shifter, so the pixel switch sees the
+* same edges as the channel's own controls.
+xrow_driver vdd_bench 0 vlogic row_en row_select row_select_b level_shifter
+xpixel col 0 row_select pixel r0={r0_active} rfactor={rfactor_active} kscene={kscene} tscene={tscene}
+cbus col 0 2p
+xblind vdd blind 0 blind_element r0={r0_blind} rfactor={rfactor_blind}
+
+* TEST CHARGE
+* A bench capacitor stepped during integration puts exactly test_cap*test_step on x.
+vtest test_drive 0 pwl(0 0 70u 0 70.5u {test_step})
+ctest test_drive test {max(test_cap,1e-18)}
+
+* COLUMN OUTPUT LOAD
+cload out 0 2p
+
+* The hold node floats while sample is low, so it gets a starting value too.
+.ic v(xpixel.xbolo.y)=0 v(xblind.xbolo.y)=0 v(xchannel.xsample_hold.hold)=1.05

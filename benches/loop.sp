@@ -1,0 +1,82 @@
+CTIA loop gain while integrating, Cint feedback, S/H tracking
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* CHANNEL
+Xbias vdd vss vcm ib_ctia ib_sh ib_inj bias_gen
+Xinj vdd vss ib_inj x col blind row_en row_en_b trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b injection
+Xctia vdd vss ib_ctia vcm x x_amp vc test test_en test_en_b rst rst_b gain0 gain1 gain2 gain0_b gain1_b gain2_b ctia
+Xsh vdd vss ib_sh vc out sample sample_b sample_hold
+
+* BOLOMETERS AND LOADS
+Ractive col vss 8meg
+Rblind vdd blind 8meg
+Cbus col vss 2p
+Cwire_x x vss 0.15p
+Cwire_vc vc vss 0.1p
+Cmux out vss 2p
+Rtest test vss 100k
+
+* CONTROL, INTEGRATING, GAIN CODE 3, TRIM 16
+Vrow row_en vss {vdd}
+Vrow_b row_en_b vss 0
+Vrst rst vss 0
+Vrst_b rst_b vss {vdd}
+Vsample sample vss {vdd}
+Vsample_b sample_b vss 0
+Vtest test_en vss 0
+Vtest_b test_en_b vss {vdd}
+Vgain0 gain0 vss {vdd}
+Vgain0_b gain0_b vss 0
+Vgain1 gain1 vss {vdd}
+Vgain1_b gain1_b vss 0
+Vgain2 gain2 vss 0
+Vgain2_b gain2_b vss {vdd}
+Vtrim0 trim0 vss 0
+Vtrim0_b trim0_b vss {vdd}
+Vtrim1 trim1 vss 0
+Vtrim1_b trim1_b vss {vdd}
+Vtrim2 trim2 vss 0
+Vtrim2_b trim2_b vss {vdd}
+Vtrim3 trim3 vss 0
+Vtrim3_b trim3_b vss {vdd}
+Vtrim4 trim4 vss {vdd}
+Vtrim4_b trim4_b vss 0
+
+* LOOP PROBE
+* x_amp is a bare gate, so a series voltage source breaks the loop without loading it.
+* Ldc (bench only) closes the loop at DC and carries the bolometers' difference
+* current. It resonates with Cint near 4 Hz, so the 0 dB search takes the last crossing.
+Vprobe x_amp x dc 0 ac 1
+Ldc vc x 1e9
+
+.control
+set num_threads=1
+ac dec 40 1m 1g
+let loop = -v(x)/v(x_amp)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+* MEASURES
+meas ac dc_loop_gain_db find loop_db at=1m
+let unity = -1
+meas ac unity when loop_db=0 fall=last
+if unity > 100
+  meas ac phase_at_unity find loop_deg at=unity
+  let margin = 180 + phase_at_unity
+  while margin > 180
+    let margin = margin - 360
+  end
+  while margin <= -180
+    let margin = margin + 360
+  end
+  echo "phase_margin_deg = $&margin"
+  echo "unity_gain_hz = $&unity"
+else
+  echo "loop gain never falls through 0 dB above 100 Hz"
+end
+echo "dc_loop_gain_db = $&dc_loop_gain_db"
+.endc
+.end

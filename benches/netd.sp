@@ -1,0 +1,107 @@
+netd: noise of the channel at the shuttered point, estimated from .noise
+.include $ROOT/benches/lib/bolometer.spice
+.options method=gear reltol=1e-4
+
+* Static controls at vdd levels, integrating: row_en high, reset open,
+* sample high, gain code 3, trim code 16. Thermal nodes are pinned at their
+* start so the operating point is that of a pulsed bolometer, not one biased
+* for ever. A .noise run sees no clock, so the sampled terms are added from
+* kT/C and the integration is applied as a sinc^2 weight afterwards.
+
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+.param gpin=1 dtstep=0 kscene=0 tscene=35
+
+* CURRENT NOISE AT X
+* Bolometers, common-gate devices, replicas and bias, with x held at the
+* amplifier's operating point. The CTIA and the reset switch are left out.
+xbias_a vdd 0 vcm_a ib_ctia_a ib_sh_a ib_inj_a bias_gen
+vload_ctia_a vdd ib_ctia_a 0.8
+vload_sh_a vdd ib_sh_a 0.8
+xinjection_a vdd 0 ib_inj_a x_a col_a blind_a high low
++ low low low low high high high high high low
++ injection
+vx_a x_a 0 1.05 ac 1
+hx_a ix_a 0 vx_a 1
+xpixel_a col_a 0 high pixel gpin={gpin} dtstep={dtstep} kscene={kscene} tscene={tscene}
+cbus_a col_a 0 2p
+xblind_a vdd blind_a low blind_element gpin={gpin}
+
+* CTIA, S/H AND VCM NOISE AT THE OUTPUT
+* x carries the common-gate drains as an estimated 0.3 pF. A 1 GH inductor
+* (noiseless, bench only) across Cint sets the DC point; it resonates with
+* Cint near 4 Hz, below the band that reaches the output.
+xbias_b vdd 0 vcm_b ib_ctia_b ib_sh_b ib_inj_b bias_gen
+vload_inj_b vdd ib_inj_b 0.8
+xctia_b vdd 0 ib_ctia_b vcm_b x_b x_b vc_b test_b low high low high
++ high high low low low high
++ ctia
+cx_b x_b 0 0.3p
+ldc_b x_b vc_b 1e9
+ctest_b test_b 0 30f
+xsample_hold_b vdd 0 ib_sh_b vc_b out_b high low sample_hold
+cload_b out_b 0 2p
+iprobe_b 0 x_b dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point: hold x at the amplifier's own vcm
+* Values move between plots as shell variables, because each op makes a new plot.
+op
+let vcm_op = v(vcm_b)
+set vcm_value = "$&vcm_op"
+echo "vcm_v = $vcm_value"
+alter vx_a dc = $vcm_value
+op
+let current = i(vx_a)
+set current_shut = "$&current"
+
+* responsivity: a 1 K step of a 35 C scene is 4.54 nW absorbed, 45.4 mK on the bolometer
+alterparam dtstep=0.0454
+reset
+alter vx_a dc = $vcm_value
+op
+let current = i(vx_a)
+set current_step = "$&current"
+alterparam dtstep=0
+alterparam kscene=6.84e-10
+reset
+alter vx_a dc = $vcm_value
+op
+let current = i(vx_a)
+set current_scene = "$&current"
+alterparam kscene=0
+reset
+alter vx_a dc = $vcm_value
+let di_step = $current_shut - $current_step
+let di_scene = $current_shut - $current_scene
+echo "current_step_a_per_k = $&di_step"
+echo "current_scene35_a = $&di_scene"
+
+* charge gain and follower gain at 1 kHz
+ac lin 1 1k 1k
+let charge_gain = mag(v(out_b)) * 2 * pi * 1e3
+let follower_gain = mag(v(out_b) / v(vc_b))
+echo "charge_gain_v_per_c = $&charge_gain"
+echo "follower_gain = $&follower_gain"
+
+* current noise at x
+noise v(ix_a) vx_a dec 20 1 100meg
+setplot previous
+wrdata netd_current.txt onoise_spectrum
+
+* amplifier, vcm and follower noise at out
+noise v(out_b) iprobe_b dec 20 1 100meg
+setplot previous
+wrdata netd_output.txt onoise_spectrum
+
+* vcm alone
+noise v(vcm_b) iprobe_b dec 20 1 100meg
+setplot previous
+wrdata netd_vcm.txt onoise_spectrum
+.endc
+.end

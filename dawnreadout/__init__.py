@@ -1,0 +1,1 @@
+"""Measurement and tester code of the dawnreadout column readout channel."""

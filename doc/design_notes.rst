@@ -1,0 +1,94 @@
+Design notes
+============
+
+These notes keep every design failure met while the first cut of the channel
+was built, with its cause and fix, and each recorded attempt at a row that is
+still missed. Figures name the deck or bench that made them. Unless a line
+says otherwise they come from the schematic (xschem netlists with the kit's
+junction areas and the estimated wire loads of ``spice/channel.spice``), at
+the corner named, without device mismatch.
+
+bias_gen
+--------
+
+- **Bias current spread of -31 % / +54 %.** The beta multiplier's source
+  resistor was rhigh, which moves about 25 % with process and -0.23 %/K.
+  We changed it to rppd, which gives -16 % / +20 % (block decks at the three
+  corners). The price is a wider spread of VBOL (0.88 / 0.80 / 0.68 V over
+  slow_cold / typical / fast_hot), which vcm tracks.
+- **vcm noise of 264 uV rms.** A single 80 x 80 um decoupling capacitor left
+  the flicker noise of the weak-inversion mirror and the core device on vcm,
+  and vcm reaches the held output at unity gain. Source degeneration, a
+  larger core device with K = 8, and a second RC pole (about 8.4 Mohm of
+  rhigh into a 200 x 200 um cap_cmim) bring it to 42 uV at typical (.noise
+  from 1 Hz to 100 MHz). The cost is a vcm settling time of about 3.3 ms
+  after power-up.
+
+injection
+---------
+
+- **ib_inj pin 1.41 V below vdd.** Stacked PMOS diodes with their n-wells at
+  vdd were too tall for the bias_gen sink. The PMOS cascodes now sit in their
+  own n-wells, which brought the pin to vdd - 1.08 V.
+- **DAC LSB of 2.88 mV against 2.5 mV.** Unit devices of 30 um length
+  carried too much current. 34.5 um gives 2.49 mV.
+- **Current noise at x of 4740 uV (300 mK at typical).** The netd bench
+  showed a 1/f current noise at x of 1.5e-11 A/rtHz at 1 Hz, against
+  6.4e-14 A/rtHz from the two bolometers. A .noise ranking put the flicker
+  noise of the matched PMOS replica pair and of the NMOS mirror that sinks the
+  PMOS replica's current on top: each moves one side's VBOL alone, so the
+  subtraction does not cancel it. Every such mirror device now has 0.4 to
+  0.5 V of rhigh source degeneration, and the NMOS mirror has eight times the
+  gate area. The DAC units got their own degenerated reference. The current
+  term fell to 605 uV and netd to 39.9 mK at typical (netd bench). The
+  bias_gen devices now lead the ranking, reaching x through the 1.1 %
+  mismatch of the two sides' transfers from ib_inj.
+
+ctia
+----
+
+- **No operating point with code 0 and sample low.** The far plates of the
+  unused Cint segments floated. One NMOS per segment (gate gainN_b) now parks
+  an unused segment on x, so it holds no charge and has a DC path.
+- **Phase margin of 67 to 69 degrees.** The nulling resistor (about 16 kohm)
+  left the Miller zero too close to the right half plane. Doubling it to
+  31 kohm gives 73.6 to 76.0 degrees over the corners and codes, with the S/H
+  sampling (block decks with stand-ins for bias_gen and injection).
+- **C0 rescaled from 1.8 to 2.0 pF.** The follower's gain is 0.999, not the
+  0.9 that the first sizing assumed, so 0.5 V/pC needs Cint = 2.0 pF at the
+  centre of the trim. The gain bench gives 0.5075 V/pC at code 3 at typical.
+
+level_shifter and sequencer
+---------------------------
+
+- **Sequencer outputs unknown until the first clock edge.** d_cosim starts
+  its outputs at zero and Icarus only applies the asynchronous reset when the
+  simulation starts to move. Benches hold rst_n low across at least one
+  rising clock edge.
+- **Level shifter strength ratio.** The cross-coupled PMOS are 13 times
+  weaker in W/L than the pull-downs; at W/L = 2 (four times stronger) the
+  shifter still flips at ss, 0 C, 1.08 V but takes 3.5 us, and at W/L = 3 it
+  fails.
+
+Channel benches
+---------------
+
+- **Operating point lost to a floating hold node.** With sample low the S/H
+  hold node has no DC path, gmin and source stepping fail, and ngspice falls
+  back to a transient operating point in which bias_gen stays in its
+  zero-current state (vcm about 3 mV). The benches that start with sample low
+  now give the hold node a starting value with ``.ic``.
+- **Bolometer Johnson noise missing from .noise.** ngspice drops the noise of
+  a resistor whose value is an expression of temper. The bench model now
+  makes 4kT/R0 in a fixed resistor and scales it by sqrt(R0/R(T)) in a
+  controlled copy; at 50 C it gives 8.90e-14 A/rtHz, the value of 4kT/R for
+  2.25 Mohm.
+
+CPU time
+--------
+
+- One 41 us stretch (20 clock cycles) of the sequencer, its buffers and the
+  twelve level shifters took 2980 timepoints. The clock's kit input buffer
+  alone accounted for 1770 of them (about 90 per cycle); without it the
+  sequencer and bridges took 855. The clock now enters the bridge from its
+  1 kohm source resistance and a 10 fF pin load.

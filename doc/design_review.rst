@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only
+the specification and the plan and were asked to break it with worked cases.
+A second reading of the plan added the four cases at the end of the table.
+Each finding below names its failing case, how serious it is, what was done,
+and the run or test that covers it now. A line that says "open" is also a row
+of ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 36 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Gain window equals the MIM spread: slow_cold with cap_wcs gives
+       0.450 V/pC and fast_hot with cap_bcs 0.550 V/pC before any other loss.
+     - serious
+     - Cint = C0 (0.895 + 0.03 code) with three binary cap_cmim segments and a
+       test input for two known charges. C0 = 2.00 pF because the follower's
+       gain is 0.999.
+     - ``gain`` bench at every corner (code fixed at 3 for now; the production
+       gain trim is open)
+   * - One blind bolometer pulsed every line runs 0.43 K hot at 25 C and 1.9 K
+       at 50 C, a pedestal beyond -1 V.
+     - serious
+     - A bank of 64 blind elements selected in turn; every bench starts each
+       thermal node at the mean heating of its own duty (0.54/64 blind,
+       0.54/240 active).
+     - bolometer bench model; ``scene`` and ``pedestal`` benches
+   * - Equal gm/ID pushes MA towards moderate inversion and leaves 0.7 to
+       1.06% of tracking error at 50 C.
+     - serious
+     - MA, MB and replicas in weak inversion at equal inversion coefficient,
+       bulks at the rails.
+     - ``make tracking``: 0.27 mV (0.033%) between 125 and 480 nA at 50 C
+   * - MB's DIBL and uncascoded replica sources give 1.0% (286 mV) of pedestal
+       at 2.7 V, 50 C, R0 at -20%.
+     - serious
+     - MB at L = 2 um (0.22 mV of DIBL over its swing), cascoded replica
+       current pair.
+     - ``pedestal`` bench at 2.7 and 3.6 V
+   * - A +-32 mV trim leaves 6 mV for every other offset and a plain sign
+       search leaves a whole step.
+     - serious
+     - 2.5 mV LSB (-40 to +37.5 mV) and a final comparison of the two
+       bracketing codes.
+     - ``tests/test_trim.py``; ``pedestal`` bench
+   * - netd and loop have no valid operating point with the reset open.
+     - serious
+     - Static control sources; netd takes the current noise at x with x held
+       and the CTIA left out, weighted by T sinc^2; loop breaks the loop at
+       the amplifier's gate with a 1 GH bench inductor across Cint.
+     - ``netd`` and ``loop`` benches, ``tests/test_noise.py``
+   * - A 35 C scene at fast_hot sits about 0.8 V below mid-scale.
+     - serious
+     - No low-gain mode yet. The netd bench prints where a 35 C scene lands
+       and fails when it leaves the output window. Open.
+     - ``netd`` bench at fast_hot
+   * - 3.6 V across hv gates, above the 3.3 V rating at 27 C.
+     - serious
+     - Every device whose gate sees the whole supply is drawn at L >= 0.6 um
+       (NMOS) and 0.5 um (PMOS); the datasheet is to state the overstress.
+     - netlist reading of the five cells
+   * - ref_read must be registered at cycle 0 and a reference line must not
+       sample in cycles 67 to 69.
+     - minor
+     - As built in ``rtl/sequencer.sv``.
+     - ``scene`` bench; the sequencer's own bench is open
+   * - The follower's top at ss, 0 C leaves less than 0.3 V for its source.
+     - minor
+     - The follower shifts by 0.70 V at slow_cold, so at vc = 1.63 V it
+       leaves 0.37 V.
+     - ``inl`` bench at 2.7 V, 0 C
+   * - A level shifter at ss, 0 C, vlogic 1.08 V may not flip.
+     - minor
+     - Cross-coupled PMOS 13 times weaker in W/L than the pull-downs; flips in
+       1.75 ns at ss, 0 C, 1.08 V, 3.6 V.
+     - every transient bench at slow_cold
+   * - Rotating the blind bank modulo 64 over 240 lines changes each pixel's
+       reference from frame to frame, so no trim code stays valid.
+     - serious
+     - frame_start restarts blind_sel, so a row meets the same element every
+       frame. A hold of blind_sel on tester and reference lines, per-pair trim
+       and benches with unequal blind elements are open.
+     - ``rtl/sequencer.sv``; open rows in ``signoff/pending``
+   * - Sample falls and reset rises on one clock edge, so the held value
+       depends on a race through two level shifters.
+     - serious
+     - sample falls at cycle 70, ctia_rst rises and row_en falls at 71; on a
+       reference line sample ends one cycle before ctia_rst falls. The tester
+       lines follow the same order.
+     - ``scene`` bench; the sequencer's own bench is open
+   * - NETD passes at 50 C on a scene that drives the channel out of range.
+     - serious
+     - The netd bench now fails when a 35 C scene leaves the window. The
+       low-gain mode is not built. Open.
+     - ``netd`` bench at fast_hot
+   * - VCM noise reaches the held output at unity gain and was left out of
+       NETD.
+     - serious
+     - vcm gets a two-pole filter (42 uV rms at typical); netd runs .noise
+       with bias_gen connected and adds amplifier, vcm and follower noise at
+       the output.
+     - ``netd`` bench (``noise_amplifier_uv``, ``noise_vcm_uv``)

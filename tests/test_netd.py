@@ -1,0 +1,67 @@
+import math
+
+import pytest
+
+from dawnreadout import netd, noise
+from dawnreadout.figures import FigureError
+
+FREQUENCY = [10 ** (k / 20) for k in range(0, 161)]
+LOG = """current_step_a_per_k = -2.4e-10
+current_scene35_a = -2.4e-09
+charge_gain_v_per_c = 5e11
+follower_gain = 0.9
+"""
+
+
+def write(directory, current=1e-26, output=1e-15, vcm=1e-16):
+    for name, density in (("netd_current.txt", current), ("netd_output.txt", output),
+                          ("netd_vcm.txt", vcm)):
+        rows = [" frequency onoise_spectrum"] + [f"{f:.6e} {math.sqrt(density):.6e}" for f in FREQUENCY]
+        (directory / name).write_text("\n".join(rows) + "\n")
+
+
+def test_known_answer(tmp_path):
+    write(tmp_path)
+    result = netd.evaluate(LOG, str(tmp_path), 25.0)
+    responsivity = 2.4e-10 * 130e-6 * 5e11
+    assert result["responsivity"] == pytest.approx(responsivity)
+    assert result["terms"]["current"] == pytest.approx(math.sqrt(1e-26 * 130e-6 / 2) * 5e11, rel=0.01)
+    assert result["terms"]["amplifier"] == pytest.approx(math.sqrt(1e-15 * (1e8 - 16)), rel=0.01)
+    assert result["integration_capacitance"] == pytest.approx(0.9 / 5e11)
+    assert result["terms"]["hold_ktc"] == pytest.approx(0.9 * noise.ktc(2e-12, 298.15))
+    total = math.sqrt(sum(v * v for v in result["terms"].values()))
+    assert result["netd"] == pytest.approx(total / responsivity)
+    assert result["scene"] == pytest.approx(2.4e-9 * 130e-6 * 5e11)
+
+
+def test_scene_below_mid_scale_keeps_its_sign(tmp_path):
+    write(tmp_path)
+    text = LOG.replace("current_scene35_a = -2.4e-09", "current_scene35_a = 1.2e-08")
+    assert netd.evaluate(text, str(tmp_path), 50.0)["scene"] < 0
+
+
+def test_doubling_current_noise_doubles_its_term(tmp_path):
+    write(tmp_path, current=4e-26)
+    four = netd.evaluate(LOG, str(tmp_path), 25.0)["terms"]["current"]
+    write(tmp_path, current=1e-26)
+    one = netd.evaluate(LOG, str(tmp_path), 25.0)["terms"]["current"]
+    assert four / one == pytest.approx(2.0, rel=1e-3)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    write(tmp_path)
+    (tmp_path / "netd_vcm.txt").unlink()
+    with pytest.raises(FigureError):
+        netd.evaluate(LOG, str(tmp_path), 25.0)
+
+
+def test_missing_figure_fails(tmp_path):
+    write(tmp_path)
+    with pytest.raises(FigureError):
+        netd.evaluate(LOG.replace("follower_gain = 0.9\n", ""), str(tmp_path), 25.0)
+
+
+def test_implausible_follower_gain_fails(tmp_path):
+    write(tmp_path)
+    with pytest.raises(FigureError):
+        netd.evaluate(LOG.replace("follower_gain = 0.9", "follower_gain = 2.0"), str(tmp_path), 25.0)

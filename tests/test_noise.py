@@ -1,0 +1,71 @@
+import math
+
+import pytest
+
+from dawnreadout import noise
+
+T = 130e-6
+FREQUENCY = [10 ** (k / 20) for k in range(0, 161)]   # 1 Hz to 100 MHz
+
+
+def test_white_current_noise_known_answer():
+    # integrating white noise S for T gives a charge variance of S*T/2
+    density = 4e-26
+    charge = noise.integrated_charge(FREQUENCY, [density] * len(FREQUENCY), T)
+    assert charge == pytest.approx(math.sqrt(density * T / 2), rel=0.01)
+
+
+def test_integration_time_scales_as_root():
+    density = [1e-26] * len(FREQUENCY)
+    ratio = noise.integrated_charge(FREQUENCY, density, 2 * T) / noise.integrated_charge(FREQUENCY, density, T)
+    assert ratio == pytest.approx(math.sqrt(2), rel=0.01)
+
+
+def test_weight_nulls_at_multiples_of_inverse_time():
+    assert noise.integration_weight(0.0, T) == pytest.approx(T * T)
+    assert noise.integration_weight(1 / T, T) == pytest.approx(0.0, abs=1e-20)
+    assert noise.integration_weight(0.5 / T, T) == pytest.approx((2 * T / math.pi) ** 2)
+
+
+def test_band_voltage_known_answer():
+    # white 1e-14 V^2/Hz over 1 kHz to 1 MHz
+    voltage = noise.integrated_voltage(FREQUENCY, [1e-14] * len(FREQUENCY), 1e3, 1e6)
+    assert voltage == pytest.approx(math.sqrt(1e-14 * (1e6 - 1e3)), rel=1e-6)
+
+
+def test_band_of_flicker_noise_known_answer():
+    # K/f integrates to K*ln(high/low)
+    density = [1e-10 / f for f in FREQUENCY]
+    voltage = noise.integrated_voltage(FREQUENCY, density, 10, 1e5)
+    assert voltage == pytest.approx(math.sqrt(1e-10 * math.log(1e4)), rel=1e-6)
+
+
+def test_ktc_known_answer():
+    assert noise.ktc(2e-12, 300) == pytest.approx(45.5e-6, rel=0.01)
+
+
+def test_netd_adds_in_quadrature():
+    assert noise.netd({"a": 3e-6, "b": 4e-6}, 1e-3) == pytest.approx(5e-3)
+    assert noise.netd({"a": 3e-6}, -1e-3) == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("frequency,density", [
+    ([1, 2, 3], [1e-20, 1e-20]),
+    ([1, 3, 2], [1e-20] * 3),
+    ([1, 2, 3], [1e-20, -1e-20, 1e-20]),
+    ([1, 2, 3], [1e-20, math.nan, 1e-20]),
+    ([1], [1e-20]),
+])
+def test_garbled_spectrum_fails(frequency, density):
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_charge(frequency, density, T)
+
+
+def test_empty_band_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_voltage(FREQUENCY, [1e-14] * len(FREQUENCY), 2e8, 3e8)
+
+
+def test_zero_responsivity_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.netd({"a": 1e-6}, 0.0)
