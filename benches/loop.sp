@@ -48,12 +48,17 @@ Vtrim4_b trim4_b vss 0
 * LOOP PROBE
 * x_amp is a bare gate, so a series voltage source breaks the loop without loading it.
 * Ldc (bench only) closes the loop at DC and carries the bolometers' difference
-* current. It resonates with Cint near 4 Hz, so the 0 dB search takes the last crossing.
+* current. At 1 kH it resonates with Cint near 3.6 kHz, far below the 1 MHz
+* crossing, and lets the pseudo-transient operating point settle in 20 ms.
+* The 0 dB search takes the last crossing.
 Vprobe x_amp x dc 0 ac 1
-Ldc vc x 1e9
+Ldc vc x 1e3
 
+* The operating point comes from a 20 ms pseudo-transient from rest: gmin and
+* source stepping fail on the whole channel at slow_cold.
 .control
 set num_threads=1
+optran 0 0 0 50u 20m 0
 ac dec 40 1m 1g
 let loop = -v(x)/v(x_amp)
 let loop_db = db(loop)

@@ -44,8 +44,12 @@ xsample_hold_b vdd 0 ib_sh_b vc_b out_b high low sample_hold
 cload_b out_b 0 2p
 iprobe_b 0 x_b dc 0 ac 1
 
+* The operating point comes from a 20 ms pseudo-transient from rest: gmin and
+* source stepping fail on the whole channel at slow_cold, and ngspice's own
+* 10 us fallback leaves vcm's 3.3 ms filter unsettled.
 .control
 set num_threads=1
+optran 0 0 0 50u 20m 0
 set wr_singlescale
 set wr_vecnames
 

@@ -95,9 +95,15 @@ xblind1 vdd blind bank_select1_b blind_element
 xblind2 vdd blind bank_select2_b blind_element
 xblind3 vdd blind bank_select3_b blind_element
 
+* STARTING VALUES
+* Thermal nodes start at their mean heating. d_cosim starts its outputs at
+* zero, so at the operating point the reset is open, row_en is low and sample
+* is low: the summing node, the CTIA output, the column, MB's drain and the
+* hold node have no DC path until the first clock edge, and get starting values.
 .ic v(xpixel0.xbolo.y)=0 v(xpixel1.xbolo.y)=0 v(xpixel2.xbolo.y)=0 v(xpixel3.xbolo.y)=0
 + v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0 v(xblind3.xbolo.y)=0
-+ v(xchannel.xsample_hold.hold)=1.05
++ v(xchannel.xsample_hold.hold)=1.05 v(xchannel.x)=1.05 v(xchannel.vc)=1.05 v(col)=0.8
++ v(xchannel.xinjection.nbd)=1.05
 
 .control
 set num_threads=1

@@ -1,41 +1,23 @@
-"""INL and span of the channel from the inl bench's seven test charges.
+"""INL and output span from seven test charges at 2.7 V and 0 C.
 
-Run by signoff after the inl deck; reads the points from its log.
+Run by signoff as a command bench; a first pair of charges measures the gain,
+and the seven charges are then spread so that the outer two land 0.55 V
+either side of mid-scale.
 """
-import math
-import os
 import sys
 
 from .figures import FigureError
+from .gain import CHARGES_PC, conversion, output_for
+from .tester import Tester, TesterError, environment
 
 POINTS = 7
-
-
-def points(log_text):
-    """(charge in pC, output in V) of every 'inl_point' line, in index order."""
-    found = {}
-    for line in log_text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "inl_point":
-            continue
-        if len(fields) != 4:
-            raise FigureError(f"garbled point line: {line.strip()!r}")
-        try:
-            index, charge, output = int(float(fields[1])), float(fields[2]), float(fields[3])
-        except ValueError:
-            raise FigureError(f"garbled point line: {line.strip()!r}") from None
-        if not (math.isfinite(charge) and math.isfinite(output)):
-            raise FigureError(f"point {index} is not finite")
-        if index in found:
-            raise FigureError(f"point {index} is printed twice")
-        found[index] = (charge, output)
-    if sorted(found) != list(range(POINTS)):
-        raise FigureError(f"expected points 0 to {POINTS - 1}, found {sorted(found)}")
-    return [found[index] for index in range(POINTS)]
+OUTER_V = 0.55
 
 
 def linearity(samples):
     """(INL in % of span, span in V, gain in V/pC) against the least-squares line."""
+    if len(samples) < 3:
+        raise FigureError("a linearity needs three or more points")
     charges = [c for c, _ in samples]
     outputs = [v for _, v in samples]
     count = len(samples)
@@ -52,17 +34,24 @@ def linearity(samples):
     return 100 * worst / span, span, slope
 
 
+def charges(gain_v_per_pc):
+    """Seven charges (pC), evenly spread, whose outer two reach OUTER_V."""
+    if gain_v_per_pc <= 0:
+        raise FigureError(f"the channel's gain is not positive: {gain_v_per_pc} V/pC")
+    top = OUTER_V / gain_v_per_pc
+    half = (POINTS - 1) / 2
+    return [top * (index - half) / half for index in range(POINTS)]
+
+
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        raise FigureError("not run by signoff: SIGNOFF_DIR unset")
-    path = os.path.join(directory, "run.log")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise FigureError(f"cannot read {path}: {error.strerror}") from None
-    inl, span, gain = linearity(points(text))
+    env = environment()
+    tester = Tester(env)
+    vdd, temp = env["vdd"], env["temp"]
+    pair = {charge: output_for(tester, vdd, temp, charge) for charge in CHARGES_PC}
+    samples = [(charge, output_for(tester, vdd, temp, charge)) for charge in charges(conversion(pair))]
+    for index, (charge, output) in enumerate(samples):
+        print(f"point{index}_mv = {1e3 * output:.2f}")
+    inl, span, gain = linearity(samples)
     print(f"inl_pct = {inl:.4f}")
     print(f"span_v = {span:.4f}")
     print(f"fit_gain_v_per_pc = {gain:.4f}")
@@ -71,6 +60,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except FigureError as error:
+    except (FigureError, TesterError) as error:
         print(f"inl bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,8 +16,16 @@ STOP = 150e-6
 MAX_STEP = 0.5e-6
 
 
+# Ways to the operating point, tried in turn until the bias is up: ngspice's
+# default, then 20 ms pseudo-transients. gmin and source stepping fail on the
+# whole channel at some corners, and the default 10 us pseudo-transient leaves
+# vcm's 3.3 ms filter unsettled.
+OPERATING_POINTS = ("optran 1 1 1 100n 10u 0", "optran 0 0 0 10u 20m 100u",
+                    "optran 1 1 1 1u 20m 0")
+
+
 class TesterError(RuntimeError):
-    pass
+    __test__ = False
 
 
 def environment():
@@ -90,12 +98,21 @@ class Tester:
         self.spice.command(f"alter vdd_bench dc={vdd!r}")
         self.set_code("trim", trim, 5)
         self.set_code("gain", gain, 3)
-        try:
-            self.spice.command(f"tran 0.1u {STOP!r} 0 {MAX_STEP!r}")
-        except SpiceError as error:
-            raise TesterError(f"line at {vdd} V, {temp} C, trim {trim} failed: {error}") from None
-        return (self.spice.value_at("v(out)", MID_SCALE_READ),
-                self.spice.value_at("v(out)", INTEGRATED_READ))
+        failures = []
+        for setting in OPERATING_POINTS:
+            self.spice.command(setting)
+            try:
+                self.spice.command(f"tran 0.1u {STOP!r} 0 {MAX_STEP!r}")
+            except SpiceError as error:
+                failures.append(str(error))
+                continue
+            # a lost operating point leaves bias_gen in its zero-current state
+            vcm = self.spice.value_at("v(xchannel.vcm)", 0.0)
+            if 0.5 < vcm < 1.6:
+                return (self.spice.value_at("v(out)", MID_SCALE_READ),
+                        self.spice.value_at("v(out)", INTEGRATED_READ))
+            failures.append(f"vcm is {vcm:.3f} V at the start with '{setting}'")
+        raise TesterError(f"line at {vdd} V, {temp} C, trim {trim} failed: " + " | ".join(failures))
 
 
 def worst(values):

@@ -3,65 +3,57 @@ import pytest
 from dawnreadout import inl
 from dawnreadout.figures import FigureError
 
-CHARGES = [-1.1, -0.7333, -0.3667, 0.0, 0.3667, 0.7333, 1.1]
+CHARGES = inl.charges(0.5)
 
 
-def log(outputs):
-    return "\n".join(f"inl_point {k} {q} {v}" for k, (q, v) in enumerate(zip(CHARGES, outputs)))
+def test_charges_reach_the_outer_level():
+    assert CHARGES[0] == pytest.approx(-1.1)
+    assert CHARGES[-1] == pytest.approx(1.1)
+    assert CHARGES[3] == pytest.approx(0.0)
+    assert inl.charges(0.25)[-1] == pytest.approx(2.2)
 
 
 def test_straight_line_has_no_inl():
-    result, span, gain = inl.linearity(inl.points(log([0.5 * q for q in CHARGES])))
+    result, span, gain = inl.linearity([(q, 0.5 * q) for q in CHARGES])
     assert result == pytest.approx(0.0, abs=1e-9)
     assert span == pytest.approx(1.1)
     assert gain == pytest.approx(0.5)
 
 
 def test_bowed_line_known_answer():
-    # a bow of 10 mV at the centre against a 1.1 V span
-    outputs = [0.5 * q - 0.01 * (1 - (q / 1.1) ** 2) for q in CHARGES]
-    result, span, _ = inl.linearity(inl.points(log(outputs)))
-    fitted_line_error = max(abs(e) for e in _residuals(outputs))
-    assert result == pytest.approx(100 * fitted_line_error / span)
-    assert 0.3 < result < 0.7
-
-
-def _residuals(outputs):
-    n = len(CHARGES)
-    qm, vm = sum(CHARGES) / n, sum(outputs) / n
-    slope = sum((q - qm) * (v - vm) for q, v in zip(CHARGES, outputs)) / sum((q - qm) ** 2 for q in CHARGES)
-    return [v - (vm + slope * (q - qm)) for q, v in zip(CHARGES, outputs)]
+    # a bow of 10 mV at the centre of a 1.1 V span: the least-squares line
+    # splits it, leaving 5.6 mV at the centre, or 0.51 %
+    samples = [(q, 0.5 * q - 0.01 * (1 - (q / 1.1) ** 2)) for q in CHARGES]
+    result, span, _ = inl.linearity(samples)
+    assert result == pytest.approx(0.51, abs=0.03)
 
 
 def test_negative_gain_keeps_its_sign_and_span():
-    result, span, gain = inl.linearity(inl.points(log([-0.5 * q for q in CHARGES])))
+    result, span, gain = inl.linearity([(q, -0.5 * q) for q in CHARGES])
     assert gain == pytest.approx(-0.5)
     assert span == pytest.approx(1.1)
 
 
 def test_clipped_top_shows_as_inl():
-    outputs = [min(0.5 * q, 0.45) for q in CHARGES]
-    assert inl.linearity(inl.points(log(outputs)))[0] > 0.5
+    assert inl.linearity([(q, min(0.5 * q, 0.45)) for q in CHARGES])[0] > 0.5
 
 
-def test_points_in_any_order():
-    lines = log([0.5 * q for q in CHARGES]).splitlines()
-    assert inl.points("\n".join(reversed(lines))) == inl.points("\n".join(lines))
+def test_order_of_points_does_not_matter():
+    samples = [(q, 0.5 * q + 0.002 * q * q) for q in CHARGES]
+    assert inl.linearity(samples) == pytest.approx(inl.linearity(list(reversed(samples))))
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "inl_point 0 1.0\n",
-    "inl_point 0 x 1.0\n",
-    "inl_point 0 nan 1.0\n",
-    log([0.5 * q for q in CHARGES]) + "\ninl_point 3 0 0",
-    "\n".join(log([0.5 * q for q in CHARGES]).splitlines()[:6]),
-])
-def test_garbled_points_fail(text):
+@pytest.mark.parametrize("samples", [[], [(0.0, 0.1), (1.0, 0.6)], [(1.0, 0.2)] * 7])
+def test_garbled_points_fail(samples):
     with pytest.raises(FigureError):
-        inl.points(text)
+        inl.linearity(samples)
 
 
 def test_flat_outputs_fail():
     with pytest.raises(FigureError):
-        inl.linearity(inl.points(log([0.2] * 7)))
+        inl.linearity([(q, 0.2) for q in CHARGES])
+
+
+def test_non_positive_gain_fails():
+    with pytest.raises(FigureError):
+        inl.charges(0.0)
