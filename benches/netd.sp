@@ -40,13 +40,15 @@ xctia_b vdd 0 ib_ctia_b vcm_b x_b x_b vc_b test_b low high low high
 cx_b x_b 0 0.3p
 ldc_b x_b vc_b 1e9
 ctest_b test_b 0 30f
+rtest_b test_b 0 100k noisy=0
 xsample_hold_b vdd 0 ib_sh_b vc_b out_b high low sample_hold
 cload_b out_b 0 2p
 iprobe_b 0 x_b dc 0 ac 1
 
 * The operating point comes from a 20 ms pseudo-transient from rest: gmin and
 * source stepping fail on the whole channel at slow_cold, and ngspice's own
-* 10 us fallback leaves vcm's 3.3 ms filter unsettled.
+* 10 us fallback leaves vcm's 3.3 ms filter unsettled. reset restores the
+* default, so the setting follows every reset.
 .control
 set num_threads=1
 optran 0 0 0 50u 20m 0
@@ -67,6 +69,7 @@ set current_shut = "$&current"
 * responsivity: a 1 K step of a 35 C scene is 4.54 nW absorbed, 45.4 mK on the bolometer
 alterparam dtstep=0.0454
 reset
+optran 0 0 0 50u 20m 0
 alter vx_a dc = $vcm_value
 op
 let current = i(vx_a)
@@ -74,12 +77,14 @@ set current_step = "$&current"
 alterparam dtstep=0
 alterparam kscene=6.84e-10
 reset
+optran 0 0 0 50u 20m 0
 alter vx_a dc = $vcm_value
 op
 let current = i(vx_a)
 set current_scene = "$&current"
 alterparam kscene=0
 reset
+optran 0 0 0 50u 20m 0
 alter vx_a dc = $vcm_value
 let di_step = $current_shut - $current_step
 let di_scene = $current_shut - $current_scene

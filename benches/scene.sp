@@ -107,7 +107,7 @@ xblind3 vdd blind bank_select3_b blind_element
 
 .control
 set num_threads=1
-save v(out) v(row_en) v(ctia_rst) v(sample) i(vdd) i(vlogic) v(xchannel.vc)
+save v(out) v(row_en) v(ctia_rst) v(sample) v(vdd) v(vlogic) i(vdd) i(vlogic) v(xchannel.vc)
 tran 0.5u 985u 0 0.5u
 
 * read each held output at cycle 100 of its line

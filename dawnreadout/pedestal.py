@@ -20,34 +20,48 @@ def pedestal_mv(tester, vdd, temp, code):
     return 1e3 * (level - mid)
 
 
-def run_case(tester, mismatch):
+def run_case(tester, mismatch, tag):
+    """Trim one mismatch case, then read the pedestal at every condition.
+
+    Figures are printed as they are made, so a condition that fails later
+    still leaves the ones before it. Returns the pedestals after trim, by
+    condition, and the conditions that failed.
+    """
     tester.set_params(r0_active=R0_LOW, r0_blind=R0_LOW,
                       rfactor_active=1 + mismatch, rfactor_blind=1.0)
     code, measured = trim.search(lambda c: pedestal_mv(tester, TRIM_VDD, TRIM_TEMP, c))
-    after = {(vdd, temp): pedestal_mv(tester, vdd, temp, code) for vdd, temp in CONDITIONS}
-    return {
-        "code": code,
-        "before_mv": measured[trim.CENTRE],
-        "trimmed_mv": measured[code],
-        "after": after,
-    }
+    print(f"trim_code_{tag} = {code}")
+    print(f"pedestal_before_{tag}_mv = {measured[trim.CENTRE]:.2f}")
+    print(f"pedestal_trimmed_{tag}_mv = {measured[code]:.2f}", flush=True)
+    after, failed = {}, []
+    for vdd, temp in CONDITIONS:
+        try:
+            after[(vdd, temp)] = pedestal_mv(tester, vdd, temp, code)
+        except TesterError as error:
+            print(f"pedestal bench: {tag} at {vdd} V, {temp} C: {error}", file=sys.stderr)
+            failed.append((vdd, temp))
+            continue
+        print(f"pedestal_{tag}_{int(vdd * 10)}dv_{int(temp)}c_mv = {after[(vdd, temp)]:.2f}", flush=True)
+    return measured[trim.CENTRE], after, failed
 
 
 def main():
     env = environment()
     tester = Tester(env)
-    cases = {m: run_case(tester, m) for m in MISMATCH}
-
-    for mismatch, case in cases.items():
+    before, after, failed = [], [], []
+    for mismatch in MISMATCH:
         tag = "plus" if mismatch > 0 else "minus"
-        print(f"trim_code_{tag} = {case['code']}")
-        print(f"pedestal_before_{tag}_mv = {case['before_mv']:.2f}")
-        print(f"pedestal_trimmed_{tag}_mv = {case['trimmed_mv']:.2f}")
-        for (vdd, temp), value in case["after"].items():
-            print(f"pedestal_{tag}_{int(vdd * 10)}dv_{int(temp)}c_mv = {value:.2f}")
+        centre, case_after, case_failed = run_case(tester, mismatch, tag)
+        before.append(centre)
+        after.extend(case_after.values())
+        failed.extend(case_failed)
 
-    print(f"pedestal_before_mv = {worst(c['before_mv'] for c in cases.values()):.2f}")
-    print(f"pedestal_mv = {worst(v for c in cases.values() for v in c['after'].values()):.2f}")
+    print(f"pedestal_before_mv = {worst(before):.2f}")
+    if failed:
+        if after:
+            print(f"pedestal_measured_mv = {worst(after):.2f}")
+        raise TesterError(f"{len(failed)} of {len(failed) + len(after)} conditions gave no operating point")
+    print(f"pedestal_mv = {worst(after):.2f}")
 
 
 if __name__ == "__main__":

@@ -73,6 +73,37 @@ level_shifter and sequencer
 Channel benches
 ---------------
 
+- **No DC operating point for the whole channel.** gmin and source stepping
+  fail on the whole channel at several corners, and ngspice's fallback, a
+  10 us pseudo-transient, leaves bias_gen's vcm filter (3.3 ms) unsettled and
+  in some runs leaves bias_gen off (vcm about 1 mV). Three fixes were needed:
+
+  - bias_gen's start-up relied on leakage to hold its sense node low, so
+    the zero-current state was a valid DC solution. An always-on pull-down
+    (three 0.3/300 um NMOS in series, gates at vdd, 66 nA at slow_cold) and
+    a stronger sense copy (MSU1 4/2 um) now make that state impossible.
+  - The netd and loop benches take their operating point from a 20 ms
+    pseudo-transient from rest (``optran 0 0 0 50u 20m 0``). The loop
+    bench's DC inductor went from 1 GH to 1 kH so that it settles within it;
+    its resonance with Cint moved to 3.6 kHz, far below the 1 MHz crossing.
+    At slow_cold the netd bench went from no figure to 95.1 mK.
+  - The tester tries ngspice's default first, then two 20 ms
+    pseudo-transients, and refuses a line whose vcm is not between 0.5 and
+    1.6 V at its start. The gain and inl benches became tester routines for
+    that reason.
+  - In the scene bench the sequencer's outputs are zero at the operating
+    point (reset open, row_en and sample low), which leaves the summing
+    node, the CTIA output, the column, MB's drain and the hold node with no
+    DC path; they get starting values with ``.ic``.
+
+- **Test input floating in the netd bench.** With test_en low the test pin
+  had only a capacitor, and gmin stepping failed. The bench's test source now
+  has a 100 kohm source resistance, noiseless because the switch is open.
+- **Bolometers disconnected in the gain bench.** Turning row_en off to keep
+  only the test charge left the column and MB's drain floating, and the
+  operating point failed. The bolometers now stay biased as in any line;
+  their pedestal is the same for both charges and drops out.
+
 - **Operating point lost to a floating hold node.** With sample low the S/H
   hold node has no DC path, gmin and source stepping fail, and ngspice falls
   back to a transient operating point in which bias_gen stays in its
