@@ -44,6 +44,31 @@ injection
   bias_gen devices now lead the ranking, reaching x through the 1.1 %
   mismatch of the two sides' transfers from ib_inj.
 
+- **Column bus floating up during the read.** With the row switch open,
+  MA keeps conducting from x until the 2 pF bus has risen to about 0.91 V,
+  where MA cuts off. At the next row the bus discharges through the
+  bolometer and part of its 0.2 pC passes through MA during integration.
+  The scene bench showed it as a pedestal of about -167 mV on every line
+  that follows a read phase, and the first line after reset, which has no
+  read phase before it, was 140 mV apart from the others, so the 30 to 40 C
+  span read 21 mV (scene bench, typical, first run). The tester lines start
+  from the operating point and did not see it, so a production trim would
+  have missed it. A bus keeper now sinks about one bolometer current
+  (60 DAC units from the DAC reference, about 100 nA) from the column while
+  row_en is low, so the bus stays near VBOL through the read.
+
+- **Blind node recovering through the integration.** The blind enable
+  switch opened MB's drain during the read, so MB carried no current and
+  the blind node rose to about 3.1 V. At the next line MB discharged the
+  node's capacitance (MB alone is 440 um wide) and the node then recovered
+  through the blind bolometer over tens of microseconds, well into the
+  integration. On the scene bench the 35 C line read -8 mV and the span
+  from 30 to 40 C was 21 mV (typical, with and without the bus keeper).
+  MB's current is now dumped to vss by MDUMP while row_en is low, so the
+  blind node stays at its operating point; the selected blind element
+  therefore carries current for its whole line, a duty of 1/64 instead of
+  0.54/64, which the bench model now uses.
+
 ctia
 ----
 
@@ -115,6 +140,15 @@ Channel benches
   controlled copy; at 50 C it gives 8.90e-14 A/rtHz, the value of 4kT/R for
   2.25 Mohm.
 
+Source tracking
+---------------
+
+``make tracking`` runs the two common-gate devices with their replicas alone
+at tt, 3.3 V and 50 C, forcing 125 and 480 nA through each source. The NMOS
+source moves by -37.68 mV and the PMOS source by -37.95 mV, a tracking error
+of 0.265 mV, or 0.033 % of the bolometer current at 0.8 V. The plan relies on
+this term staying well inside the 0.14 % of the pedestal budget.
+
 CPU time
 --------
 
@@ -123,3 +157,23 @@ CPU time
   alone accounted for 1770 of them (about 90 per cycle); without it the
   sequencer and bridges took 855. The clock now enters the bridge from its
   1 kohm source resistance and a 10 fF pin load.
+
+Recorded attempts at missed rows
+--------------------------------
+
+pedestal (after the 25 C trim, +-250 mV over 2.7 to 3.6 V and 0 to 50 C, six
+mismatch samples, R0 at -20 %, bolometers mismatched by +3 % and -3 %):
+
+1. Tester with ngspice's default operating point, before the bus keeper
+   and the blind dump (``signoff sim ... pedestal --corner typical``).
+   Sample 1 completed: trim codes 6 (+3 %) and 25 (-3 %), pedestal before
+   trim -257 and +212 mV, after trim -9 and -11 mV at 25 C, and at the
+   other conditions -1 to -48 mV (+3 %) and +12 to -264 mV (-3 %), worst
+   -264 mV at 3.6 V, 50 C. The other five samples lost their operating
+   point at one of the conditions and gave no figure.
+2. The same with the operating-point fallbacks of the tester. All six
+   samples trimmed at 25 C (codes 5 to 7 and 24 to 26, trimmed pedestal
+   within +-11 mV), but most lines at 0 and 50 C after a temperature change
+   in the session still found no operating point with device mismatch; the
+   few that ran gave +2 to +16 mV at 2.7 V, 0 C and -190 mV at 2.7 V, 50 C
+   (sample 3, -3 %). The worst figure that stands is the -264 mV of attempt 1.

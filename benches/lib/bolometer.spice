@@ -40,9 +40,11 @@ xbolo node vss bolometer r0={r0} rfactor={rfactor} duty={duty} kscene={kscene}
 
 * BLIND BANK ELEMENT
 * Select switch from the bank to the channel's blind port, matched in
-* on-resistance to the pixel's row switch.
+* on-resistance to the pixel's row switch. The selected element carries
+* current for its whole line, because MB's current is dumped during the read,
+* so its duty is 1/64.
 .subckt blind_element vdd blind sel_b
-+ r0=8e6 rfactor=1 duty={0.54/64} gpin=0
++ r0=8e6 rfactor=1 duty={1/64} gpin=0
 xbolo vdd node bolometer r0={r0} rfactor={rfactor} duty={duty} gpin={gpin}
 xswitch blind sel_b node vdd sg13_hv_pmos w=24u l=0.5u ng=4 m=1
 .ends blind_element
