@@ -46,24 +46,22 @@ injection
 
 - **Column bus floating up during the read.** With the row switch open,
   MA keeps conducting from x until the 2 pF bus has risen to about 0.91 V,
-  where MA cuts off. At the next row the bus discharges through the
-  bolometer and part of its 0.2 pC passes through MA during integration.
-  The scene bench showed it as a pedestal of about -167 mV on every line
-  that follows a read phase, and the first line after reset, which has no
-  read phase before it, was 140 mV apart from the others, so the 30 to 40 C
-  span read 21 mV (scene bench, typical, first run). The tester lines start
-  from the operating point and did not see it, so a production trim would
-  have missed it. A bus keeper now sinks about one bolometer current
-  (60 DAC units from the DAC reference, about 100 nA) from the column while
-  row_en is low, so the bus stays near VBOL through the read.
-
+  where MA cuts off. We first read the scene bench's bad span as this bus
+  transient and added a keeper (60 DAC units, about 100 nA, switched onto
+  the column while row_en is low). It did not move the scene figures, because
+  at 25 C the bus settles within the five reset cycles, and its switching
+  kicked the DAC reference so hard that the inl bench lost its transient at
+  ff, 0 C, 2.7 V ("timestep too small" at the fall of row_en). The keeper
+  was removed. At 0 C, where the bus settles with 72 us, the 10 to 33 mV of
+  pedestal estimated in the design review still applies.
 - **Blind node recovering through the integration.** The blind enable
   switch opened MB's drain during the read, so MB carried no current and
   the blind node rose to about 3.1 V. At the next line MB discharged the
   node's capacitance (MB alone is 440 um wide) and the node then recovered
   through the blind bolometer over tens of microseconds, well into the
   integration. On the scene bench the 35 C line read -8 mV and the span
-  from 30 to 40 C was 21 mV (typical, with and without the bus keeper).
+  from 30 to 40 C was 21 mV (typical). With the dump below, the same bench
+  gives +52, +134 and +217 mV for the 30, 35 and 40 C scenes.
   MB's current is now dumped to vss by MDUMP while row_en is low, so the
   blind node stays at its operating point; the selected blind element
   therefore carries current for its whole line, a duty of 1/64 instead of
@@ -176,4 +174,12 @@ mismatch samples, R0 at -20 %, bolometers mismatched by +3 % and -3 %):
    within +-11 mV), but most lines at 0 and 50 C after a temperature change
    in the session still found no operating point with device mismatch; the
    few that ran gave +2 to +16 mV at 2.7 V, 0 C and -190 mV at 2.7 V, 50 C
-   (sample 3, -3 %). The worst figure that stands is the -264 mV of attempt 1.
+   (sample 3, -3 %).
+3. After the blind dump (MB's current steered to vss during the read), in
+   the whole run of ``.ci/run``: sample 1 completed every condition with a
+   worst pedestal of -199 mV (3.6 V, 50 C, -3 %) and trim codes 6 and 24.
+   The other five samples trimmed at 25 C (codes 5 to 7 and 24 to 26,
+   trimmed pedestal within +-12 mV) but lost the operating point at one or
+   more conditions; the conditions that ran gave -1 to -247 mV and one
+   +103 mV (sample 3, +3 %, 2.7 V, 50 C). The row stays open because five of
+   its six samples give no figure, not because a measured figure misses.

@@ -498,18 +498,6 @@ C {lab_pin.sym} 1420 2730 0 0 {name=l337 sig_type=std_logic lab=du4}
 C {lab_pin.sym} 1380 2700 0 0 {name=l338 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 1420 2670 0 0 {name=l339 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 2700 0 0 {name=l340 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 3000 0 0 {name=MKS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2970 0 0 {name=l341 sig_type=std_logic lab=col}
-C {lab_pin.sym} 80 3000 0 0 {name=l342 sig_type=std_logic lab=row_en_b}
-C {lab_pin.sym} 120 3030 0 0 {name=l343 sig_type=std_logic lab=nk}
-C {lab_pin.sym} 120 3000 0 0 {name=l344 sig_type=std_logic lab=vss}
-T {bus keeper switch, on while row_en is low} 140 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 3000 0 0 {name=MK l=34.5u w=30u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 2970 0 0 {name=l345 sig_type=std_logic lab=nk}
-C {lab_pin.sym} 340 3000 0 0 {name=l346 sig_type=std_logic lab=vdac}
-C {lab_pin.sym} 380 3030 0 0 {name=l347 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 3000 0 0 {name=l348 sig_type=std_logic lab=vss}
-T {60 DAC units, about 100 nA: holds the column bus near VBOL during the read, so the next row starts without a bus transient} 400 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 3000 0 0 {name=MDUMP l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2970 0 0 {name=l349 sig_type=std_logic lab=nbd}
 C {lab_pin.sym} 600 3000 0 0 {name=l350 sig_type=std_logic lab=row_en_b}
