@@ -54,11 +54,13 @@ Vtrim4_b trim4_b vss 0
 Vprobe x_amp x dc 0 ac 1
 Ldc vc x 1e3
 
-* The operating point comes from a 20 ms pseudo-transient from rest: gmin and
-* source stepping fail on the whole channel at slow_cold.
+* gmin and source stepping fail on the whole channel at slow_cold, so a 20 ms
+* pseudo-transient from rest follows them; the default 10 us one leaves vcm's
+* 3.3 ms filter unsettled. The stepping comes first because an amplifier
+* that oscillates never settles in a pseudo-transient.
 .control
 set num_threads=1
-optran 0 0 0 50u 20m 0
+optran 1 1 1 50u 20m 0
 ac dec 40 1m 1g
 let loop = -v(x)/v(x_amp)
 let loop_db = db(loop)

@@ -7,7 +7,7 @@ either side of mid-scale.
 import sys
 
 from .figures import FigureError
-from .gain import CHARGES_PC, conversion, output_for
+from .gain import GAIN_CODE, measure, output_for
 from .tester import Tester, TesterError, environment
 
 POINTS = 7
@@ -47,14 +47,14 @@ def main():
     env = environment()
     tester = Tester(env)
     vdd, temp = env["vdd"], env["temp"]
-    pair = {charge: output_for(tester, vdd, temp, charge) for charge in CHARGES_PC}
-    samples = [(charge, output_for(tester, vdd, temp, charge)) for charge in charges(conversion(pair))]
+    gain = measure(tester, vdd, temp, GAIN_CODE)
+    samples = [(charge, output_for(tester, vdd, temp, charge)) for charge in charges(gain)]
     for index, (charge, output) in enumerate(samples):
         print(f"point{index}_mv = {1e3 * output:.2f}")
-    inl, span, gain = linearity(samples)
+    inl, span, fit_gain = linearity(samples)
     print(f"inl_pct = {inl:.4f}")
     print(f"span_v = {span:.4f}")
-    print(f"fit_gain_v_per_pc = {gain:.4f}")
+    print(f"fit_gain_v_per_pc = {fit_gain:.4f}")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,8 @@ MAX_STEP = 0.5e-6
 # whole channel at some corners, and the default 10 us pseudo-transient leaves
 # vcm's 3.3 ms filter unsettled.
 OPERATING_POINTS = ("optran 1 1 1 100n 10u 0", "optran 0 0 0 10u 20m 100u",
-                    "optran 1 1 1 1u 20m 0")
+                    "optran 1 1 1 1u 20m 0", "optran 0 0 0 50u 20m 0",
+                    "optran 0 0 0 100u 40m 2m")
 
 
 class TesterError(RuntimeError):

@@ -155,6 +155,17 @@ CPU time
   alone accounted for 1770 of them (about 90 per cycle); without it the
   sequencer and bridges took 855. The clock now enters the bridge from its
   1 kohm source resistance and a 10 fF pin load.
+- One whole-channel line with the sequencer in the loop costs about 110 s:
+  the scene bench (four lines, 985 us, 0.5 us maximum step) took 7 min
+  13 s at typical, with seven other simulations sharing the 8 cores.
+- A tester line (150 us, bench sources through kit buffers, no clock)
+  costs 12 to 15 s when ngspice's default operating point holds, and up to
+  about 70 s when the pseudo-transient fallbacks are needed.
+- The whole of ``.ci/run`` took 12 min 54 s on 8 cores (74 min of CPU).
+  The six pedestal samples, which run in parallel and spend most of their
+  time in the operating-point fallbacks of the lines at 0 and 50 C, take
+  most of it; the scene bench takes about 7 min, the three inl runs 2 to
+  3 min each, and the netd, loop and gain runs under 2 min each.
 
 Recorded attempts at missed rows
 --------------------------------
