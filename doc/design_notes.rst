@@ -161,7 +161,7 @@ CPU time
 - A tester line (150 us, bench sources through kit buffers, no clock)
   costs 12 to 15 s when ngspice's default operating point holds, and up to
   about 70 s when the pseudo-transient fallbacks are needed.
-- The whole of ``.ci/run`` took 12 min 54 s on 8 cores (74 min of CPU).
+- The whole of ``.ci/run`` took 16 min 11 s on 8 cores (99 min of CPU).
   The six pedestal samples, which run in parallel and spend most of their
   time in the operating-point fallbacks of the lines at 0 and 50 C, take
   most of it; the scene bench takes about 7 min, the three inl runs 2 to
@@ -194,3 +194,14 @@ mismatch samples, R0 at -20 %, bolometers mismatched by +3 % and -3 %):
    more conditions; the conditions that ran gave -1 to -247 mV and one
    +103 mV (sample 3, +3 %, 2.7 V, 50 C). The row stays open because five of
    its six samples give no figure, not because a measured figure misses.
+4. With five operating-point settings tried in turn (the whole run of
+   ``.ci/run`` whose figures the README gives): every sample trimmed at
+   25 C (codes 5 to 7 and 24 to 26, pedestal before trim -279 to +245 mV),
+   but no sample completed all eight conditions. Lines that held gave 0 to
+   +17 mV at 0 C and -248 mV at 3.6 V, 50 C (sample 2, -3 %). Lines that
+   needed the pseudo-transient fallbacks scatter (-186 mV at 3.6 V, 0 C and
+   +164 mV at 2.7 V, 50 C, where the other samples read under 20 mV and
+   about -60 to -110 mV), so they are not trusted. The next step is in the
+   operating point itself: a start-up and a vcm filter that let ngspice's
+   own stepping converge at 0 and 50 C with mismatch, instead of more
+   fallbacks.

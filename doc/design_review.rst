@@ -25,8 +25,8 @@ Findings
      - Cint = C0 (0.895 + 0.03 code) with three binary cap_cmim segments and a
        test input for two known charges. C0 = 2.00 pF because the follower's
        gain is 0.999.
-     - ``gain`` bench at every corner (code fixed at 3 for now; the production
-       gain trim is open)
+     - ``gain`` bench at every corner: the production routine picks the code at
+       25 C and 3.3 V, then the gain is measured at the corner
    * - One blind bolometer pulsed every line runs 0.43 K hot at 25 C and 1.9 K
        at 50 C, a pedestal beyond -1 V.
      - serious
@@ -56,12 +56,13 @@ Findings
      - serious
      - Static control sources; netd takes the current noise at x with x held
        and the CTIA left out, weighted by T sinc^2; loop breaks the loop at
-       the amplifier's gate with a 1 GH bench inductor across Cint.
+       the amplifier's gate with a 1 kH bench inductor across Cint.
      - ``netd`` and ``loop`` benches, ``tests/test_noise.py``
    * - A 35 C scene at fast_hot sits about 0.8 V below mid-scale.
      - serious
      - No low-gain mode yet. The netd bench prints where a 35 C scene lands
-       and fails when it leaves the output window. Open.
+       (-685 mV at fast_hot) and fails when it leaves the output window.
+       Open.
      - ``netd`` bench at fast_hot
    * - 3.6 V across hv gates, above the 3.3 V rating at 27 C.
      - serious
@@ -105,7 +106,7 @@ Findings
    * - VCM noise reaches the held output at unity gain and was left out of
        NETD.
      - serious
-     - vcm gets a two-pole filter (42 uV rms at typical); netd runs .noise
+     - vcm gets a two-pole filter (35.7 uV rms at typical, netd bench); netd runs .noise
        with bias_gen connected and adds amplifier, vcm and follower noise at
        the output.
      - ``netd`` bench (``noise_amplifier_uv``, ``noise_vcm_uv``)

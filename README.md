@@ -26,7 +26,36 @@ sequencer and the low side of the level shifters run on vlogic = 1.2 V.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` (`signoff run` whole on
+`signoff/dawnreadout.toml`) at the commit that added this table, on the
+schematic (xschem netlists with the kit's junction areas and estimated wire
+loads), with no layout extracted. Its verdict was SIGNOFF OPEN: everything
+that failed stands in `signoff/pending`.
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.4925 (code 4) | 0.5080 (code 0) | 0.5023 (code 7) | met |
+| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0091 | 0.0083 | 0.0053 | met |
+| output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.1001 | 1.1000 | 1.1000 | met |
+| netd, estimated from .noise (mK) | at most 100 | 43.0 | 95.1 | no figure | open |
+| phase_margin (deg) | at least 60 | 74.8 | 75.5 | 74.2 | met |
+| power at 3.3 V (uW) | at most 60 | 32.6 | | | met |
+| scene_span, 30 to 40 C (mV) | at least 130 | 165.4 | | | met |
+| scene_headroom (mV) | at least 0 | 284.3 | | | met |
+| pedestal after trim, six samples (mV) | +-250 | no figure | | | open |
+| trim_corners, contrast, startup, model, logic rows | | no bench | | | open |
+
+- The scene bench gives +50.3, +132.5 and +215.7 mV from mid-scale for the
+  30, 35 and 40 C scenes at typical.
+- At fast_hot a 35 C scene lies 685 mV below mid-scale, outside the output
+  window, so the netd bench gives no NETD there (35.9 mK at the shuttered
+  point). A low-gain mode for 50 C ambient is not built.
+- The pedestal bench trims every sample at 25 C (codes 5 to 7 and 24 to 26
+  for the bolometers mismatched by +3 % and -3 %), but its lines at 0 and
+  50 C lose their operating point in every sample of this run. The design
+  notes keep the figures that were measured.
+- The planted fault (the CTIA's Miller capacitor left out) drops the phase
+  margin to 0.4 to 16.5 degrees and is caught.
 
 ## Ports
 
