@@ -26,10 +26,10 @@ sequencer and the low side of the level shifters run on vlogic = 1.2 V.
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`signoff run` whole on
-`signoff/dawnreadout.toml`) at the commit that added this table, on the
-schematic (xschem netlists with the kit's junction areas and estimated wire
-loads), with no layout extracted. Its verdict was SIGNOFF OPEN: everything
+The figures below come from one run of `.ci/run` at commit aa11646
+(`signoff run` whole on `signoff/dawnreadout.toml`), on the schematic
+(xschem netlists with the kit's junction areas and estimated wire loads),
+with no layout extracted. Its verdict was SIGNOFF OPEN: everything
 that failed stands in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
