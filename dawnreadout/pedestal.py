@@ -24,8 +24,9 @@ def run_case(tester, mismatch, tag):
     """Trim one mismatch case, then read the pedestal at every condition.
 
     Figures are printed as they are made, so a condition that fails later
-    still leaves the ones before it. Returns the pedestals after trim, by
-    condition, and the conditions that failed.
+    still leaves the ones before it. Returns the pedestal at the centre code
+    before trim, the pedestals after trim by condition, and the conditions
+    that failed.
     """
     tester.set_params(r0_active=R0_LOW, r0_blind=R0_LOW,
                       rfactor_active=1 + mismatch, rfactor_blind=1.0)
