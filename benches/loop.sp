@@ -7,7 +7,7 @@ Vss vss 0 0
 * CHANNEL
 Xbias vdd vss vcm ib_ctia ib_sh ib_inj bias_gen
 Xinj vdd vss ib_inj x col blind row_en row_en_b trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b injection
-Xctia vdd vss ib_ctia vcm x x_amp vc test test_en test_en_b rst rst_b gain0 gain1 gain2 gain0_b gain1_b gain2_b ctia
+Xctia vdd vss ib_ctia vcm x x_amp vc test test_en test_en_b rst rst_b gain0 gain1 gain2 gain0_b gain1_b gain2_b range range_b ctia
 Xsh vdd vss ib_sh vc out sample sample_b sample_hold
 
 * BOLOMETERS AND LOADS
@@ -34,6 +34,8 @@ Vgain1 gain1 vss {vdd}
 Vgain1_b gain1_b vss 0
 Vgain2 gain2 vss 0
 Vgain2_b gain2_b vss {vdd}
+Vrange range vss 0
+Vrange_b range_b vss {vdd}
 Vtrim0 trim0 vss 0
 Vtrim0_b trim0_b vss {vdd}
 Vtrim1 trim1 vss 0

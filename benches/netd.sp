@@ -35,7 +35,7 @@ xblind_a vdd blind_a low blind_element gpin={gpin}
 xbias_b vdd 0 vcm_b ib_ctia_b ib_sh_b ib_inj_b bias_gen
 vload_inj_b vdd ib_inj_b 0.8
 xctia_b vdd 0 ib_ctia_b vcm_b x_b x_b vc_b test_b low high low high
-+ high high low low low high
++ high high low low low high low high
 + ctia
 cx_b x_b 0 0.3p
 ldc_b x_b vc_b 1e9

@@ -37,7 +37,7 @@ xsequencer vlogic 0 clk rst_n ref_read frame_start row_en ctia_rst sample line_d
 + sequencer_drive vhigh={vlogic}
 
 * STATIC CODES
-* test_en low, trim code 16, gain code 3
+* test_en low, trim code 16, gain code 3, high gain
 vlow low_src 0 0
 vhigh high_src 0 {vlogic}
 xdrive_test_en vlogic 0 low_src test_en control_drive
@@ -49,10 +49,11 @@ xdrive_trim4 vlogic 0 high_src trim4 control_drive
 xdrive_gain0 vlogic 0 high_src gain0 control_drive
 xdrive_gain1 vlogic 0 high_src gain1 control_drive
 xdrive_gain2 vlogic 0 low_src gain2 control_drive
+xdrive_range vlogic 0 low_src range control_drive
 
 * CHANNEL
 xchannel vdd 0 vlogic col blind test out row_en ctia_rst sample test_en
-+ trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 channel
++ trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 range channel
 ctest test 0 30f
 cload out 0 2p
 

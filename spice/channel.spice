@@ -2,7 +2,7 @@
 * One column readout channel. Control inputs are 1.2 V logic; every one is
 * shifted to vdd by its own level shifter.
 .subckt channel vdd vss vlogic col blind test out
-+ row_en ctia_rst sample test_en trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2
++ row_en ctia_rst sample test_en trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 range
 
 * BIAS
 xbias vdd vss vcm ib_ctia ib_sh ib_inj bias_gen
@@ -14,7 +14,7 @@ xinjection vdd vss ib_inj x col blind row_en_h row_en_hb
 
 * CTIA
 xctia vdd vss ib_ctia vcm x x vc test test_en_h test_en_hb ctia_rst_h ctia_rst_hb
-+ gain0_h gain1_h gain2_h gain0_hb gain1_hb gain2_hb
++ gain0_h gain1_h gain2_h gain0_hb gain1_hb gain2_hb range_h range_hb
 + ctia
 
 * SAMPLE AND HOLD
@@ -33,6 +33,7 @@ xls_trim4 vdd vss vlogic trim4 trim4_h trim4_hb level_shifter
 xls_gain0 vdd vss vlogic gain0 gain0_h gain0_hb level_shifter
 xls_gain1 vdd vss vlogic gain1 gain1_h gain1_hb level_shifter
 xls_gain2 vdd vss vlogic gain2 gain2_h gain2_hb level_shifter
+xls_range vdd vss vlogic range range_h range_hb level_shifter
 
 * ESTIMATED WIRE LOADS
 * Routing estimates for the floorplan of the core, before extraction.

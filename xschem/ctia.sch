@@ -22,6 +22,8 @@ C {ipin.sym} -200 560 0 0 {name=p15 lab=gain2}
 C {ipin.sym} -200 600 0 0 {name=p16 lab=gain0_b}
 C {ipin.sym} -200 640 0 0 {name=p17 lab=gain1_b}
 C {ipin.sym} -200 680 0 0 {name=p18 lab=gain2_b}
+C {ipin.sym} -200 720 0 0 {name=p19 lab=range}
+C {ipin.sym} -200 760 0 0 {name=p20 lab=range_b}
 T {C0 = 2.00 pF. Cint = C0 (0.895 + 0.03 code). Each cap_cmim is a square whose side solves 1.5 fF/um2 times area plus 0.04 fF/um times perimeter for its share of C0, so the segment ratios hold at every cap corner.} -200 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MREF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l19 sig_type=std_logic lab=ib_ctia}

@@ -2,6 +2,8 @@
 * Thermal node in kelvin above ambient (1 V = 1 K, 1 A = 1 W). Ambient is the
 * circuit temperature. The node starts at the mean heating of the element's own
 * pulse duty plus its scene, so every bench must start y at zero with .ic.
+* The absolute temperature is clamped to 200 to 400 K, so that no Newton step
+* can take the exponential of R(T) to an overflow.
 .subckt bolometer p n
 + r0=8e6 rfactor=1 ea=0.421 g=1e-7 cth=1e-9
 + duty=0 vnom=0.8 kscene=0 tscene=25 dtstep=0 gpin=0
@@ -12,10 +14,10 @@ bstart s0 0 v = {duty}*{vnom}*{vnom}/({r0}*{rfactor}*exp({ea}/8.617333e-5*(1/(te
 rs0 s0 0 1e6 noisy=0
 
 * electrical
-bres p n i = v(p,n)/({r0}*{rfactor}*exp({ea}/8.617333e-5*(1/(temper+273.15+v(s0)+v(y)+{dtstep})-1/298.15)))
+bres p n i = v(p,n)/({r0}*{rfactor}*exp({ea}/8.617333e-5*(1/(min(max(temper+273.15+v(s0)+v(y)+{dtstep},200),400))-1/298.15)))
 
 * thermal
-bheat 0 y i = v(p,n)*v(p,n)/({r0}*{rfactor}*exp({ea}/8.617333e-5*(1/(temper+273.15+v(s0)+v(y)+{dtstep})-1/298.15)))
+bheat 0 y i = v(p,n)*v(p,n)/({r0}*{rfactor}*exp({ea}/8.617333e-5*(1/(min(max(temper+273.15+v(s0)+v(y)+{dtstep},200),400))-1/298.15)))
 + + {kscene}*5.670374e-8*(pwr({tscene}+273.15,4)-pwr(temper+273.15,4))
 + - {g}*(v(s0)+v(y))
 cth y 0 {cth}
@@ -26,7 +28,7 @@ rpin y 0 {1/max({gpin},1e-30)} noisy=0
 * whose value depends on temper.
 rjohnson nj 0 {r0*rfactor}
 vjohnson nj 0 0
-bjohnson p n i = i(vjohnson)*exp(-0.5*{ea}/8.617333e-5*(1/(temper+273.15+v(s0)+v(y)+{dtstep})-1/298.15))
+bjohnson p n i = i(vjohnson)*exp(-0.5*{ea}/8.617333e-5*(1/(min(max(temper+273.15+v(s0)+v(y)+{dtstep},200),400))-1/298.15))
 .ends bolometer
 
 * ARRAY PIXEL

@@ -4,7 +4,7 @@
 * the reset opens at 10 us, the S/H samples the integrated level from 134 to
 * 140 us, and the reset closes again at 142 us. The edges follow the
 * sequencer's cycle boundaries.
-.param trim_code=16 gain_code=3 r0_active=8e6 r0_blind=8e6 rfactor_active=1 rfactor_blind=1
+.param trim_code=16 gain_code=3 range_code=0 r0_active=8e6 r0_blind=8e6 rfactor_active=1 rfactor_blind=1
 + tscene=25 kscene=0 test_step=0 test_cap=0 test_on=0
 
 * SUPPLIES
@@ -28,6 +28,7 @@ vtrim4 trim4_src 0 {vlogic*(floor(trim_code/16)-2*floor(trim_code/32))}
 vgain0 gain0_src 0 {vlogic*(floor(gain_code/1)-2*floor(gain_code/2))}
 vgain1 gain1_src 0 {vlogic*(floor(gain_code/2)-2*floor(gain_code/4))}
 vgain2 gain2_src 0 {vlogic*(floor(gain_code/4)-2*floor(gain_code/8))}
+vrange0 range0_src 0 {vlogic*range_code}
 
 * KIT BUFFERS
 xdrive_row_en vlogic 0 row_en_src row_en control_drive
@@ -42,10 +43,11 @@ xdrive_trim4 vlogic 0 trim4_src trim4 control_drive
 xdrive_gain0 vlogic 0 gain0_src gain0 control_drive
 xdrive_gain1 vlogic 0 gain1_src gain1 control_drive
 xdrive_gain2 vlogic 0 gain2_src gain2 control_drive
+xdrive_range vlogic 0 range0_src range control_drive
 
 * CHANNEL
 xchannel vdd 0 vlogic col blind test out row_en ctia_rst sample test_en
-+ trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 channel
++ trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 range channel
 
 * ARRAY
 * The row driver is one more level shifter, so the pixel switch sees the
