@@ -92,13 +92,17 @@ class Tester:
             level = self.env["vlogic"] if code >> bit & 1 else 0.0
             self.spice.command(f"alter v{prefix}{bit} dc={level!r}")
 
-    def line(self, vdd, temp, trim, gain):
-        """Run one tester line; return (mid-scale, integrated level) of out in volts."""
+    def line(self, vdd, temp, trim, gain, range_mode=0):
+        """Run one tester line; return (mid-scale, integrated level) of out in volts.
+
+        range_mode 1 selects the low-gain mode.
+        """
         self.spice.command(f"option temp={temp!r}")
         self.spice.command(f"alter vdd dc={vdd!r}")
         self.spice.command(f"alter vdd_bench dc={vdd!r}")
         self.set_code("trim", trim, 5)
         self.set_code("gain", gain, 3)
+        self.set_code("range", range_mode, 1)
         failures = []
         for setting in OPERATING_POINTS:
             self.spice.command(setting)
