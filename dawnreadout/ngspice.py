@@ -29,7 +29,7 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 # ngspice prints these for faults that still return 0 from a command
 _FAULT_STARTS = ("error", "fatal")
 _FAULT_WORDS = ("timestep too small", "simulation(s) aborted", "could not find", "no such vector",
-                "not a valid", "unable to find definition")
+                "not a valid", "unable to find definition", "transient op started")
 
 
 def _faults(lines):

@@ -1,4 +1,5 @@
 """Tester lines of the channel in one libngspice session."""
+import math
 import os
 
 from .ngspice import Session, SpiceError
@@ -15,14 +16,22 @@ INTEGRATED_READ = 150e-6
 STOP = 150e-6
 MAX_STEP = 0.5e-6
 
+# optran with zero time leaves gmin and source stepping on and switches off
+# ngspice's pseudo-transient fallback, so a failed operating point stops the
+# line instead of starting it from an unsettled state. reset restores the
+# default, so it follows every reset.
+NO_PSEUDO_TRANSIENT = "optran 1 1 1 0 0 0"
 
-# Ways to the operating point, tried in turn until the bias is up: ngspice's
-# default, then 20 ms pseudo-transients. gmin and source stepping fail on the
-# whole channel at some corners, and the default 10 us pseudo-transient leaves
-# vcm's 3.3 ms filter unsettled.
-OPERATING_POINTS = ("optran 1 1 1 100n 10u 0", "optran 0 0 0 10u 20m 100u",
-                    "optran 1 1 1 1u 20m 0", "optran 0 0 0 50u 20m 0",
-                    "optran 0 0 0 100u 40m 2m")
+# START CHECK
+BIAS_CURRENT = "@n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids]"
+THERMAL_NODES = ("v(xpixel.xbolo.y)", "v(xblind.xbolo.y)")
+HOLD_NODE = "v(xchannel.xsample_hold.hold)"
+HOLD_START = 1.05           # V, the deck's .ic
+SUPPLY_TOLERANCE = 1e-3     # V
+BIAS_WINDOW = (50e-9, 2e-6) # A, bias_gen's core device over corners and mismatch
+THERMAL_TOLERANCE = 1e-6    # K
+HOLD_TOLERANCE = 1e-3       # V
+SAVED = ("v(out)", "v(vdd)", "v(vlogic)", BIAS_CURRENT, HOLD_NODE) + THERMAL_NODES
 
 
 class TesterError(RuntimeError):
@@ -72,6 +81,7 @@ class Tester:
         self.env = env
         self.spice = Session(os.path.join(env["dir"], "ngspice.log"), OSDI)
         self.spice.load(deck(env["header"], env["netlist"]))
+        self.spice.command("save " + " ".join(SAVED))
         self.params = {}
         self.temp = env["temp"]
         self.vdd = env["vdd"]
@@ -80,9 +90,9 @@ class Tester:
         changed = {k: v for k, v in params.items() if self.params.get(k) != v}
         if not changed:
             return
+        # alterparam takes effect at the reset that begins the next line
         for name, value in changed.items():
             self.spice.command(f"alterparam {name}={value!r}")
-        self.spice.command("reset")
         self.params.update(changed)
 
     def set_code(self, prefix, code, bits):
@@ -95,29 +105,60 @@ class Tester:
     def line(self, vdd, temp, trim, gain, range_mode=0):
         """Run one tester line; return (mid-scale, integrated level) of out in volts.
 
-        range_mode 1 selects the low-gain mode.
+        range_mode 1 selects the low-gain mode. The line starts from its own
+        DC operating point, which is refused unless it is the start the
+        tester set.
         """
+        self.spice.command("reset")
+        self.spice.command(NO_PSEUDO_TRANSIENT)
         self.spice.command(f"option temp={temp!r}")
         self.spice.command(f"alter vdd dc={vdd!r}")
         self.spice.command(f"alter vdd_bench dc={vdd!r}")
         self.set_code("trim", trim, 5)
         self.set_code("gain", gain, 3)
         self.set_code("range", range_mode, 1)
-        failures = []
-        for setting in OPERATING_POINTS:
-            self.spice.command(setting)
-            try:
-                self.spice.command(f"tran 0.1u {STOP!r} 0 {MAX_STEP!r}")
-            except SpiceError as error:
-                failures.append(str(error))
-                continue
-            # a lost operating point leaves bias_gen in its zero-current state
-            vcm = self.spice.value_at("v(xchannel.vcm)", 0.0)
-            if 0.5 < vcm < 1.6:
-                return (self.spice.value_at("v(out)", MID_SCALE_READ),
-                        self.spice.value_at("v(out)", INTEGRATED_READ))
-            failures.append(f"vcm is {vcm:.3f} V at the start with '{setting}'")
-        raise TesterError(f"line at {vdd} V, {temp} C, trim {trim} failed: " + " | ".join(failures))
+        where = f"line at {vdd} V, {temp} C, trim {trim}, gain {gain}, range {range_mode}"
+        try:
+            self.spice.command(f"tran 0.1u {STOP!r} 0 {MAX_STEP!r}")
+            start = {name: self.spice.vector(name)[0] for name in SAVED}
+        except SpiceError as error:
+            raise TesterError(f"{where}: {error}") from None
+        problems = check_start(start, vdd, self.env["vlogic"])
+        if problems:
+            raise TesterError(f"{where}: start refused: " + "; ".join(problems))
+        return (self.spice.value_at("v(out)", MID_SCALE_READ),
+                self.spice.value_at("v(out)", INTEGRATED_READ))
+
+
+def check_start(start, vdd, vlogic):
+    """Reasons why a line's values at t = 0 are not the start that the tester set.
+
+    start maps each vector of SAVED to its value at t = 0. An empty list
+    means the start is accepted.
+    """
+    problems = []
+    missing = [name for name in SAVED if name not in start]
+    if missing:
+        return ["no value for " + ", ".join(missing)]
+    for name, value in start.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            problems.append(f"{name} is not a number ({value!r})")
+    if problems:
+        return problems
+
+    for name, expected in (("v(vdd)", vdd), ("v(vlogic)", vlogic)):
+        if abs(start[name] - expected) > SUPPLY_TOLERANCE:
+            problems.append(f"{name} is {start[name]:.4f} V, set to {expected} V")
+    low, high = BIAS_WINDOW
+    if not low <= start[BIAS_CURRENT] <= high:
+        problems.append(f"bias current is {start[BIAS_CURRENT]:.3e} A, "
+                        f"outside {low:.0e} to {high:.0e} A")
+    for name in THERMAL_NODES:
+        if abs(start[name]) > THERMAL_TOLERANCE:
+            problems.append(f"{name} starts {start[name]:.3e} K from its set heating")
+    if abs(start[HOLD_NODE] - HOLD_START) > HOLD_TOLERANCE:
+        problems.append(f"hold node is {start[HOLD_NODE]:.4f} V, set to {HOLD_START} V")
+    return problems
 
 
 def worst(values):

@@ -35,3 +35,75 @@ def test_deck_orders_header_before_project_files(tmp_path):
     text = tester.deck(str(header), str(cells))
     assert text.index(".temp 25") < text.index(".subckt ctia") < text.index(".subckt channel")
     assert "$ROOT" not in text
+
+
+# START CHECK
+
+def good_start():
+    start = {name: 0.0 for name in tester.THERMAL_NODES}
+    start.update({"v(out)": 1.9, "v(vdd)": 2.7, "v(vlogic)": 1.08,
+                  tester.BIAS_CURRENT: 2.0e-7, tester.HOLD_NODE: 1.05})
+    return start
+
+
+def test_good_start_is_accepted():
+    assert tester.check_start(good_start(), 2.7, 1.08) == []
+
+
+def test_supply_not_as_set_is_refused():
+    start = good_start()
+    start["v(vdd)"] = 0.0
+    problems = tester.check_start(start, 2.7, 1.08)
+    assert len(problems) == 1 and "v(vdd)" in problems[0]
+    start = good_start()
+    start["v(vlogic)"] = 1.2
+    assert "v(vlogic)" in tester.check_start(start, 2.7, 1.08)[0]
+
+
+def test_supply_two_millivolts_off_is_refused():
+    start = good_start()
+    start["v(vdd)"] = 2.702
+    assert tester.check_start(start, 2.7, 1.08)
+
+
+def test_bias_off_or_runaway_is_refused():
+    for current in (1e-12, 0.0, -2e-7, 5e-6):
+        start = good_start()
+        start[tester.BIAS_CURRENT] = current
+        problems = tester.check_start(start, 2.7, 1.08)
+        assert len(problems) == 1 and "bias current" in problems[0]
+
+
+def test_thermal_node_off_its_start_is_refused():
+    for name in tester.THERMAL_NODES:
+        for offset in (1e-3, -1e-3):
+            start = good_start()
+            start[name] = offset
+            problems = tester.check_start(start, 2.7, 1.08)
+            assert len(problems) == 1 and name in problems[0]
+
+
+def test_hold_node_off_its_start_is_refused():
+    start = good_start()
+    start[tester.HOLD_NODE] = 0.0
+    problems = tester.check_start(start, 2.7, 1.08)
+    assert len(problems) == 1 and "hold node" in problems[0]
+
+
+def test_every_fault_is_reported():
+    start = good_start()
+    start["v(vdd)"] = 0.0
+    start[tester.BIAS_CURRENT] = 0.0
+    start[tester.HOLD_NODE] = 3.0
+    assert len(tester.check_start(start, 2.7, 1.08)) == 3
+
+
+def test_garbled_or_missing_vector_is_refused():
+    for garbled in (float("nan"), float("inf"), "1.05", None):
+        start = good_start()
+        start[tester.HOLD_NODE] = garbled
+        problems = tester.check_start(start, 2.7, 1.08)
+        assert problems and "not a number" in problems[0]
+    start = good_start()
+    del start[tester.BIAS_CURRENT]
+    assert "no value" in tester.check_start(start, 2.7, 1.08)[0]
