@@ -98,6 +98,33 @@ def integrated_voltage(frequency, voltage_density, low, high):
     return math.sqrt(_log_trapezoid([p[0] for p in points], [p[1] for p in points]))
 
 
+def density_at(frequency, density, f):
+    """One-sided density at f, on a power law between the spectrum's points."""
+    check_spectrum(frequency, density)
+    if not frequency[0] <= f <= frequency[-1]:
+        raise NoiseError(f"{f:g} Hz lies outside the spectrum")
+    return _density_at(frequency, density, f)
+
+
+def worst_ratio(frequency, density, reference, low, high):
+    """(largest sqrt(density / reference), its frequency) between 'low' and 'high'."""
+    check_spectrum(frequency, density)
+    if reference <= 0:
+        raise NoiseError("the reference density must be positive")
+    points = [(f, s) for f, s in zip(frequency, density) if low <= f <= high]
+    if len(points) < 2:
+        raise NoiseError(f"the spectrum has fewer than two points in {low:g} to {high:g} Hz")
+    f, s = max(points, key=lambda point: point[1])
+    return math.sqrt(s / reference), f
+
+
+def johnson_current(resistances, kelvin):
+    """One-sided current noise density (A^2/Hz) of resistors in parallel."""
+    if kelvin <= 0 or not resistances or any(r <= 0 for r in resistances):
+        raise NoiseError("Johnson noise needs positive resistances and temperature")
+    return sum(4 * BOLTZMANN * kelvin / r for r in resistances)
+
+
 def ktc(capacitance, kelvin):
     """rms voltage of kT/C."""
     if capacitance <= 0 or kelvin <= 0:

@@ -1,7 +1,10 @@
 """Production trim at 25 C and 3.3 V, then the pedestal over supply and temperature.
 
 Run by signoff as a command bench; prints its figures as 'name = value'.
+With --corner it reads the pedestal at the corner's own supply and
+temperature only (the trim bench); without, at 2.7 and 3.6 V and 0 and 50 C.
 """
+import argparse
 import sys
 
 from . import trim
@@ -13,20 +16,26 @@ CONDITIONS = [(2.7, 0.0), (2.7, 50.0), (3.6, 0.0), (3.6, 50.0)]
 R0_LOW = 0.8 * 8e6       # R0 at -20%
 MISMATCH = (+0.03, -0.03)
 GAIN_CODE = 3
+HIGH_GAIN_TOP = 35.0     # C, the highest ambient of the high-gain mode
+
+
+def range_for(temp):
+    """The gain mode of an ambient: 0 (high gain) up to 35 C, 1 (low gain) above."""
+    return 1 if temp > HIGH_GAIN_TOP else 0
 
 
 def pedestal_mv(tester, vdd, temp, code):
-    mid, level = tester.line(vdd, temp, code, GAIN_CODE)
+    mid, level = tester.line(vdd, temp, code, GAIN_CODE, range_for(temp))
     return 1e3 * (level - mid)
 
 
-def run_case(tester, mismatch, tag):
+def run_case(tester, mismatch, tag, conditions):
     """Trim one mismatch case, then read the pedestal at every condition.
 
     Figures are printed as they are made, so a condition that fails later
     still leaves the ones before it. Returns the pedestal at the centre code
-    before trim, the pedestals after trim by condition, and the conditions
-    that failed.
+    before trim and the pedestals after trim by condition. A line that
+    fails stops the case.
     """
     tester.set_params(r0_active=R0_LOW, r0_blind=R0_LOW,
                       rfactor_active=1 + mismatch, rfactor_blind=1.0)
@@ -34,34 +43,31 @@ def run_case(tester, mismatch, tag):
     print(f"trim_code_{tag} = {code}")
     print(f"pedestal_before_{tag}_mv = {measured[trim.CENTRE]:.2f}")
     print(f"pedestal_trimmed_{tag}_mv = {measured[code]:.2f}", flush=True)
-    after, failed = {}, []
-    for vdd, temp in CONDITIONS:
-        try:
-            after[(vdd, temp)] = pedestal_mv(tester, vdd, temp, code)
-        except TesterError as error:
-            print(f"pedestal bench: {tag} at {vdd} V, {temp} C: {error}", file=sys.stderr)
-            failed.append((vdd, temp))
-            continue
-        print(f"pedestal_{tag}_{int(vdd * 10)}dv_{int(temp)}c_mv = {after[(vdd, temp)]:.2f}", flush=True)
-    return measured[trim.CENTRE], after, failed
+    after = {}
+    for vdd, temp in conditions:
+        after[(vdd, temp)] = pedestal_mv(tester, vdd, temp, code)
+        print(f"pedestal_{tag}_{int(round(vdd * 10))}dv_{int(temp)}c_mv = {after[(vdd, temp)]:.2f}",
+              flush=True)
+    return measured[trim.CENTRE], after
 
 
-def main():
+def main(argv=None):
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--corner", action="store_true",
+                         help="read the pedestal at the corner's own supply and temperature only")
+    corner_only = options.parse_args(argv).corner
     env = environment()
+    conditions = [(env["vdd"], env["temp"])] if corner_only else CONDITIONS
+    for temp in sorted({temp for _, temp in conditions}):
+        print(f"range_{int(temp)}c = {range_for(temp)}")
     tester = Tester(env)
-    before, after, failed = [], [], []
+    before, after = [], []
     for mismatch in MISMATCH:
         tag = "plus" if mismatch > 0 else "minus"
-        centre, case_after, case_failed = run_case(tester, mismatch, tag)
+        centre, case_after = run_case(tester, mismatch, tag, conditions)
         before.append(centre)
         after.extend(case_after.values())
-        failed.extend(case_failed)
-
     print(f"pedestal_before_mv = {worst(before):.2f}")
-    if failed:
-        if after:
-            print(f"pedestal_measured_mv = {worst(after):.2f}")
-        raise TesterError(f"{len(failed)} of {len(failed) + len(after)} conditions gave no operating point")
     print(f"pedestal_mv = {worst(after):.2f}")
 
 

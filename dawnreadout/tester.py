@@ -31,7 +31,7 @@ SUPPLY_TOLERANCE = 1e-3     # V
 BIAS_WINDOW = (50e-9, 2e-6) # A, bias_gen's core device over corners and mismatch
 THERMAL_TOLERANCE = 1e-6    # K
 HOLD_TOLERANCE = 1e-3       # V
-SAVED = ("v(out)", "v(vdd)", "v(vlogic)", BIAS_CURRENT, HOLD_NODE) + THERMAL_NODES
+STARTS = ("v(vdd)", "v(vlogic)", BIAS_CURRENT, HOLD_NODE)
 
 
 class TesterError(RuntimeError):
@@ -62,12 +62,12 @@ def _read(path):
         return handle.read()
 
 
-def deck(header, netlist):
+def deck(header, netlist, bench="benches/lib/tester.spice"):
     """The tester deck: the corner's header and cells, then the project's levels above them."""
     parts = ["* tester line of the channel", _read(header), _read(netlist),
              f".include {STDCELL}"]
     for relative in ("spice/channel.spice", "benches/lib/bolometer.spice",
-                     "benches/lib/sequencer_drive.spice", "benches/lib/tester.spice"):
+                     "benches/lib/sequencer_drive.spice", bench):
         parts.append(_read(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
     parts.append(".options method=gear reltol=1e-4")
     parts.append(".end")
@@ -75,16 +75,18 @@ def deck(header, netlist):
 
 
 class Tester:
-    """Channel, one pixel and one blind element, stepped by alter and alterparam."""
+    """Channel, one pixel and one blind element, stepped by alter and alterparam.
 
-    def __init__(self, env):
+    Another bench deck with more elements names its thermal nodes.
+    """
+
+    def __init__(self, env, bench="benches/lib/tester.spice", thermal_nodes=THERMAL_NODES):
         self.env = env
+        self.thermal_nodes = tuple(thermal_nodes)
         self.spice = Session(os.path.join(env["dir"], "ngspice.log"), OSDI)
-        self.spice.load(deck(env["header"], env["netlist"]))
-        self.spice.command("save " + " ".join(SAVED))
+        self.spice.load(deck(env["header"], env["netlist"], bench))
+        self.spice.command("save v(out) " + " ".join(STARTS + self.thermal_nodes))
         self.params = {}
-        self.temp = env["temp"]
-        self.vdd = env["vdd"]
 
     def set_params(self, **params):
         changed = {k: v for k, v in params.items() if self.params.get(k) != v}
@@ -102,6 +104,25 @@ class Tester:
             level = self.env["vlogic"] if code >> bit & 1 else 0.0
             self.spice.command(f"alter v{prefix}{bit} dc={level!r}")
 
+    def begin(self, vdd, temp):
+        """Reset the circuit and set the line's temperature and supplies."""
+        self.spice.command("reset")
+        self.spice.command(NO_PSEUDO_TRANSIENT)
+        self.spice.command(f"option temp={temp!r}")
+        self.spice.command(f"alter vdd dc={vdd!r}")
+        self.spice.command(f"alter vdd_bench dc={vdd!r}")
+
+    def run(self, vdd, stop, where):
+        """Run the transient from its own DC operating point, refused unless it is the start set."""
+        try:
+            self.spice.command(f"tran 0.1u {stop!r} 0 {MAX_STEP!r}")
+            start = {name: self.spice.vector(name)[0] for name in STARTS + self.thermal_nodes}
+        except SpiceError as error:
+            raise TesterError(f"{where}: {error}") from None
+        problems = check_start(start, vdd, self.env["vlogic"], self.thermal_nodes)
+        if problems:
+            raise TesterError(f"{where}: start refused: " + "; ".join(problems))
+
     def line(self, vdd, temp, trim, gain, range_mode=0):
         """Run one tester line; return (mid-scale, integrated level) of out in volts.
 
@@ -109,35 +130,24 @@ class Tester:
         DC operating point, which is refused unless it is the start the
         tester set.
         """
-        self.spice.command("reset")
-        self.spice.command(NO_PSEUDO_TRANSIENT)
-        self.spice.command(f"option temp={temp!r}")
-        self.spice.command(f"alter vdd dc={vdd!r}")
-        self.spice.command(f"alter vdd_bench dc={vdd!r}")
+        self.begin(vdd, temp)
         self.set_code("trim", trim, 5)
         self.set_code("gain", gain, 3)
         self.set_code("range", range_mode, 1)
-        where = f"line at {vdd} V, {temp} C, trim {trim}, gain {gain}, range {range_mode}"
-        try:
-            self.spice.command(f"tran 0.1u {STOP!r} 0 {MAX_STEP!r}")
-            start = {name: self.spice.vector(name)[0] for name in SAVED}
-        except SpiceError as error:
-            raise TesterError(f"{where}: {error}") from None
-        problems = check_start(start, vdd, self.env["vlogic"])
-        if problems:
-            raise TesterError(f"{where}: start refused: " + "; ".join(problems))
+        self.run(vdd, STOP, f"line at {vdd} V, {temp} C, trim {trim}, gain {gain}, range {range_mode}")
         return (self.spice.value_at("v(out)", MID_SCALE_READ),
                 self.spice.value_at("v(out)", INTEGRATED_READ))
 
 
-def check_start(start, vdd, vlogic):
+def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES):
     """Reasons why a line's values at t = 0 are not the start that the tester set.
 
-    start maps each vector of SAVED to its value at t = 0. An empty list
-    means the start is accepted.
+    start maps the supplies, the bias current, the hold node and each
+    thermal node to its value at t = 0. An empty list means the start is
+    accepted.
     """
     problems = []
-    missing = [name for name in SAVED if name not in start]
+    missing = [name for name in STARTS + tuple(thermal_nodes) if name not in start]
     if missing:
         return ["no value for " + ", ".join(missing)]
     for name, value in start.items():
@@ -153,7 +163,7 @@ def check_start(start, vdd, vlogic):
     if not low <= start[BIAS_CURRENT] <= high:
         problems.append(f"bias current is {start[BIAS_CURRENT]:.3e} A, "
                         f"outside {low:.0e} to {high:.0e} A")
-    for name in THERMAL_NODES:
+    for name in thermal_nodes:
         if abs(start[name]) > THERMAL_TOLERANCE:
             problems.append(f"{name} starts {start[name]:.3e} K from its set heating")
     if abs(start[HOLD_NODE] - HOLD_START) > HOLD_TOLERANCE:

@@ -69,3 +69,32 @@ def test_empty_band_fails():
 def test_zero_responsivity_fails():
     with pytest.raises(noise.NoiseError):
         noise.netd({"a": 1e-6}, 0.0)
+
+
+def test_johnson_current_known_answer():
+    # two 8 Mohm resistors at 300 K: 2 x 4kT/R
+    density = noise.johnson_current([8e6, 8e6], 300.0)
+    assert density == pytest.approx(2 * 4 * 1.380649e-23 * 300 / 8e6)
+    assert noise.johnson_current([4e6], 300.0) == pytest.approx(density)
+
+
+def test_johnson_current_refuses_bad_input():
+    for resistances, kelvin in (([], 300.0), ([0.0], 300.0), ([8e6], 0.0)):
+        with pytest.raises(noise.NoiseError):
+            noise.johnson_current(resistances, kelvin)
+
+
+def test_worst_ratio_picks_the_peak_in_band_both_orders():
+    rising = [1e-27 * (1 + f / 1e3) ** 2 for f in FREQUENCY]
+    ratio, at = noise.worst_ratio(FREQUENCY, rising, 1e-27, 100, 8e3)
+    assert at == pytest.approx(8e3, rel=0.13) and ratio == pytest.approx(9.0, rel=0.15)
+    falling = [1e-27 * (1 + 1e3 / f) ** 2 for f in FREQUENCY]
+    ratio, at = noise.worst_ratio(FREQUENCY, falling, 1e-27, 100, 8e3)
+    assert at == pytest.approx(100, rel=0.13) and ratio == pytest.approx(11.0, rel=0.15)
+
+
+def test_density_at_on_a_power_law():
+    density = [1e-20 / f for f in FREQUENCY]
+    assert noise.density_at(FREQUENCY, density, 1234.0) == pytest.approx(1e-20 / 1234.0, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.density_at(FREQUENCY, density, 1e9)

@@ -1,0 +1,65 @@
+import pytest
+
+from dawnreadout import pairs, tester
+
+
+class FakeSpice:
+    """Held output of 1 V at each mid-scale read and 1 V + 10 mV x (line + 1) at each integrated read."""
+
+    def __init__(self, start):
+        self.start = start
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def vector(self, name):
+        return [self.start[name]]
+
+    def value_at(self, name, time):
+        line, offset = divmod(time, pairs.LINE)
+        if abs(offset - pairs.MID_SCALE_READ) < 1e-9:
+            return 1.0
+        if abs(offset - pairs.INTEGRATED_READ) < 1e-9:
+            return 1.0 + 0.01 * (line + 1)
+        raise AssertionError(f"read at {time} s, which is no read instant")
+
+
+def bench(start):
+    fake = object.__new__(pairs.Pairs)
+    fake.env = {"vlogic": 1.2}
+    fake.thermal_nodes = pairs.THERMAL_NODES
+    fake.params = {}
+    fake.spice = FakeSpice(start)
+    return fake
+
+
+def good_start():
+    start = {name: 0.0 for name in pairs.THERMAL_NODES}
+    start.update({"v(vdd)": 3.3, "v(vlogic)": 1.2, tester.BIAS_CURRENT: 2e-7, tester.HOLD_NODE: 1.05})
+    return start
+
+
+def test_three_lines_read_in_order():
+    assert bench(good_start()).lines(3.3, 25.0, 0, (5, 26, 5), pairs.THREE_LINES) == pytest.approx([10, 20, 30])
+
+
+def test_one_line():
+    assert bench(good_start()).lines(3.3, 25.0, 1, (26, 26, 26), pairs.ONE_LINE) == pytest.approx([10])
+
+
+def test_codes_and_mode_reach_the_deck():
+    start = good_start()
+    start["v(vdd)"] = 3.6
+    fake = bench(start)
+    fake.lines(3.6, 50.0, 1, (5, 26, 7), pairs.ONE_LINE)
+    said = " ".join(fake.spice.commands)
+    for expected in ("first=1", "code0=5", "code1=26", "code2=7", "range_code=1", "option temp=50.0"):
+        assert expected in said
+
+
+def test_thermal_node_of_the_second_pair_is_checked():
+    start = good_start()
+    start["v(xblind_b.xbolo.y)"] = 0.01
+    with pytest.raises(tester.TesterError, match="xblind_b"):
+        bench(start).lines(3.3, 25.0, 0, (16, 16, 16), pairs.ONE_LINE)
