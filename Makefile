@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias_gen injection ctia sample_hold level_shifter
+CELLS := bias_gen injection_core injection_bias ctia sample_hold level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/dawnreadout.toml
@@ -40,12 +40,19 @@ test: unit signoff
 scenes: build
 	signoff sim $(CONFIG) scene --corner typical
 
+# The tracking deck carries no models: typical models at 50 C are put in
+# front of it here, as signoff does for its own runs.
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 tracking: build/tracking/tracking.log
 	@grep " = " $<
 
-build/tracking/tracking.log: benches/tracking.sp
+build/tracking/tracking.log: benches/tracking.sp build/netlist/injection_core.spice
 	@mkdir -p $(@D)
-	cd build/tracking && ngspice -b ../../benches/tracking.sp > tracking.log
+	head -n 1 benches/tracking.sp > build/tracking/run.sp
+	printf '.lib $(MODELS)/models/cornerMOShv.lib mos_tt\n.lib $(MODELS)/models/cornerRES.lib res_typ\n.lib $(MODELS)/models/cornerCAP.lib cap_typ\n.temp 50\n.param vdd=3.3\n.include ../netlist/injection_core.spice\n' >> build/tracking/run.sp
+	tail -n +2 benches/tracking.sp >> build/tracking/run.sp
+	printf 'osdi $(MODELS)/osdi/psp103.osdi\nosdi $(MODELS)/osdi/r3_cmc.osdi\n' > build/tracking/.spiceinit
+	cd build/tracking && ngspice -b run.sp > tracking.log
 
 clean:
 	rm -rf build

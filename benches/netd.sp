@@ -15,13 +15,15 @@ vlow low 0 0
 
 * CURRENT NOISE AT X
 * Bolometers, common-gate devices, replicas and bias, with x held at the
-* amplifier's operating point. The CTIA and the reset switch are left out.
+* amplifier's operating point and the dump node held by its own follower,
+* as in the channel. The CTIA and the reset switch are left out.
 xbias_a vdd 0 vcm_a ib_ctia_a ib_sh_a ib_inj_a bias_gen
 vload_ctia_a vdd ib_ctia_a 0.8
 vload_sh_a vdd ib_sh_a 0.8
-xinjection_a vdd 0 ib_inj_a x_a col_a blind_a high low
+xinjection_bias_a vdd 0 ib_inj_a vcm_a vgar_a vga_a na_a vgbr_a vgb_a nb_a dump_a injection_bias
+xinjection_core_a vdd 0 x_a col_a blind_a dump_a vgar_a vga_a na_a vgbr_a vgb_a nb_a high low
 + low low low low high high high high high low
-+ injection
++ injection_core
 vx_a x_a 0 1.05 ac 1
 hx_a ix_a 0 vx_a 1
 xpixel_a col_a 0 high pixel gpin={gpin} dtstep={dtstep} kscene={kscene} tscene={tscene}

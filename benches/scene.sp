@@ -68,8 +68,8 @@ xaddress2 address2 address2_src vlogic_bench 0 sg13g2_buf_1
 xaddress3 address3 address3_src vlogic_bench 0 sg13g2_buf_1
 
 * ROW DRIVERS
-* A pixel's row switch follows row_en on its own line; the blind element is
-* selected for the whole line and the channel's blind enable gates it.
+* A pixel's row switch and a blind element's select both follow row_en on
+* their own line, so a blind element conducts only while row_en is high.
 xgate0 row0 row_en address0 vlogic_bench 0 sg13g2_and2_1
 xgate1 row1 row_en address1 vlogic_bench 0 sg13g2_and2_1
 xgate2 row2 row_en address2 vlogic_bench 0 sg13g2_and2_1
@@ -78,10 +78,10 @@ xrow0 vdd_bench 0 vlogic_bench row0 row_select0 row_select0_b level_shifter
 xrow1 vdd_bench 0 vlogic_bench row1 row_select1 row_select1_b level_shifter
 xrow2 vdd_bench 0 vlogic_bench row2 row_select2 row_select2_b level_shifter
 xrow3 vdd_bench 0 vlogic_bench row3 row_select3 row_select3_b level_shifter
-xbank0 vdd_bench 0 vlogic_bench address0 bank_select0 bank_select0_b level_shifter
-xbank1 vdd_bench 0 vlogic_bench address1 bank_select1 bank_select1_b level_shifter
-xbank2 vdd_bench 0 vlogic_bench address2 bank_select2 bank_select2_b level_shifter
-xbank3 vdd_bench 0 vlogic_bench address3 bank_select3 bank_select3_b level_shifter
+xbank0 vdd_bench 0 vlogic_bench row0 bank_select0 bank_select0_b level_shifter
+xbank1 vdd_bench 0 vlogic_bench row1 bank_select1 bank_select1_b level_shifter
+xbank2 vdd_bench 0 vlogic_bench row2 bank_select2 bank_select2_b level_shifter
+xbank3 vdd_bench 0 vlogic_bench row3 bank_select3 bank_select3_b level_shifter
 
 * COLUMN
 xpixel0 col 0 row_select0 pixel tscene=30
@@ -99,12 +99,12 @@ xblind3 vdd blind bank_select3_b blind_element
 * STARTING VALUES
 * Thermal nodes start at their mean heating. d_cosim starts its outputs at
 * zero, so at the operating point the reset is open, row_en is low and sample
-* is low: the summing node, the CTIA output, the column, MB's drain and the
-* hold node have no DC path until the first clock edge, and get starting values.
+* is low: the summing node, the CTIA output and the hold node have no DC path
+* until the first clock edge, and get starting values. The column and the
+* blind node are precharged from the replicas while row_en is low.
 .ic v(xpixel0.xbolo.y)=0 v(xpixel1.xbolo.y)=0 v(xpixel2.xbolo.y)=0 v(xpixel3.xbolo.y)=0
 + v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0 v(xblind3.xbolo.y)=0
-+ v(xchannel.xsample_hold.hold)=1.05 v(xchannel.x)=1.05 v(xchannel.vc)=1.05 v(col)=0.8
-+ v(xchannel.xinjection.nbd)=1.05
++ v(xchannel.xsample_hold.hold)=1.05 v(xchannel.x)=1.05 v(xchannel.vc)=1.05
 
 .control
 set num_threads=1

@@ -8,9 +8,10 @@
 xbias vdd vss vcm ib_ctia ib_sh ib_inj bias_gen
 
 * INJECTION
-xinjection vdd vss ib_inj x col blind row_en_h row_en_hb
+xinjection_bias vdd vss ib_inj vcm vgar vga na vgbr vgb nb dump injection_bias
+xinjection_core vdd vss x col blind dump vgar vga na vgbr vgb nb row_en_h row_en_hb
 + trim0_h trim1_h trim2_h trim3_h trim4_h trim0_hb trim1_hb trim2_hb trim3_hb trim4_hb
-+ injection
++ injection_core
 
 * CTIA
 xctia vdd vss ib_ctia vcm x x vc test test_en_h test_en_hb ctia_rst_h ctia_rst_hb

@@ -42,11 +42,12 @@ xbolo node vss bolometer r0={r0} rfactor={rfactor} duty={duty} kscene={kscene}
 
 * BLIND BANK ELEMENT
 * Select switch from the bank to the channel's blind port, matched in
-* on-resistance to the pixel's row switch. The selected element carries
-* current for its whole line, because MB's current is dumped during the read,
-* so its duty is 1/64.
+* on-resistance to the pixel's row switch. The array gates the select with
+* row_en, so an element conducts only while row_en is high. In a frame of 240
+* lines elements 0 to 47 serve four lines and the rest three, so the default
+* start is the heating of the hottest element, 4 x 0.54 / 240.
 .subckt blind_element vdd blind sel_b
-+ r0=8e6 rfactor=1 duty={1/64} gpin=0
++ r0=8e6 rfactor=1 duty={4*0.54/240} gpin=0
 xbolo vdd node bolometer r0={r0} rfactor={rfactor} duty={duty} gpin={gpin}
 xswitch blind sel_b node vdd sg13_hv_pmos w=24u l=0.5u ng=4 m=1
 .ends blind_element

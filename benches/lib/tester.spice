@@ -51,11 +51,12 @@ xchannel vdd 0 vlogic col blind test out row_en ctia_rst sample test_en
 
 * ARRAY
 * The row driver is one more level shifter, so the pixel switch sees the
-* same edges as the channel's own controls.
+* same edges as the channel's own controls. The bank's select is gated by
+* row_en in the same way.
 xrow_driver vdd_bench 0 vlogic row_en row_select row_select_b level_shifter
 xpixel col 0 row_select pixel r0={r0_active} rfactor={rfactor_active} kscene={kscene} tscene={tscene}
 cbus col 0 2p
-xblind vdd blind 0 blind_element r0={r0_blind} rfactor={rfactor_blind}
+xblind vdd blind row_select_b blind_element r0={r0_blind} rfactor={rfactor_blind}
 
 * TEST CHARGE
 * A bench capacitor stepped during integration puts exactly test_cap*test_step on x.
