@@ -25,13 +25,13 @@ C {lab_pin.sym} 480 150 0 0 {name=l3 sig_type=std_logic lab=prc}
 C {lab_pin.sym} 480 90 0 0 {name=l4 sig_type=std_logic lab=spr}
 C {lab_pin.sym} 440 120 0 0 {name=l5 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 480 120 0 0 {name=l6 sig_type=std_logic lab=spr}
-T {takes ib_inj, n-well at its source} 500 160 0 0 0.2 0.2 {}
+T {takes ib_inj, equal to MPQA, n-well at its source} 500 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 120 0 0 {name=MPRC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 150 0 0 {name=l7 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 840 90 0 0 {name=l8 sig_type=std_logic lab=prc}
 C {lab_pin.sym} 800 120 0 0 {name=l9 sig_type=std_logic lab=ib_inj}
 C {lab_pin.sym} 840 120 0 0 {name=l10 sig_type=std_logic lab=prc}
-T {own n-well} 860 160 0 0 0.2 0.2 {}
+T {cascode equal to MPQAC, own n-well} 860 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1180 120 0 0 {name=RLP w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1180 90 0 0 {name=l11 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 1180 150 0 0 {name=l12 sig_type=std_logic lab=ib_inj}
@@ -63,16 +63,19 @@ T {cascodes in own n-wells} 500 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 820 360 0 0 {name=RQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 820 330 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 390 0 0 {name=l28 sig_type=std_logic lab=sqb}
+T {equal to RQA} 860 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 360 0 0 {name=MPQB l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 390 0 0 {name=l29 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1200 330 0 0 {name=l30 sig_type=std_logic lab=sqb}
 C {lab_pin.sym} 1160 360 0 0 {name=l31 sig_type=std_logic lab=vprf}
 C {lab_pin.sym} 1200 360 0 0 {name=l32 sig_type=std_logic lab=sqb}
+T {equal to MPQA} 1220 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 360 0 0 {name=MPQBC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 390 0 0 {name=l33 sig_type=std_logic lab=vndc}
 C {lab_pin.sym} 1560 330 0 0 {name=l34 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1520 360 0 0 {name=l35 sig_type=std_logic lab=ib_inj}
 C {lab_pin.sym} 1560 360 0 0 {name=l36 sig_type=std_logic lab=qb}
+T {equal to MPQAC} 1580 400 0 0 0.2 0.2 {}
 T {BLIND REPLICA SINK} 40 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 100 720 0 0 {name=RLN w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 100 690 0 0 {name=l37 sig_type=std_logic lab=vndc}
@@ -83,6 +86,7 @@ C {lab_pin.sym} 480 690 0 0 {name=l39 sig_type=std_logic lab=vnd}
 C {lab_pin.sym} 480 750 0 0 {name=l40 sig_type=std_logic lab=mdc}
 C {lab_pin.sym} 440 720 0 0 {name=l41 sig_type=std_logic lab=vndc}
 C {lab_pin.sym} 480 720 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {cascode, small: only holds the drain of MND} 500 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 720 0 0 {name=MND l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 690 0 0 {name=l43 sig_type=std_logic lab=mdc}
 C {lab_pin.sym} 840 750 0 0 {name=l44 sig_type=std_logic lab=snd}
@@ -102,11 +106,13 @@ T {sink for the blind replica} 1580 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1900 720 0 0 {name=RNQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1900 690 0 0 {name=l53 sig_type=std_logic lab=snq}
 C {lab_pin.sym} 1900 750 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {equal to RND} 1940 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 720 0 0 {name=MNQBC l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 690 0 0 {name=l55 sig_type=std_logic lab=vgbr}
 C {lab_pin.sym} 2280 750 0 0 {name=l56 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 2240 720 0 0 {name=l57 sig_type=std_logic lab=vndc}
 C {lab_pin.sym} 2280 720 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {cascode, as MNDC} 2300 760 0 0 0.2 0.2 {}
 T {REPLICA RESISTORS} 40 980 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 100 1080 0 0 {name=RA w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 100 1050 0 0 {name=l59 sig_type=std_logic lab=na}
@@ -143,29 +149,31 @@ C {lab_pin.sym} 480 1830 0 0 {name=l73 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 480 1770 0 0 {name=l74 sig_type=std_logic lab=spt}
 C {lab_pin.sym} 440 1800 0 0 {name=l75 sig_type=std_logic lab=vprf}
 C {lab_pin.sym} 480 1800 0 0 {name=l76 sig_type=std_logic lab=spt}
-T {tail, 0.1 uA} 500 1840 0 0 0.2 0.2 {}
+T {tail, a fifth of MPQA: 0.1 uA} 500 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 1800 0 0 {name=MI1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 1830 0 0 {name=l77 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 840 1770 0 0 {name=l78 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 800 1800 0 0 {name=l79 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 840 1800 0 0 {name=l80 sig_type=std_logic lab=tail}
-T {input pair, n-well on tail} 860 1840 0 0 0.2 0.2 {}
+T {input pair, n-well on tail, 40 um2 a side} 860 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 1800 0 0 {name=MI2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 1830 0 0 {name=l81 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1200 1770 0 0 {name=l82 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1160 1800 0 0 {name=l83 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1200 1800 0 0 {name=l84 sig_type=std_logic lab=tail}
+T {40 um2 a side: offset about 1 mV} 1220 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 1800 0 0 {name=MN1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1770 0 0 {name=l85 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1560 1830 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1800 0 0 {name=l87 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1560 1800 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {mirror load} 1580 1840 0 0 0.2 0.2 {}
+T {mirror load, 40 um2 for offset} 1580 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1800 0 0 {name=MN2 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1770 0 0 {name=l89 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1920 1830 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 1800 0 0 {name=l91 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1920 1800 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {sinks or sources the dumped current, up to the 0.1 uA tail} 1940 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2260 1800 0 0 {name=CDUMP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 2260 1770 0 0 {name=l93 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 2260 1830 0 0 {name=l94 sig_type=std_logic lab=vss}

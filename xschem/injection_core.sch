@@ -58,6 +58,7 @@ C {lab_pin.sym} 1560 150 0 0 {name=l17 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1560 90 0 0 {name=l18 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 1520 120 0 0 {name=l19 sig_type=std_logic lab=row_en_b}
 C {lab_pin.sym} 1560 120 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate, 0.5 um: gate sees vdd} 1580 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 120 0 0 {name=MENS l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 90 0 0 {name=l21 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1920 150 0 0 {name=l22 sig_type=std_logic lab=as}
@@ -69,6 +70,7 @@ C {lab_pin.sym} 2280 150 0 0 {name=l25 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 2280 90 0 0 {name=l26 sig_type=std_logic lab=as}
 C {lab_pin.sym} 2240 120 0 0 {name=l27 sig_type=std_logic lab=row_en_b}
 C {lab_pin.sym} 2280 120 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {PMOS half, carries 5 % of MA} 2300 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 360 0 0 {name=MPRA l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 0 {name=l29 sig_type=std_logic lab=col}
 C {lab_pin.sym} 120 390 0 0 {name=l30 sig_type=std_logic lab=na}
@@ -129,7 +131,7 @@ C {lab_pin.sym} 480 930 0 0 {name=l65 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 990 0 0 {name=l66 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 440 960 0 0 {name=l67 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 480 960 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {steers the slice to x} 500 1000 0 0 0.2 0.2 {}
+T {steers the slice to x, 0.6 um: gate sees vdd} 500 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 960 0 0 {name=MSD0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 930 0 0 {name=l69 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 840 990 0 0 {name=l70 sig_type=std_logic lab=e0}
@@ -141,61 +143,73 @@ C {lab_pin.sym} 1200 930 0 0 {name=l73 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1200 990 0 0 {name=l74 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1160 960 0 0 {name=l75 sig_type=std_logic lab=row_en}
 C {lab_pin.sym} 1200 960 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {as MES0} 1220 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 960 0 0 {name=MSX1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 930 0 0 {name=l77 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1560 990 0 0 {name=l78 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1520 960 0 0 {name=l79 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 1560 960 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {as MSX0} 1580 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 960 0 0 {name=MSD1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 930 0 0 {name=l81 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1920 990 0 0 {name=l82 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1880 960 0 0 {name=l83 sig_type=std_logic lab=trim1_b}
 C {lab_pin.sym} 1920 960 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {as MSD0} 1940 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 960 0 0 {name=MES2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 930 0 0 {name=l85 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 2280 990 0 0 {name=l86 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2240 960 0 0 {name=l87 sig_type=std_logic lab=row_en}
 C {lab_pin.sym} 2280 960 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {as MES0} 2300 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1200 0 0 {name=MSX2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 0 {name=l89 sig_type=std_logic lab=x}
 C {lab_pin.sym} 120 1230 0 0 {name=l90 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 80 1200 0 0 {name=l91 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 120 1200 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {as MSX0} 140 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 1200 0 0 {name=MSD2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1170 0 0 {name=l93 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 480 1230 0 0 {name=l94 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 440 1200 0 0 {name=l95 sig_type=std_logic lab=trim2_b}
 C {lab_pin.sym} 480 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {as MSD0} 500 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 1200 0 0 {name=MES3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 1170 0 0 {name=l97 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 840 1230 0 0 {name=l98 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 800 1200 0 0 {name=l99 sig_type=std_logic lab=row_en}
 C {lab_pin.sym} 840 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {as MES0} 860 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 1200 0 0 {name=MSX3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l101 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1200 1230 0 0 {name=l102 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 1160 1200 0 0 {name=l103 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 1200 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {as MSX0} 1220 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 1200 0 0 {name=MSD3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1170 0 0 {name=l105 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1560 1230 0 0 {name=l106 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 1520 1200 0 0 {name=l107 sig_type=std_logic lab=trim3_b}
 C {lab_pin.sym} 1560 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {as MSD0} 1580 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1200 0 0 {name=MES4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1170 0 0 {name=l109 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1920 1230 0 0 {name=l110 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 1880 1200 0 0 {name=l111 sig_type=std_logic lab=row_en}
 C {lab_pin.sym} 1920 1200 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {as MES0} 1940 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1200 0 0 {name=MSX4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 1170 0 0 {name=l113 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2280 1230 0 0 {name=l114 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 2240 1200 0 0 {name=l115 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 2280 1200 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {as MSX0} 2300 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1440 0 0 {name=MSD4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1410 0 0 {name=l117 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 120 1470 0 0 {name=l118 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 80 1440 0 0 {name=l119 sig_type=std_logic lab=trim4_b}
 C {lab_pin.sym} 120 1440 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {as MSD0} 140 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 1440 0 0 {name=MENB l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1410 0 0 {name=l121 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 1470 0 0 {name=l122 sig_type=std_logic lab=bx}
@@ -207,6 +221,7 @@ C {lab_pin.sym} 840 1470 0 0 {name=l125 sig_type=std_logic lab=x}
 C {lab_pin.sym} 840 1410 0 0 {name=l126 sig_type=std_logic lab=bx}
 C {lab_pin.sym} 800 1440 0 0 {name=l127 sig_type=std_logic lab=row_en_b}
 C {lab_pin.sym} 840 1440 0 0 {name=l128 sig_type=std_logic lab=vdd}
+T {PMOS half of the gate} 860 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 1440 0 0 {name=MPRB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 0 {name=l129 sig_type=std_logic lab=blind}
 C {lab_pin.sym} 1200 1410 0 0 {name=l130 sig_type=std_logic lab=nb}
