@@ -59,8 +59,10 @@ def _density_at(frequency, density, f):
 def integrated_charge(frequency, current_density, time):
     """rms charge (C) from a one-sided current noise density (A^2/Hz) integrated for 'time'.
 
-    Up to 20/T the sinc^2 weight is summed on a fine grid, because its nulls
-    fall every 1/T. Above that its mean, 1/(2 pi^2 f^2), is used.
+    Up to 20/T the sinc^2 weight is summed on a grid that is log-spaced at
+    low frequency, where flicker noise lives, and fine enough above to
+    follow the weight's nulls every 1/T. Above 20/T its mean,
+    1/(2 pi^2 f^2), is used.
     """
     check_spectrum(frequency, current_density)
     if time <= 0:
@@ -70,7 +72,10 @@ def integrated_charge(frequency, current_density, time):
     total = 0.0
     if corner > first:
         steps = 4000
-        grid = [first + (corner - first) * k / steps for k in range(steps + 1)]
+        linear = [first + (corner - first) * k / steps for k in range(steps + 1)]
+        ratio = corner / first
+        logarithmic = [first * ratio ** (k / steps) for k in range(steps + 1)]
+        grid = sorted(set(linear + logarithmic))
         weighted = [_density_at(frequency, current_density, f) * integration_weight(f, time)
                     for f in grid]
         total += _plain_trapezoid(grid, weighted)

@@ -98,3 +98,14 @@ def test_density_at_on_a_power_law():
     assert noise.density_at(FREQUENCY, density, 1234.0) == pytest.approx(1e-20 / 1234.0, rel=1e-6)
     with pytest.raises(noise.NoiseError):
         noise.density_at(FREQUENCY, density, 1e9)
+
+
+def test_flicker_current_noise_known_answer():
+    # K/f up to 1 kHz, where T sinc(pi f T) is still within 0.6 % of T,
+    # integrates to K T^2 ln(1000), with a 1/f^3 roll-off above that adds little
+    flicker = 1e-24
+    density = [flicker / f if f <= 1e3 else flicker * 1e6 / f ** 3 for f in FREQUENCY]
+    charge = noise.integrated_charge(FREQUENCY, density, T)
+    below = flicker * T * T * math.log(1e3)
+    above = flicker * T * T * 1e6 / (2 * 1e6)
+    assert charge == pytest.approx(math.sqrt(below + above), rel=0.01)
