@@ -3,7 +3,8 @@ netd: noise of the channel at the shuttered point, estimated from .noise
 .options method=gear reltol=1e-4
 
 * Static controls at vdd levels, integrating: row_en high, reset open,
-* sample high, gain code 3, trim code 16. Thermal nodes are pinned at their
+* sample high, gain code 3, trim code 16, and the gain mode of the ambient
+* (low gain above 35 C). Thermal nodes are pinned at their
 * start so the operating point is that of a pulsed bolometer, not one biased
 * for ever. A .noise run sees no clock, so the sampled terms are added from
 * kT/C and the integration is applied as a sinc^2 weight afterwards.
@@ -11,7 +12,9 @@ netd: noise of the channel at the shuttered point, estimated from .noise
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
-.param gpin=1 dtstep=0 kscene=0 tscene=35
+.param gpin=1 dtstep=0 kscene=0 tscene=35 r0=8e6
+brange range_h 0 v = temper > 35 ? v(vdd) : 0
+brange_b range_hb 0 v = temper > 35 ? 0 : v(vdd)
 
 * CURRENT NOISE AT X
 * Bolometers, common-gate devices, replicas and bias, with x held at the
@@ -26,9 +29,9 @@ xinjection_core_a vdd 0 x_a col_a blind_a dump_a vgar_a vga_a na_a vgbr_a vgb_a 
 + injection_core
 vx_a x_a 0 1.05 ac 1
 hx_a ix_a 0 vx_a 1
-xpixel_a col_a 0 high pixel gpin={gpin} dtstep={dtstep} kscene={kscene} tscene={tscene}
+xpixel_a col_a 0 high pixel r0={r0} gpin={gpin} dtstep={dtstep} kscene={kscene} tscene={tscene}
 cbus_a col_a 0 2p
-xblind_a vdd blind_a low blind_element gpin={gpin}
+xblind_a vdd blind_a low blind_element r0={r0} gpin={gpin}
 
 * CTIA, S/H AND VCM NOISE AT THE OUTPUT
 * x carries the common-gate drains as an estimated 0.3 pF. A 1 GH inductor
@@ -37,7 +40,7 @@ xblind_a vdd blind_a low blind_element gpin={gpin}
 xbias_b vdd 0 vcm_b ib_ctia_b ib_sh_b ib_inj_b bias_gen
 vload_inj_b vdd ib_inj_b 0.8
 xctia_b vdd 0 ib_ctia_b vcm_b x_b x_b vc_b test_b low high low high
-+ high high low low low high low high
++ high high low low low high range_h range_hb
 + ctia
 cx_b x_b 0 0.3p
 ldc_b x_b vc_b 1e9
@@ -47,22 +50,34 @@ xsample_hold_b vdd 0 ib_sh_b vc_b out_b high low sample_hold
 cload_b out_b 0 2p
 iprobe_b 0 x_b dc 0 ac 1
 
-* The operating point comes from a 20 ms pseudo-transient from rest: gmin and
-* source stepping fail on the whole channel at slow_cold, and ngspice's own
-* 10 us fallback leaves vcm's 3.3 ms filter unsettled. reset restores the
-* default, so the setting follows every reset.
+* Every operating point is ngspice's own (gmin and source stepping). optran
+* with zero time switches its pseudo-transient fallback off, so a failed
+* operating point stops the run; reset restores the default, so it follows
+* every reset. Values move between plots as shell variables, because each op
+* makes a new plot.
 .control
 set num_threads=1
-optran 0 0 0 50u 20m 0
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 
-* operating point: hold x at the amplifier's own vcm
-* Values move between plots as shell variables, because each op makes a new plot.
+* START
+* The run counts only if the supply and both bias currents start as set.
 op
 let vcm_op = v(vcm_b)
 set vcm_value = "$&vcm_op"
 echo "vcm_v = $vcm_value"
+let supply = v(vdd)
+let bias_a = @n.xbias_a.xmnb.nsg13_hv_nmos[ids]
+let bias_b = @n.xbias_b.xmnb.nsg13_hv_nmos[ids]
+let start_ok = supply gt 2.69 and supply lt 3.61 and bias_a gt 50n and bias_a lt 2u and bias_b gt 50n and bias_b lt 2u
+let range_mode = v(range_h) gt 0.5 * supply
+echo "bias_a_a = $&bias_a"
+echo "bias_b_a = $&bias_b"
+echo "start_ok = $&start_ok"
+echo "range_mode = $&range_mode"
+
+* shuttered current with x held at the amplifier's own vcm
 alter vx_a dc = $vcm_value
 op
 let current = i(vx_a)
@@ -71,7 +86,7 @@ set current_shut = "$&current"
 * responsivity: a 1 K step of a 35 C scene is 4.54 nW absorbed, 45.4 mK on the bolometer
 alterparam dtstep=0.0454
 reset
-optran 0 0 0 50u 20m 0
+optran 1 1 1 0 0 0
 alter vx_a dc = $vcm_value
 op
 let current = i(vx_a)
@@ -79,14 +94,14 @@ set current_step = "$&current"
 alterparam dtstep=0
 alterparam kscene=6.84e-10
 reset
-optran 0 0 0 50u 20m 0
+optran 1 1 1 0 0 0
 alter vx_a dc = $vcm_value
 op
 let current = i(vx_a)
 set current_scene = "$&current"
 alterparam kscene=0
 reset
-optran 0 0 0 50u 20m 0
+optran 1 1 1 0 0 0
 alter vx_a dc = $vcm_value
 let di_step = $current_shut - $current_step
 let di_scene = $current_shut - $current_scene
@@ -114,5 +129,54 @@ wrdata netd_output.txt onoise_spectrum
 noise v(vcm_b) iprobe_b dec 20 1 100meg
 setplot previous
 wrdata netd_vcm.txt onoise_spectrum
+
+* SCENE LANDINGS
+* 30 and 40 C scenes with R0 at -20 % and +20 %, each against its own
+* shuttered current.
+alterparam r0=6.4e6
+reset
+optran 1 1 1 0 0 0
+alter vx_a dc = $vcm_value
+op
+let current = i(vx_a)
+set shut_r0low = "$&current"
+alterparam kscene=6.84e-10
+alterparam tscene=30
+reset
+optran 1 1 1 0 0 0
+alter vx_a dc = $vcm_value
+op
+let current = $shut_r0low - i(vx_a)
+echo "current_scene30_r0low_a = $&current"
+alterparam tscene=40
+reset
+optran 1 1 1 0 0 0
+alter vx_a dc = $vcm_value
+op
+let current = $shut_r0low - i(vx_a)
+echo "current_scene40_r0low_a = $&current"
+alterparam kscene=0
+alterparam r0=9.6e6
+reset
+optran 1 1 1 0 0 0
+alter vx_a dc = $vcm_value
+op
+let current = i(vx_a)
+set shut_r0high = "$&current"
+alterparam kscene=6.84e-10
+alterparam tscene=30
+reset
+optran 1 1 1 0 0 0
+alter vx_a dc = $vcm_value
+op
+let current = $shut_r0high - i(vx_a)
+echo "current_scene30_r0high_a = $&current"
+alterparam tscene=40
+reset
+optran 1 1 1 0 0 0
+alter vx_a dc = $vcm_value
+op
+let current = $shut_r0high - i(vx_a)
+echo "current_scene40_r0high_a = $&current"
 .endc
 .end
