@@ -2,13 +2,15 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias_gen injection_core injection_bias ctia sample_hold level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := injection_core
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist rtl build test unit signoff scenes tracking clean
+.PHONY: all netlist rtl layout layout-plots build test unit signoff scenes tracking clean
 
 all: build
 
-build: netlist rtl
+build: netlist rtl layout
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -25,12 +27,22 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+# KLayout's Python places the kit's PCells; the GDS is never committed.
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout $(DRAWN)
+
+# The plots doc/layout_*.png are made here from the built layout.
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds doc/layout_$$cell.png; done
+
 # CHECKS
 unit:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 	@echo "Pending items (signoff/pending):"

@@ -1,0 +1,551 @@
+import os
+import sys
+
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.tech', 'klayout', 'python')
+sys.path[0:0] = [KIT, os.path.join(KIT, 'pycell4klayout-api', 'source', 'python')]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICKOX = (44, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# PITCHES AND CLEARANCES
+GRID = 0.005
+TRACK = 0.42            # Metal2 and Metal3 line pitch, 0.2 wide
+STRIP = 0.38            # source/drain strip between two gates of a PCell
+ACTIVE_GAP = 0.21       # Act.b
+TIE_WIDTH = 1.0         # ntap1 narrower than 1 um fails NBL.a
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Finger:
+    """One gate finger of a device, or a dummy when device is None."""
+
+    def __init__(self, device, source, drain, gate, kind, width, length):
+        self.device = device
+        self.source = source
+        self.drain = drain
+        self.gate = gate
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.x = None
+        self.y = None
+
+
+def dummy_like(finger):
+    return Finger(None, None, None, None, finger.kind, finger.width, finger.length)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.spine_reach = {}
+        self.fingers = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        shape = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.top.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def device(self, name, params, x, y, rotation=0):
+        cell = self.layout.create_cell(name, 'SG13_dev', params)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, snap(x), snap(y))))
+        return cell
+
+    def contact(self, x, y):
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def via1(self, x, y):
+        self.box(METAL1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+        self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def via2(self, x, y):
+        self.box(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+        self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def track(self, net, y, xs, spines):
+        """Metal2 line at y through every x in xs, carried on to the net's spine."""
+        reach = list(xs)
+        if net in spines:
+            reach.append(spines[net])
+            self.via2(spines[net], y)
+            low, high = self.spine_reach.get(net, (y, y))
+            self.spine_reach[net] = (min(low, y), max(high, y))
+        self.box(METAL2, min(reach) - 0.2, y - 0.1, max(reach) + 0.2, y + 0.1)
+
+    def spines(self, spines, extend=None):
+        for net, (low, high) in self.spine_reach.items():
+            if extend and net in extend:
+                low, high = min(low, extend[net]), max(high, extend[net])
+            x = spines[net]
+            middle, half = (low + high) / 2, max(0.5, (high - low) / 2 + 0.2)
+            self.box(METAL3, x - 0.1, middle - half, x + 0.1, middle + half)
+
+    def save(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+# ROWS OF FINGERS
+
+def pitch(length):
+    return snap(length + STRIP)
+
+
+def segments(fingers, dummies):
+    """Split a row into diffusions. Neighbouring fingers share a strip
+    whenever its net allows. A dummy at either end shares the end strip and
+    takes its net on all three terminals, so LVS drops it."""
+    result = []
+    for index, finger in enumerate(fingers):
+        current = result[-1] if result else None
+        same = current and (current['kind'], current['width'], current['length']) == \
+            (finger.kind, finger.width, finger.length)
+        if same and current['strips'][-1] in (finger.source, finger.drain):
+            other = finger.drain if current['strips'][-1] == finger.source else finger.source
+            current['strips'].append(other)
+            current['fingers'].append(finger)
+            continue
+
+        # start with the strip that the next finger cannot share
+        first, second = finger.source, finger.drain
+        following = fingers[index + 1] if index + 1 < len(fingers) else None
+        if following and finger.source in (following.source, following.drain) \
+                and finger.drain not in (following.source, following.drain):
+            first, second = finger.drain, finger.source
+        result.append({'kind': finger.kind, 'width': finger.width, 'length': finger.length,
+                       'strips': [first, second], 'fingers': [finger]})
+
+    if dummies:
+        head, tail = result[0], result[-1]
+        left, right = dummy_like(head['fingers'][0]), dummy_like(tail['fingers'][-1])
+        left.source = left.drain = left.gate = head['strips'][0]
+        right.source = right.drain = right.gate = tail['strips'][-1]
+        head['strips'].insert(0, head['strips'][0])
+        head['fingers'].insert(0, left)
+        tail['strips'].append(tail['strips'][-1])
+        tail['fingers'].append(right)
+    return result
+
+
+def size(value):
+    return '{:g}u'.format(round(value, 4))
+
+
+def gate_runs(part):
+    """Runs of neighbouring fingers on one gate net. A dummy joins a run of its
+    own net, and a diode-connected device has its drains tied up to the bar."""
+    runs = []
+    for index, finger in enumerate(part['fingers']):
+        if runs and runs[-1]['net'] == finger.gate and (finger.device or runs[-1]['active']):
+            runs[-1]['last'] = index
+            runs[-1]['active'] |= finger.device is not None
+        else:
+            runs.append({'net': finger.gate, 'first': index, 'last': index, 'active': finger.device is not None})
+    strips = part['strips']
+    for number, run in enumerate(runs):
+        if run['active']:
+            low = run['first'] + (1 if number > 0 else 0)
+            high = run['last'] + (0 if number < len(runs) - 1 else 1)
+            run['tied'] = [n for n in range(low, high + 1) if strips[n] == run['net']]
+        else:
+            run['tied'] = [0 if run['first'] == 0 else len(part['fingers'])]
+    return runs
+
+
+class Row:
+    def __init__(self, fingers, dummies=False, order=()):
+        self.parts = segments(fingers, dummies)
+        self.height = max(part['width'] for part in self.parts)
+        lowest = min(part['width'] for part in self.parts)
+        rank = {net: index for index, net in enumerate(order)}
+
+        nets, gates = [], []
+        for part in self.parts:
+            part['runs'] = gate_runs(part)
+            tied = [n for run in part['runs'] if run['active'] for n in run['tied']]
+            part['tracked'] = [n for n in range(len(part['strips'])) if n not in tied]
+            for n in part['tracked']:
+                if part['strips'][n] not in nets:
+                    nets.append(part['strips'][n])
+            for run in part['runs']:
+                if run['active'] and run['net'] not in gates:
+                    gates.append(run['net'])
+        nets.sort(key=lambda net: rank.get(net, len(rank)))
+        gates.sort(key=lambda net: rank.get(net, len(rank)))
+        over = int((lowest - 0.305) / TRACK) + 1
+        self.strip_track = {}
+        for index, net in enumerate(nets):
+            self.strip_track[net] = snap(0.2 + TRACK * index) if index < over \
+                else snap(-0.45 - TRACK * (index - over))
+        self.gate_track = {net: snap(self.height + 0.4 + TRACK * index) for index, net in enumerate(gates)}
+
+        self.bottom = min([-0.18] + [y - 0.1 for y in self.strip_track.values()])
+        self.top = max([self.height + 0.55] + [y + 0.1 for y in self.gate_track.values()])
+        self.width = sum(active_width(part) for part in self.parts) + ACTIVE_GAP * (len(self.parts) - 1)
+
+    def draw(self, canvas, x, y, spines):
+        reach = {}
+        gate_reach = {}
+        for part in self.parts:
+            step = pitch(part['length'])
+            length = part['length']
+            count = len(part['fingers'])
+            name = 'pmosHV' if part['kind'] == 'p' else 'nmosHV'
+            canvas.device(name, {'w': size(part['width'] * count), 'l': size(length), 'ng': str(count)}, x, y)
+            top = y + part['width']
+
+            # source and drain strips
+            for index in part['tracked']:
+                net = part['strips'][index]
+                centre = x + 0.15 + index * step
+                level = y + self.strip_track[net]
+                if level < y:
+                    canvas.box(METAL1, centre - 0.08, level, centre + 0.08, y + 0.1)
+                canvas.via1(centre, level)
+                reach.setdefault(net, []).append(centre)
+
+            # gates, one bar for each run
+            for index, finger in enumerate(part['fingers']):
+                finger.x, finger.y = x + 0.34 + index * step + length / 2, y + part['width'] / 2
+                if finger.device:
+                    canvas.fingers.append(finger)
+            for run in part['runs']:
+                centres = [x + 0.34 + n * step + length / 2 for n in range(run['first'], run['last'] + 1)]
+                strips = [x + 0.15 + n * step for n in run['tied']]
+                for centre in centres:
+                    canvas.box(GATPOLY, centre - length / 2, top, centre + length / 2, top + 0.3)
+                    canvas.contact(centre, top + 0.4)
+                canvas.box(GATPOLY, centres[0] - length / 2, top + 0.25, centres[-1] + length / 2, top + 0.55)
+                for strip in strips:
+                    canvas.box(METAL1, strip - 0.08, top - 0.1, strip + 0.08, top + 0.4)
+                canvas.box(METAL1, min([centres[0] - length / 2] + [s - 0.08 for s in strips]), top + 0.27,
+                           max([centres[-1] + length / 2] + [s + 0.08 for s in strips]), top + 0.53)
+                if not run['active']:
+                    continue
+                centre = centres[len(centres) // 2]
+                level = y + self.gate_track[run['net']]
+                if abs(level - (top + 0.4)) > 0.001:
+                    canvas.box(METAL1, centre - 0.08, top + 0.4, centre + 0.08, level)
+                canvas.via1(centre, level)
+                gate_reach.setdefault(run['net'], []).append(centre)
+            x += active_width(part) + ACTIVE_GAP
+
+        for net, xs in reach.items():
+            canvas.track(net, y + self.strip_track[net], xs, spines)
+        for net, xs in gate_reach.items():
+            canvas.track(net, y + self.gate_track[net], xs, spines)
+
+
+def active_width(part):
+    return snap(len(part['fingers']) * pitch(part['length']) + 0.3)
+
+
+def tie_row(canvas, kind, left, right, y, net, spines):
+    """A substrate or n-well tie along a row, 1 um high, with its own track."""
+    length = snap(right - left)
+    canvas.device('ntap1' if kind == 'n' else 'ptap1', {'w': size(TIE_WIDTH), 'l': size(length)},
+                  left + length, y, rotation=1)
+    count = max(2, int(length / 8))
+    xs = [left + 0.5 + (length - 1.0) * n / (count - 1) for n in range(count)]
+    for x in xs:
+        canvas.via1(x, y + 0.5)
+    canvas.track(net, y + 0.5, xs, spines)
+
+
+# COMMON CENTROID
+
+def spread(counts):
+    """Interleave items evenly: the j-th of n sits at (j + 1/2) / n of the way."""
+    keyed = []
+    for order, (item, count) in enumerate(counts):
+        keyed += [((j + 0.5) / count, order, item) for j in range(count)]
+    return [item for _, _, item in sorted(keyed, key=lambda entry: entry[:2])]
+
+
+def palindrome(units, filler, fill, centre):
+    """A sequence equal to its own reverse, so that cut into rows of mirrored
+    lengths every device has its centroid at the middle of the array. units
+    are (unit, count) pairs for one half, spread among fill single fingers of
+    the label filler; centre holds the fingers left over by odd counts."""
+    queue = spread(units)
+    half = []
+    for item in spread([('unit', len(queue)), ('fill', fill)]):
+        half += list(queue.pop(0)) if item == 'unit' else [filler]
+    return half + list(centre) + half[::-1]
+
+
+def mirrored_lengths(total, rows):
+    """Row lengths that read the same from either end, or None."""
+    base, extra = divmod(total, rows)
+    lengths = [base] * rows
+    if extra % 2 and not rows % 2:
+        return None
+    if extra % 2:
+        lengths[rows // 2] += 1
+        extra -= 1
+    middle = (rows - 1) / 2
+    order = sorted(range(rows // 2), key=lambda r: middle - r)
+    for r in order[:extra // 2]:
+        lengths[r] += 1
+        lengths[rows - 1 - r] += 1
+    return lengths
+
+
+def mirrored_groups(rows, most):
+    """Sizes of the groups of rows between tie rows, the same from either end."""
+    count = -(-rows // most)
+    while True:
+        sizes = mirrored_lengths(rows, count)
+        if sizes and max(sizes) <= most:
+            return sizes
+        count += 1
+
+
+def centroids(fingers):
+    table = {}
+    for finger in fingers:
+        table.setdefault(finger.device, []).append((finger.x, finger.y))
+    return {name: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points), len(points))
+            for name, points in table.items()}
+
+
+# FLOORPLAN
+
+LEFT, RIGHT = 1.5, 138.5        # rows; the cell is 140 um wide with its well and oxide margins
+
+
+class Stack:
+    """Places rows upwards, each centred between LEFT and RIGHT."""
+
+    def __init__(self, canvas, spines, y):
+        self.canvas = canvas
+        self.spines = spines
+        self.top = y
+        self.after_tie = True
+
+    def row(self, row, gap=None, align='centre'):
+        if gap is None:
+            gap = 0.45 if self.after_tie else 0.3
+        y = snap(self.top + gap - row.bottom)
+        x = snap(LEFT + (RIGHT - LEFT - row.width) / 2) if align == 'centre' else LEFT
+        row.draw(self.canvas, x, y, self.spines)
+        self.top = y + row.top
+        self.after_tie = False
+        return y
+
+    def tie(self, kind, net, gap=0.45):
+        y = snap(self.top + gap)
+        tie_row(self.canvas, kind, LEFT, RIGHT, y, net, self.spines)
+        self.top = y + TIE_WIDTH
+        self.after_tie = True
+        return y
+
+
+def array(sequence, nets, kind, unit, order):
+    """Fewest mirrored rows of the sequence that fit the width."""
+    for count in range(1, len(sequence) + 1):
+        lengths = mirrored_lengths(len(sequence), count)
+        if not lengths:
+            continue
+        rows, start = [], 0
+        for length in lengths:
+            fingers = [Finger(label, *nets[label], kind, *unit) for label in sequence[start:start + length]]
+            rows.append(Row(fingers, dummies=True, order=order))
+            start += length
+        if max(row.width for row in rows) <= RIGHT - LEFT:
+            return rows
+    raise ValueError('no row count fits')
+
+
+def dummy_row(rows, kind, unit, net):
+    step = pitch(unit[1])
+    count = int((max(row.width for row in rows) - 0.3) / step)
+    return Row([Finger('dummy', net, net, net, kind, *unit) for _ in range(count)])
+
+
+def place_array(stack, rows, dummy, tie, net, most):
+    """Dummy rows at both ends and tie rows between groups of at most most
+    rows. Row pitches are taken in mirrored pairs, so that the gate centres
+    of every row stay point-symmetric about the middle of the array."""
+    everything = [dummy] + rows + [dummy]
+    sizes = mirrored_groups(len(everything), most)
+    breaks = [sum(sizes[:n]) for n in range(1, len(sizes))]
+    base = stack.top + 0.45 - dummy.bottom
+    previous = None
+    for index, row in enumerate(everything):
+        if previous is not None:
+            span = max(previous.top - row.bottom, row.top - previous.bottom)
+            if index in breaks:
+                level = snap(base + previous.top + (span - previous.top + row.bottom + 0.9) / 2)
+                tie_row(stack.canvas, tie, LEFT, RIGHT, level, net, stack.spines)
+                base += span + 0.9 + TIE_WIDTH
+            else:
+                base += span + 0.3
+        base = snap(base)
+        x = snap(LEFT + (RIGHT - LEFT - row.width) / 2)
+        row.draw(stack.canvas, x, base, stack.spines)
+        previous = row
+    stack.top = base + dummy.top
+    stack.after_tie = False
+
+
+# INJECTION CORE
+
+FINGER_A = (3.13, 2.0)      # MA, its slice and MAR
+FINGER_B = (1.375, 2.0)     # MB, its slices and MBR
+
+NETS_A = {
+    'MA': ('col', 'ad', 'vga'),
+    'MAS': ('col', 'as', 'vga'),
+    'MAR': ('na', 'vgar', 'vgar'),
+}
+NETS_B = {
+    'MB': ('blind', 'bx', 'vgb'),
+    'MBR': ('nb', 'vgbr', 'vgbr'),
+}
+NETS_B.update({'MBS%d' % k: ('blind', 's%d' % k, 'vgb') for k in range(5)})
+
+INJECTION_SPINES = ['vss', 'col', 'na', 'vga', 'vgar', 'ad', 'as', 'x', 'dump', 'row_en', 'row_en_b'] \
+    + [name for k in range(5) for name in ('trim%d' % k, 'trim%d_b' % k)] \
+    + ['s%d' % k for k in range(5)] + ['bx', 'blind', 'nb', 'vgb', 'vgbr', 'vdd']
+
+INJECTION_PORTS = ['vdd', 'vss', 'x', 'col', 'blind', 'dump', 'vgar', 'vga', 'na', 'vgbr', 'vgb', 'nb',
+                   'row_en', 'row_en_b'] + ['trim%d' % k for k in range(5)] + ['trim%d_b' % k for k in range(5)]
+
+
+def switch(name, drain, gate, source, kind, width, length):
+    return Finger(name, source, drain, gate, kind, width, length)
+
+
+def injection_core():
+    canvas = Canvas('injection_core')
+    step = (RIGHT - LEFT - 4.0) / (len(INJECTION_SPINES) - 1)
+    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(INJECTION_SPINES)}
+    stack = Stack(canvas, spines, 0.0)
+
+    # MA, ITS SLICE AND MAR
+    # 61 + 3 fingers against 305: MAS sits in the middle, one finger of MA and
+    # of MAR beside it, every other finger in mirrored pairs.
+    sequence = palindrome([(('MA', 'MA'), 15), (('MAS',), 1)], 'MAR', 152, ['MA', 'MAS', 'MAR'])
+    rows_a = array(sequence, NETS_A, 'n', FINGER_A, ['na', 'col', 'ad', 'as', 'vgar', 'vga'])
+    stack.tie('p', 'vss', gap=0.0)
+    place_array(stack, rows_a, dummy_row(rows_a, 'n', FINGER_A, 'vss'), 'p', 'vss', 3)
+    stack.tie('p', 'vss')
+
+    # ENABLES, STEERING AND PRECHARGE, NMOS
+    pairs = []
+    for k in range(0, 5, 2):
+        pairs += [switch('MES%d' % k, 's%d' % k, 'row_en', 'e%d' % k, 'n', 1.0, 0.6),
+                  switch('MSX%d' % k, 'x', 'trim%d' % k, 'e%d' % k, 'n', 1.0, 0.6)]
+        if k < 4:
+            pairs += [switch('MSX%d' % (k + 1), 'x', 'trim%d' % (k + 1), 'e%d' % (k + 1), 'n', 1.0, 0.6),
+                      switch('MES%d' % (k + 1), 's%d' % (k + 1), 'row_en', 'e%d' % (k + 1), 'n', 1.0, 0.6)]
+    dumps = [switch('MSD%d' % k, 'dump', 'trim%d_b' % k, 'e%d' % k, 'n', 1.0, 0.6) for k in range(4)]
+    dumps += [switch('MENS', 'dump', 'row_en', 'as', 'n', 1.0, 0.6),
+              switch('MSD4', 'dump', 'trim4_b', 'e4', 'n', 1.0, 0.6)]
+    wide = [switch('MENA', 'x', 'row_en', 'ad', 'n', 4.0, 0.6),
+            switch('MENB', 'x', 'row_en', 'bx', 'n', 4.0, 0.6),
+            switch('MPRA', 'col', 'row_en_b', 'na', 'n', 4.0, 0.6)]
+    order = ['x', 'dump', 'ad', 'bx', 'as', 'col', 'na'] + ['s%d' % k for k in range(5)] + ['e%d' % k for k in range(5)] \
+        + ['row_en', 'row_en_b'] + ['trim%d' % k for k in range(5)] + ['trim%d_b' % k for k in range(5)]
+    stack.row(Row(wide + pairs + dumps, order=order))
+    ptap = stack.tie('p', 'vss')
+
+    # ENABLES AND PRECHARGE, PMOS
+    well = ptap + TIE_WIDTH + 0.62
+    stack.top = well + 0.62 - 0.45
+    pmos = [switch('MENAP', 'x', 'row_en_b', 'ad', 'p', 4.0, 0.5),
+            switch('MENBP', 'x', 'row_en_b', 'bx', 'p', 4.0, 0.5),
+            switch('MPRB', 'blind', 'row_en', 'nb', 'p', 4.0, 0.5),
+            switch('MENSP', 'dump', 'row_en_b', 'as', 'p', 1.0, 0.5)]
+    row = Row(pmos, order=['x', 'ad', 'bx', 'blind', 'nb', 'as', 'dump', 'row_en_b', 'row_en'])
+    stack.top = max(stack.top, well + 0.62 + 0.18 - 0.45) + max(0.0, -row.bottom - 0.63)
+    stack.row(row)
+    stack.tie('n', 'vdd')
+
+    # MB, ITS SLICES AND MBR
+    # 289 + 31 fingers against 1445: MBS0 sits in the middle, one finger of
+    # MB and of MBR beside it, every other finger in mirrored pairs.
+    units = [(('MB', 'MB'), 72), (('MBS4', 'MBS4'), 4), (('MBS3', 'MBS3'), 2), (('MBS2', 'MBS2'), 1), (('MBS1',), 1)]
+    sequence = palindrome(units, 'MBR', 722, ['MB', 'MBS0', 'MBR'])
+    rows_b = array(sequence, NETS_B, 'p', FINGER_B, ['nb', 'blind', 'bx'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'])
+    place_array(stack, rows_b, dummy_row(rows_b, 'p', FINGER_B, 'vdd'), 'n', 'vdd', 4)
+    stack.tie('n', 'vdd')
+
+    # WELL, OXIDE, SPINES, PORTS
+    top = stack.top
+    canvas.box(NWELL, LEFT - 0.8, well, RIGHT + 0.8, top + 0.8)
+    canvas.box(THICKOX, LEFT - 1.0, -1.0, RIGHT + 1.0, top + 1.0)
+    canvas.spines(spines)
+    for net in INJECTION_PORTS:
+        low, high = canvas.spine_reach[net]
+        canvas.label(METAL3, net, spines[net], low)
+
+    report = {'rows_a': len(rows_a), 'rows_b': len(rows_b)}
+    return canvas, report
+
+
+def report_centroids(canvas, groups):
+    table = centroids([f for f in canvas.fingers if f.device != 'dummy'])
+    for group in groups:
+        members = [table[name] for name in group]
+        total = sum(n for _, _, n in members)
+        cx = sum(x * n for x, _, n in members) / total
+        cy = sum(y * n for _, y, n in members) / total
+        for name in group:
+            x, y, n = table[name]
+            print('%-5s %4d fingers, centroid %+.3f %+.3f um from the array centre' % (name, n, x - cx, y - cy))
+
+
+# PLOTS
+
+def plot(gds, png, width=700):
+    """Render a cell headless in the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(KIT, '..', 'tech', 'sg13g2.lyp'))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = int(width * box.height() / box.width())
+    view.save_image(png, width, height)
+
+
+CELLS = {'injection_core': injection_core}
+
+if __name__ == '__main__':
+    if sys.argv[1:2] == ['--plot']:
+        plot(sys.argv[2], sys.argv[3])
+        sys.exit()
+    folder = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
+    for name in sys.argv[2:] or CELLS:
+        canvas, report = CELLS[name]()
+        box = canvas.top.dbbox()
+        print('%s: %.2f x %.2f um, %s' % (name, box.width(), box.height(), report))
+        if name == 'injection_core':
+            report_centroids(canvas, [['MA', 'MAS', 'MAR'], ['MB', 'MBR'] + ['MBS%d' % k for k in range(5)]])
+        canvas.save(os.path.join(folder, name + '.gds'))
