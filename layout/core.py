@@ -176,11 +176,16 @@ def gate_runs(part):
 
 
 class Row:
-    def __init__(self, fingers, dummies=False, order=()):
+    """A row of fingers on Metal2 tracks: sources and drains over the active
+    area and below it, gates above it. order ranks the nets for the tracks,
+    and None in it leaves a track free. lift leaves that many free tracks
+    between the gate bars and the gate tracks."""
+
+    def __init__(self, fingers, dummies=False, order=(), lift=0):
         self.parts = segments(fingers, dummies)
         self.height = max(part['width'] for part in self.parts)
         lowest = min(part['width'] for part in self.parts)
-        rank = {net: index for index, net in enumerate(order)}
+        rank = {net: index for index, net in enumerate(order) if net}
 
         nets, gates = [], []
         for part in self.parts:
@@ -193,14 +198,16 @@ class Row:
             for run in part['runs']:
                 if run['active'] and run['net'] not in gates:
                     gates.append(run['net'])
-        nets.sort(key=lambda net: rank.get(net, len(rank)))
+        slots = [net for net in order if net is None or net in nets]
+        slots += sorted(net for net in nets if net not in slots)
         gates.sort(key=lambda net: rank.get(net, len(rank)))
         over = int((lowest - 0.305) / TRACK) + 1
         self.strip_track = {}
-        for index, net in enumerate(nets):
-            self.strip_track[net] = snap(0.2 + TRACK * index) if index < over \
-                else snap(-0.45 - TRACK * (index - over))
-        self.gate_track = {net: snap(self.height + 0.4 + TRACK * index) for index, net in enumerate(gates)}
+        for index, net in enumerate(slots):
+            if net is not None:
+                self.strip_track[net] = snap(0.2 + TRACK * index) if index < over \
+                    else snap(-0.45 - TRACK * (index - over))
+        self.gate_track = {net: snap(self.height + 0.4 + TRACK * (index + lift)) for index, net in enumerate(gates)}
 
         self.bottom = min([-0.18] + [y - 0.1 for y in self.strip_track.values()])
         self.top = max([self.height + 0.55] + [y + 0.1 for y in self.gate_track.values()])
@@ -364,7 +371,7 @@ class Stack:
         return y
 
 
-def array(sequence, nets, kind, unit, order):
+def array(sequence, nets, kind, unit, order, lift=0):
     """Fewest mirrored rows of the sequence that fit the width."""
     for count in range(1, len(sequence) + 1):
         lengths = mirrored_lengths(len(sequence), count)
@@ -373,7 +380,7 @@ def array(sequence, nets, kind, unit, order):
         rows, start = [], 0
         for length in lengths:
             fingers = [Finger(label, *nets[label], kind, *unit) for label in sequence[start:start + length]]
-            rows.append(Row(fingers, dummies=True, order=order))
+            rows.append(Row(fingers, dummies=True, order=order, lift=lift))
             start += length
         if max(row.width for row in rows) <= RIGHT - LEFT:
             return rows
@@ -450,7 +457,7 @@ def injection_core():
     # 61 + 3 fingers against 305: MAS sits in the middle, one finger of MA and
     # of MAR beside it, every other finger in mirrored pairs.
     sequence = palindrome([(('MA', 'MA'), 15), (('MAS',), 1)], 'MAR', 152, ['MA', 'MAS', 'MAR'])
-    rows_a = array(sequence, NETS_A, 'n', FINGER_A, ['na', 'col', 'ad', 'as', 'vgar', 'vga'])
+    rows_a = array(sequence, NETS_A, 'n', FINGER_A, ['na', None, 'col', None, 'ad', None, 'as', 'vgar', 'vga'])
     stack.tie('p', 'vss', gap=0.0)
     place_array(stack, rows_a, dummy_row(rows_a, 'n', FINGER_A, 'vss'), 'p', 'vss', 3)
     stack.tie('p', 'vss')
@@ -491,7 +498,7 @@ def injection_core():
     # MB and of MBR beside it, every other finger in mirrored pairs.
     units = [(('MB', 'MB'), 72), (('MBS4', 'MBS4'), 4), (('MBS3', 'MBS3'), 2), (('MBS2', 'MBS2'), 1), (('MBS1',), 1)]
     sequence = palindrome(units, 'MBR', 722, ['MB', 'MBS0', 'MBR'])
-    rows_b = array(sequence, NETS_B, 'p', FINGER_B, ['nb', 'blind', 'bx'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'])
+    rows_b = array(sequence, NETS_B, 'p', FINGER_B, ['blind', None, 'bx', 'nb'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'])
     place_array(stack, rows_b, dummy_row(rows_b, 'p', FINGER_B, 'vdd'), 'n', 'vdd', 4)
     stack.tie('n', 'vdd')
 
