@@ -371,19 +371,37 @@ class Stack:
         return y
 
 
-def array(sequence, nets, kind, unit, order, lift=0):
-    """Fewest mirrored rows of the sequence that fit the width."""
-    for count in range(1, len(sequence) + 1):
-        lengths = mirrored_lengths(len(sequence), count)
-        if not lengths:
-            continue
-        rows, start = [], 0
-        for length in lengths:
-            fingers = [Finger(label, *nets[label], kind, *unit) for label in sequence[start:start + length]]
-            rows.append(Row(fingers, dummies=True, order=order, lift=lift))
-            start += length
-        if max(row.width for row in rows) <= RIGHT - LEFT:
-            return rows
+def interleaved(units, centre, filler, count, nets, kind, unit, order):
+    """Rows of a device with its slices between rows of its replica, the
+    fewest that fit the width. Both the pattern of rows and the sequence of
+    fingers read the same from either end, so every device keeps its
+    centroid in the middle of the array. The odd fingers in centre go to the
+    middle of the central replica row, the second one on the centre."""
+    half = [label for item in spread(units) for label in item]
+    family = half + half[::-1]
+    for total in range(3, count + len(family), 2):
+        for own in range(2, total, 2):
+            places = [int(round((j + 0.5) * total / own - 0.5)) for j in range(own)]
+            if len(set(places)) < own or sorted(total - 1 - p for p in places) != places:
+                continue
+            own_lengths = mirrored_lengths(len(family), own)
+            filler_lengths = mirrored_lengths(count, total - own)
+            if not own_lengths or not filler_lengths:
+                continue
+            rows, start = [], 0
+            for index in range(total):
+                if index in places:
+                    length = own_lengths.pop(0)
+                    labels = family[start:start + length]
+                    start += length
+                else:
+                    labels = [filler] * filler_lengths.pop(0)
+                if index == total // 2:
+                    labels[len(labels) // 2:len(labels) // 2] = centre
+                fingers = [Finger(label, *nets[label], kind, *unit) for label in labels]
+                rows.append(Row(fingers, dummies=True, order=order))
+            if max(row.width for row in rows) <= RIGHT - LEFT:
+                return rows
     raise ValueError('no row count fits')
 
 
@@ -391,6 +409,12 @@ def dummy_row(rows, kind, unit, net):
     step = pitch(unit[1])
     count = int((max(row.width for row in rows) - 0.3) / step)
     return Row([Finger('dummy', net, net, net, kind, *unit) for _ in range(count)])
+
+
+def implant(canvas, tie, bottom, top):
+    """One pSD over a group of PMOS rows, which are too close for pSD.b."""
+    if tie == 'n':
+        canvas.box(PSD, LEFT - 0.18, bottom - 0.4, RIGHT + 0.18, top + 0.4)
 
 
 def place_array(stack, rows, dummy, tie, net, most):
@@ -402,19 +426,23 @@ def place_array(stack, rows, dummy, tie, net, most):
     breaks = [sum(sizes[:n]) for n in range(1, len(sizes))]
     base = stack.top + 0.45 - dummy.bottom
     previous = None
+    first = base
     for index, row in enumerate(everything):
         if previous is not None:
             span = max(previous.top - row.bottom, row.top - previous.bottom)
             if index in breaks:
                 level = snap(base + previous.top + (span - previous.top + row.bottom + 0.9) / 2)
                 tie_row(stack.canvas, tie, LEFT, RIGHT, level, net, stack.spines)
+                implant(stack.canvas, tie, first, base + previous.height)
                 base += span + 0.9 + TIE_WIDTH
+                first = snap(base)
             else:
                 base += span + 0.3
         base = snap(base)
         x = snap(LEFT + (RIGHT - LEFT - row.width) / 2)
         row.draw(stack.canvas, x, base, stack.spines)
         previous = row
+    implant(stack.canvas, tie, first, base + previous.height)
     stack.top = base + dummy.top
     stack.after_tie = False
 
@@ -454,12 +482,12 @@ def injection_core():
     stack = Stack(canvas, spines, 0.0)
 
     # MA, ITS SLICE AND MAR
-    # 61 + 3 fingers against 305: MAS sits in the middle, one finger of MA and
-    # of MAR beside it, every other finger in mirrored pairs.
-    sequence = palindrome([(('MA', 'MA'), 15), (('MAS',), 1)], 'MAR', 152, ['MA', 'MAS', 'MAR'])
-    rows_a = array(sequence, NETS_A, 'n', FINGER_A, ['na', None, 'col', None, 'ad', None, 'as', 'vgar', 'vga'])
+    # MA's two odd fingers, one of each slice, meet in the middle; every
+    # other finger has a mirrored partner.
+    rows_a = interleaved([(('MA', 'MA'), 15), (('MAS',), 1)], ['MA', 'MAS'], 'MAR', 305, NETS_A, 'n', FINGER_A,
+                         ['na', None, 'col', None, 'ad', None, 'as', 'vgar', 'vga'])
     stack.tie('p', 'vss', gap=0.0)
-    place_array(stack, rows_a, dummy_row(rows_a, 'n', FINGER_A, 'vss'), 'p', 'vss', 3)
+    place_array(stack, rows_a, dummy_row(rows_a, 'n', FINGER_A, 'vss'), 'p', 'vss', 4)
     stack.tie('p', 'vss')
 
     # ENABLES, STEERING AND PRECHARGE, NMOS
@@ -494,12 +522,12 @@ def injection_core():
     stack.tie('n', 'vdd')
 
     # MB, ITS SLICES AND MBR
-    # 289 + 31 fingers against 1445: MBS0 sits in the middle, one finger of
-    # MB and of MBR beside it, every other finger in mirrored pairs.
+    # MB's odd finger and MBS0 meet in the middle; every other finger has a
+    # mirrored partner.
     units = [(('MB', 'MB'), 72), (('MBS4', 'MBS4'), 4), (('MBS3', 'MBS3'), 2), (('MBS2', 'MBS2'), 1), (('MBS1',), 1)]
-    sequence = palindrome(units, 'MBR', 722, ['MB', 'MBS0', 'MBR'])
-    rows_b = array(sequence, NETS_B, 'p', FINGER_B, ['blind', None, 'bx', 'nb'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'])
-    place_array(stack, rows_b, dummy_row(rows_b, 'p', FINGER_B, 'vdd'), 'n', 'vdd', 4)
+    rows_b = interleaved(units, ['MB', 'MBS0'], 'MBR', 1445, NETS_B, 'p', FINGER_B,
+                         ['blind', None, 'bx', 'nb'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'])
+    place_array(stack, rows_b, dummy_row(rows_b, 'p', FINGER_B, 'vdd'), 'n', 'vdd', 6)
     stack.tie('n', 'vdd')
 
     # WELL, OXIDE, SPINES, PORTS
@@ -529,17 +557,18 @@ def report_centroids(canvas, groups):
 
 # PLOTS
 
-def plot(gds, png, width=700):
+def plot(gds, png, width=520):
     """Render a cell headless in the kit's layer colours."""
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config('background-color', '#ffffff')
+    view.set_config('grid-visible', 'false')
     view.load_layout(gds)
     view.load_layer_props(os.path.join(KIT, '..', 'tech', 'sg13g2.lyp'))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = int(width * box.height() / box.width())
-    view.save_image(png, width, height)
+    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
+    view.save_image(png, width, int(width * box.height() / box.width()))
 
 
 CELLS = {'injection_core': injection_core}
