@@ -181,8 +181,15 @@ class Row:
     and None in it leaves a track free. lift leaves that many free tracks
     between the gate bars and the gate tracks."""
 
-    def __init__(self, fingers, dummies=False, order=(), lift=0):
-        self.parts = segments(fingers, dummies)
+    def __init__(self, fingers, dummies=False, order=(), lift=0, mirror=False):
+        if mirror:
+            # split as the partner row reads, so that the breaks mirror too
+            self.parts = segments(fingers[::-1], dummies)[::-1]
+            for part in self.parts:
+                part['strips'].reverse()
+                part['fingers'].reverse()
+        else:
+            self.parts = segments(fingers, dummies)
         self.height = max(part['width'] for part in self.parts)
         lowest = min(part['width'] for part in self.parts)
         rank = {net: index for index, net in enumerate(order) if net}
@@ -399,7 +406,7 @@ def interleaved(units, centre, filler, count, nets, kind, unit, order):
                 if index == total // 2:
                     labels[len(labels) // 2:len(labels) // 2] = centre
                 fingers = [Finger(label, *nets[label], kind, *unit) for label in labels]
-                rows.append(Row(fingers, dummies=True, order=order))
+                rows.append(Row(fingers, dummies=True, order=order, mirror=index > total // 2))
             if max(row.width for row in rows) <= RIGHT - LEFT:
                 return rows
     raise ValueError('no row count fits')
