@@ -95,10 +95,8 @@ class Canvas:
             self.spine_reach[net] = (min(low, y), max(high, y))
         self.box(METAL2, min(reach) - 0.2, y - 0.1, max(reach) + 0.2, y + 0.1)
 
-    def spines(self, spines, extend=None):
+    def spines(self, spines):
         for net, (low, high) in self.spine_reach.items():
-            if extend and net in extend:
-                low, high = min(low, extend[net]), max(high, extend[net])
             x = spines[net]
             middle, half = (low + high) / 2, max(0.5, (high - low) / 2 + 0.2)
             self.box(METAL3, x - 0.1, middle - half, x + 0.1, middle + half)
@@ -178,10 +176,9 @@ def gate_runs(part):
 class Row:
     """A row of fingers on Metal2 tracks: sources and drains over the active
     area and below it, gates above it. order ranks the nets for the tracks,
-    and None in it leaves a track free. lift leaves that many free tracks
-    between the gate bars and the gate tracks."""
+    and None in it leaves a track free."""
 
-    def __init__(self, fingers, dummies=False, order=(), lift=0, mirror=False):
+    def __init__(self, fingers, dummies=False, order=(), mirror=False):
         if mirror:
             # split as the partner row reads, so that the breaks mirror too
             self.parts = segments(fingers[::-1], dummies)[::-1]
@@ -214,7 +211,7 @@ class Row:
             if net is not None:
                 self.strip_track[net] = snap(0.2 + TRACK * index) if index < over \
                     else snap(-0.45 - TRACK * (index - over))
-        self.gate_track = {net: snap(self.height + 0.4 + TRACK * (index + lift)) for index, net in enumerate(gates)}
+        self.gate_track = {net: snap(self.height + 0.4 + TRACK * index) for index, net in enumerate(gates)}
 
         self.bottom = min([-0.18] + [y - 0.1 for y in self.strip_track.values()])
         self.top = max([self.height + 0.55] + [y + 0.1 for y in self.gate_track.values()])
@@ -299,18 +296,6 @@ def spread(counts):
     return [item for _, _, item in sorted(keyed, key=lambda entry: entry[:2])]
 
 
-def palindrome(units, filler, fill, centre):
-    """A sequence equal to its own reverse, so that cut into rows of mirrored
-    lengths every device has its centroid at the middle of the array. units
-    are (unit, count) pairs for one half, spread among fill single fingers of
-    the label filler; centre holds the fingers left over by odd counts."""
-    queue = spread(units)
-    half = []
-    for item in spread([('unit', len(queue)), ('fill', fill)]):
-        half += list(queue.pop(0)) if item == 'unit' else [filler]
-    return half + list(centre) + half[::-1]
-
-
 def mirrored_lengths(total, rows):
     """Row lengths that read the same from either end, or None."""
     base, extra = divmod(total, rows)
@@ -360,11 +345,10 @@ class Stack:
         self.top = y
         self.after_tie = True
 
-    def row(self, row, gap=None, align='centre'):
-        if gap is None:
-            gap = 0.45 if self.after_tie else 0.3
+    def row(self, row):
+        gap = 0.45 if self.after_tie else 0.3
         y = snap(self.top + gap - row.bottom)
-        x = snap(LEFT + (RIGHT - LEFT - row.width) / 2) if align == 'centre' else LEFT
+        x = snap(LEFT + (RIGHT - LEFT - row.width) / 2)
         row.draw(self.canvas, x, y, self.spines)
         self.top = y + row.top
         self.after_tie = False
@@ -489,8 +473,8 @@ def injection_core():
     stack = Stack(canvas, spines, 0.0)
 
     # MA, ITS SLICE AND MAR
-    # MA's two odd fingers, one of each slice, meet in the middle; every
-    # other finger has a mirrored partner.
+    # The odd fingers of MA and MAS meet in the middle; every other finger
+    # has a mirrored partner.
     rows_a = interleaved([(('MA', 'MA'), 15), (('MAS',), 1)], ['MA', 'MAS'], 'MAR', 305, NETS_A, 'n', FINGER_A,
                          ['na', None, 'col', None, 'ad', None, 'as', 'vgar', 'vga'])
     stack.tie('p', 'vss', gap=0.0)
@@ -517,14 +501,15 @@ def injection_core():
     ptap = stack.tie('p', 'vss')
 
     # ENABLES AND PRECHARGE, PMOS
+    # The well starts 0.62 um above the ptap (NW.f1) and holds the PMOS
+    # 0.62 um inside its edge (NW.c1).
     well = ptap + TIE_WIDTH + 0.62
-    stack.top = well + 0.62 - 0.45
     pmos = [switch('MENAP', 'x', 'row_en_b', 'ad', 'p', 4.0, 0.5),
             switch('MENBP', 'x', 'row_en_b', 'bx', 'p', 4.0, 0.5),
             switch('MPRB', 'blind', 'row_en', 'nb', 'p', 4.0, 0.5),
             switch('MENSP', 'dump', 'row_en_b', 'as', 'p', 1.0, 0.5)]
     row = Row(pmos, order=['x', 'ad', 'bx', 'blind', 'nb', 'as', 'dump', 'row_en_b', 'row_en'])
-    stack.top = max(stack.top, well + 0.62 + 0.18 - 0.45) + max(0.0, -row.bottom - 0.63)
+    stack.top = max(stack.top, well + 0.62 - 0.45 + row.bottom)
     stack.row(row)
     stack.tie('n', 'vdd')
 
@@ -587,8 +572,8 @@ if __name__ == '__main__':
     folder = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
     for name in sys.argv[2:] or CELLS:
         canvas, report = CELLS[name]()
+        canvas.save(os.path.join(folder, name + '.gds'))
         box = canvas.top.dbbox()
         print('%s: %.2f x %.2f um, %s' % (name, box.width(), box.height(), report))
         if name == 'injection_core':
             report_centroids(canvas, [['MA', 'MAS', 'MAR'], ['MB', 'MBR'] + ['MBS%d' % k for k in range(5)]])
-        canvas.save(os.path.join(folder, name + '.gds'))
