@@ -1,4 +1,5 @@
-CTIA loop gain while integrating, Cint feedback, S/H tracking
+CTIA loop gain while integrating, both gain modes, Cint feedback, S/H tracking
+.param range_mode=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -34,8 +35,8 @@ Vgain1 gain1 vss {vdd}
 Vgain1_b gain1_b vss 0
 Vgain2 gain2 vss 0
 Vgain2_b gain2_b vss {vdd}
-Vrange range vss 0
-Vrange_b range_b vss {vdd}
+Vrange range vss {vdd*range_mode}
+Vrange_b range_b vss {vdd*(1-range_mode)}
 Vtrim0 trim0 vss 0
 Vtrim0_b trim0_b vss {vdd}
 Vtrim1 trim1 vss 0
@@ -48,31 +49,41 @@ Vtrim4 trim4 vss {vdd}
 Vtrim4_b trim4_b vss 0
 
 * LOOP PROBE
-* x_amp is a bare gate, so a series voltage source breaks the loop without loading it.
-* Ldc (bench only) closes the loop at DC and carries the bolometers' difference
-* current. At 1 kH it resonates with Cint near 3.6 kHz, far below the 1 MHz
-* crossing, and lets the pseudo-transient operating point settle in 20 ms.
-* The 0 dB search takes the last crossing.
+* x_amp is a bare gate, so a series voltage source breaks the loop without
+* loading it. Ldc (bench only) closes the loop at DC, which gives the
+* operating point, and carries the bolometers' difference current. It
+* resonates with Cint at 1.8 to 3.6 kHz, far below the crossing, so the 0 dB
+* search takes the last crossing.
 Vprobe x_amp x dc 0 ac 1
 Ldc vc x 1e3
 
-* gmin and source stepping fail on the whole channel at slow_cold, so a 20 ms
-* pseudo-transient from rest follows them; the default 10 us one leaves vcm's
-* 3.3 ms filter unsettled. The stepping comes first because an amplifier
-* that oscillates never settles in a pseudo-transient.
 .control
 set num_threads=1
-optran 1 1 1 50u 20m 0
-ac dec 40 1m 1g
-let loop = -v(x)/v(x_amp)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-
-* MEASURES
-meas ac dc_loop_gain_db find loop_db at=1m
-let unity = -1
-meas ac unity when loop_db=0 fall=last
-if unity > 100
+let margins = vector(2)
+let crossings = vector(2)
+let mode = 0
+while mode < 2
+  if mode = 1
+    alterparam range_mode=1
+    reset
+  end
+  op
+  * a start that ngspice found only by its transient fallback leaves vcm low
+  let offset = v(x) - v(vcm)
+  if v(vcm) < 0.5 | v(vcm) > 1.6 | abs(offset) > 0.02
+    echo "operating point refused: vcm $&v(vcm) V, x $&v(x) V"
+    quit 1
+  end
+  ac dec 40 1m 1g
+  let loop = -v(x)/v(x_amp)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let unity = -1
+  meas ac unity when loop_db=0 fall=last
+  if unity < 100
+    echo "loop gain never falls through 0 dB above 100 Hz"
+    quit 1
+  end
   meas ac phase_at_unity find loop_deg at=unity
   let margin = 180 + phase_at_unity
   while margin > 180
@@ -81,11 +92,21 @@ if unity > 100
   while margin <= -180
     let margin = margin + 360
   end
-  echo "phase_margin_deg = $&margin"
-  echo "unity_gain_hz = $&unity"
-else
-  echo "loop gain never falls through 0 dB above 100 Hz"
+  let margins[mode] = margin
+  let crossings[mode] = unity
+  let mode = mode + 1
 end
-echo "dc_loop_gain_db = $&dc_loop_gain_db"
+
+* RESULTS
+let margin_high = margins[0]
+let margin_low = margins[1]
+let unity_high = crossings[0]
+let unity_low = crossings[1]
+let worst = vecmin(margins)
+echo "phase_margin_high_deg = $&margin_high"
+echo "phase_margin_low_deg = $&margin_low"
+echo "unity_gain_high_hz = $&unity_high"
+echo "unity_gain_low_hz = $&unity_low"
+echo "phase_margin_deg = $&worst"
 .endc
 .end
