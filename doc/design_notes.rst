@@ -81,6 +81,89 @@ ctia
   0.9 that the first sizing assumed, so 0.5 V/pC needs Cint = 2.0 pF at the
   centre of the trim. The gain bench gives 0.5075 V/pC at code 3 at typical.
 
+Low-gain mode
+~~~~~~~~~~~~~
+
+With range high, Crange is switched in parallel with Cint. Crange is three
+copies of the Cint array (each a 0.895 C0 base and segments of 0.03, 0.06
+and 0.12 C0, drawn as separate instances for the common-centroid layout), so
+the integration capacitance is four times Cint on every gain code and the
+code set in high gain trims the low-gain mode too. The three bases share a
+far-plate node rb, which a transmission gate (MRN, MRP) joins to vc. The
+three copies' segments of each weight share a node rsN, which a second
+transmission gate on gainN joins to rb, so a segment reaches vc only when
+both its code bit and range are high. With range low, MRX parks rb on x,
+and an unused segment is parked on x by MRGXN, so every Crange plate has a
+DC path and holds no charge at t = 0.
+
+The gain bench (``signoff sim signoff/dawnreadout.toml gain``) gives, after
+the 25 C trim:
+
+============  ====  ================  ================  =====
+Corner        Code  High gain (V/pC)  Low gain (V/pC)   Ratio
+============  ====  ================  ================  =====
+typical       3     0.50747           0.12689           3.999
+fast_hot      7     0.50212           0.12558           3.998
+slow_cold     0     no figure         no figure
+============  ====  ================  ================  =====
+
+At slow_cold the trim itself ran (0.4615 V/pC at code 3, 0.5078 V/pC at
+code 0, both at 25 C and 3.3 V), but the lines at 2.7 V and 0 C found no
+operating point (see below).
+
+- **Amplifier noise of 159 uV at slow_cold (36.3 mK).** A .noise breakdown
+  of the netd bench's amplifier half (scratch deck, same start) put 115 uV
+  on the CTIA: the input pair and its 2/2 um mirror load (about 50 uV each
+  device, a third of the mirror's from flicker), the reference current of
+  bias_gen and MREF reaching vc through the 8 times larger MLOAD2 (38 and
+  27 uV), and the white noise of a loop that crossed 0 dB at 1.1 MHz. The
+  rest is not the CTIA: 99 uV from the S/H follower, its current source and
+  bias_gen's ib_sh sink, and 35 uV from vcm. We raised CC from 1 to 4 pF,
+  which moves the crossing to about 380 kHz, put a 1 Mohm rhigh and 1 pF
+  filter between MREF and the gates of MTAIL and MLOAD2, lengthened the
+  mirror to 4/16 um, and widened the input pair to 80/2 um (eight fingers).
+  The CTIA's share fell to 61 uV and the netd bench's noise_amplifier to
+  126.2 uV (28.7 mK), netd to 92.5 mK (``signoff sim ... netd --corner
+  slow_cold``). The CTIA still draws 5.5 uA (its operating point alone at typical).
+- **Output-node floor.** What is left (RZ 28 uV, MOUT 20 uV, MLOAD2 17 uV)
+  is the kT/C of vc with its 2 pF load, which a lower crossing does not
+  reduce. A 6 pF CC gave 57 uV and removing RZ gave 65 uV (peaking), so
+  neither was kept.
+- **No operating point for the whole channel at slow_cold.** With the
+  pseudo-transient start gone, the loop bench at slow_cold finds no DC
+  solution by gmin or source stepping (singular matrix in the injection
+  cell's DAC reference, xinj.rqd_4), and ngspice's own transient fallback
+  returns vcm at 5 mV, with bias_gen off. The loop bench now refuses an
+  operating point whose vcm is outside 0.5 to 1.6 V or whose x is more than
+  20 mV from vcm, so that run gives no figure. The tester lines at 2.7 V and
+  0 C (gain at slow_cold, inl at fast_hot and slow_cold) fail the same way,
+  with the previous CTIA as well. Hints on bias_gen's internal nodes made
+  the loop bench converge (84.4 degrees), but they are not kept, because
+  bias_gen and the injection are being reworked.
+
+Loop
+~~~~
+
+``benches/loop.sp`` (the channel's cells, S/H sampling) and
+``benches/ctia_loop.sp`` (the CTIA alone, with 0.36 pF on x and 2.12 pF on
+vc) both start from a plain DC operating point, with a bench-only 1 kH
+inductor across Cint, and print the worse of the two modes as
+phase_margin_deg. Phase margin in degrees, high / low gain, code 3:
+
+============  ===================  ===================
+Corner        loop.sp              ctia_loop.sp
+============  ===================  ===================
+typical       87.9 / 83.6          88.2 / 84.0
+slow_cold     no figure            90.9 / 87.4
+fast_hot      87.4 / 82.4          85.7 / 80.7
+============  ===================  ===================
+
+The crossing is 360 to 490 kHz. ctia_loop.sp at codes 0 and 7 gives 80.5 to
+91.3 degrees, with reset closed 78.5 to 85.7 degrees and with the hold
+capacitor removed 86.5 to 95.6 degrees (scratch copies of the deck, three
+corners). With CC removed (the planted fault) loop.sp gives -20.6 degrees at
+typical and -22.3 at fast_hot, and ctia_loop.sp -28.9 to -28.7 degrees.
+
 level_shifter and sequencer
 ---------------------------
 
