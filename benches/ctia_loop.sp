@@ -20,10 +20,11 @@ xctia vdd vss ib_ctia vcm x x_amp vc test test_en test_en_b rst rst_b
 + gain0 gain1 gain2 gain0_b gain1_b gain2_b range range_b ctia
 
 * LOADS
-* x carries the drains of the injection core's common-gate devices and trim
-* slices (0.2 pF extracted from the injection schematic, 0.1 pF added for the
-* slices' steering switches) and its wiring. vc carries the S/H input, its
-* switch and 2 pF hold capacitor taken as one capacitor, and its wiring.
+* x carries the drains of the injection core's common-gate devices (0.2 pF
+* by .ac on the injection schematic at the three corners), 0.1 pF more for
+* the trim slices' steering switches, and its wiring. vc carries the S/H
+* input, its switch and 2 pF hold capacitor taken as one capacitor, and its
+* wiring.
 cinjection x vss 0.3p
 cwire_x x vss 60f
 chold vc vss 2.02p
