@@ -60,12 +60,12 @@ C {lab_pin.sym} 820 330 0 0 {name=l29 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 820 390 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {rppd: nearly flat with temperature, sets about 240 nA} 860 400 0 0 0 0.2 0.2 {}
 T {START-UP} 40 560 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 620 0 0 {name=MSU1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 620 0 0 {name=MSU1 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 590 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 620 0 0 {name=l32 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 120 650 0 0 {name=l33 sig_type=std_logic lab=su}
 C {lab_pin.sym} 120 620 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {undegenerated copy of the core, far above the pull-down once running} 140 660 0 0 0 0.2 0.2 {}
+T {undegenerated copy of the core, well above the pull-down once running; a stronger sense stalls gmin stepping} 140 660 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 620 0 0 {name=MSU2A l=300u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 590 0 0 {name=l35 sig_type=std_logic lab=su}
 C {lab_pin.sym} 440 620 0 0 {name=l36 sig_type=std_logic lab=vdd}
