@@ -24,7 +24,7 @@ T {mirror of MPB, 1:1} 500 140 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 820 100 0 0 {name=RDB w=1u l=139.99u model=rhigh body=vss spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 820 70 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 130 0 0 {name=l8 sig_type=std_logic lab=sb}
-T {as RDA; one serpentine device, so no string node can float} 860 140 0 0 0 0.2 0.2 {}
+T {as RDA; one serpentine device, since a chain of units stalled gmin stepping} 860 140 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 100 0 0 {name=MPB l=4u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l9 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1160 100 0 0 {name=l10 sig_type=std_logic lab=vp}
@@ -104,7 +104,7 @@ T {five MPB, 1.2 uA: RV / 5 charges the filter five times faster} 500 920 0 0 0 
 C {sg13g2_pr/rhigh.sym} 820 880 0 0 {name=RV w=1u l=147.23u model=rhigh body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 820 850 0 0 {name=l57 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 820 910 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {840 kohm, vcm = 21 x 1.2 Mohm x I / 5} 860 920 0 0 0 0.2 0.2 {}
+T {840 kohm, a fifth of the former 21 units, for five times the current} 860 920 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1180 880 0 0 {name=CV1 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 850 0 0 {name=l59 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1180 910 0 0 {name=l60 sig_type=std_logic lab=vss}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 480 1110 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1140 0 0 {name=l70 sig_type=std_logic lab=timer_bias}
 C {lab_pin.sym} 480 1170 0 0 {name=l71 sig_type=std_logic lab=timer_bias}
 C {lab_pin.sym} 480 1140 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {mirror diode} 500 1180 0 0 0 0.2 0.2 {}
+T {mirror diode, as MTC} 500 1180 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 1140 0 0 {name=MTC l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 1110 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 1140 0 0 {name=l74 sig_type=std_logic lab=timer_bias}
@@ -139,7 +139,7 @@ T {charges CT, no current once timer is at vdd} 860 1180 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1180 1140 0 0 {name=CT model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 1110 0 0 {name=l77 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 1180 1170 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {settle held for 0.7 to 1 ms after power-up} 1220 1180 0 0 0 0.2 0.2 {}
+T {holds settle for 0.5 to 1.2 ms after power-up} 1220 1180 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 1140 0 0 {name=MSP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 1110 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 1140 0 0 {name=l80 sig_type=std_logic lab=timer}
