@@ -7,7 +7,9 @@ Vss vss 0 0
 
 * CHANNEL
 Xbias vdd vss vcm ib_ctia ib_sh ib_inj bias_gen
-Xinj vdd vss ib_inj x col blind row_en row_en_b trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b injection
+Xinjection_bias vdd vss ib_inj vcm vgar vga na vgbr vgb nb dump injection_bias
+Xinjection_core vdd vss x col blind dump vgar vga na vgbr vgb nb row_en row_en_b
++ trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b injection_core
 Xctia vdd vss ib_ctia vcm x x_amp vc test test_en test_en_b rst rst_b gain0 gain1 gain2 gain0_b gain1_b gain2_b range range_b ctia
 Xsh vdd vss ib_sh vc out sample sample_b sample_hold
 
