@@ -20,9 +20,9 @@ xctia vdd vss ib_ctia vcm x x_amp vc test test_en test_en_b rst rst_b
 + gain0 gain1 gain2 gain0_b gain1_b gain2_b range range_b ctia
 
 * LOADS
-* x carries the drains of the injection core's common-gate devices (0.2 pF
-* by .ac on the injection schematic at the three corners), 0.1 pF more for
-* the trim slices' steering switches, and its wiring. vc carries the S/H
+* x carries the injection core's enable and steering switches with the
+* common-gate drains behind them (0.25 to 0.26 pF by .ac on injection_core
+* at the three corners, rounded up) and its wiring. vc carries the S/H
 * input, its switch and 2 pF hold capacitor taken as one capacitor, and its
 * wiring.
 cinjection x vss 0.3p
