@@ -6,13 +6,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * BIAS AND VCM FROM THE BENCH
-* bias_gen sinks 0.5 uA through a cascode and drives vcm from an 8.4 Mohm
-* rhigh string into 60 pF.
+* bias_gen sinks 0.5 uA through a cascode and drives vcm from a 16 Mohm
+* rhigh filter into 60 pF.
 iref ib_ctia vss 0.5u
 rref ib_ctia vss 500meg
 cref ib_ctia vss 0.1p
 vvcm vcm_source vss 1.05
-rvcm vcm_source vcm 8.4meg
+rvcm vcm_source vcm 16meg
 cvcm vcm vss 60p
 
 * CTIA
