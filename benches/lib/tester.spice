@@ -59,8 +59,9 @@ cbus col 0 2p
 xblind vdd blind row_select_b blind_element r0={r0_blind} rfactor={rfactor_blind}
 
 * TEST CHARGE
-* A bench capacitor stepped during integration puts exactly test_cap*test_step on x.
-vtest test_drive 0 pwl(0 0 70u 0 70.5u {test_step})
+* A bench capacitor ramped over 2 us during integration puts exactly
+* test_cap*test_step on x; the ramp keeps x within the loop's reach.
+vtest test_drive 0 pwl(0 0 70u 0 72u {test_step})
 ctest test_drive test {max(test_cap,1e-18)}
 
 * COLUMN OUTPUT LOAD
