@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist rtl build test unit signoff scenes tracking clean
+.PHONY: all netlist rtl build test unit signoff scenes tracking crossings clean
 
 all: build
 
@@ -53,6 +53,11 @@ build/tracking/tracking.log: benches/tracking.sp build/netlist/injection_core.sp
 	tail -n +2 benches/tracking.sp >> build/tracking/run.sp
 	printf 'osdi $(MODELS)/osdi/psp103.osdi\nosdi $(MODELS)/osdi/r3_cmc.osdi\n' > build/tracking/.spiceinit
 	cd build/tracking && ngspice -b run.sp > tracking.log
+
+# Each block's shortest bench at the crossings of the specification's ranges;
+# the results are kept in doc/design_notes.rst.
+crossings: build
+	signoff sim benches/crossings.toml startup tracking loop gain -j 4 --out build/crossings
 
 clean:
 	rm -rf build
