@@ -49,8 +49,9 @@ Findings
    * - A +-32 mV trim leaves 6 mV for every other offset and a plain sign
        search leaves a whole step.
      - serious
-     - 2.5 mV LSB (-40 to +37.5 mV) and a final comparison of the two
-       bracketing codes.
+     - A final comparison of the two bracketing codes. The voltage trim of
+       the first channel (2.5 mV LSB) was later replaced by a ratio trim of
+       0.3125 % a step, -5 % to +4.7 % (second review).
      - ``tests/test_trim.py``; ``pedestal`` bench
    * - netd and loop have no valid operating point with the reset open.
      - serious
@@ -60,9 +61,9 @@ Findings
      - ``netd`` and ``loop`` benches, ``tests/test_noise.py``
    * - A 35 C scene at fast_hot sits about 0.8 V below mid-scale.
      - serious
-     - No low-gain mode yet. The netd bench prints where a 35 C scene lands
-       (-685 mV at fast_hot) and fails when it leaves the output window.
-       Open.
+     - A low-gain mode for ambients above 35 C (see the second review). The
+       netd bench prints where the scenes land and fails when one leaves the
+       output window.
      - ``netd`` bench at fast_hot
    * - 3.6 V across hv gates, above the 3.3 V rating at 27 C.
      - serious
@@ -100,8 +101,8 @@ Findings
      - ``scene`` bench; the sequencer's own bench is open
    * - NETD passes at 50 C on a scene that drives the channel out of range.
      - serious
-     - The netd bench now fails when a 35 C scene leaves the window. The
-       low-gain mode is not built. Open.
+     - The netd bench fails when a scene leaves the window, and runs each
+       corner in the gain mode of its ambient.
      - ``netd`` bench at fast_hot
    * - VCM noise reaches the held output at unity gain and was left out of
        NETD.
@@ -110,3 +111,94 @@ Findings
        with bias_gen connected and adds amplifier, vcm and follower noise at
        the output.
      - ``netd`` bench (``noise_amplifier_uv``, ``noise_vcm_uv``)
+
+Second review
+-------------
+
+The first channel was read as built (its netlists, every bench, the CI logs
+and the NETD spectra), its failing pedestal bench was diagnosed, and the plan
+was amended. A reader with no part in the amendments then worked cases
+through the amended plan. The table keeps the nine findings of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 36 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The pedestal bench trusted starts it had not set: after a failed DC
+       solve the tester fell back on ramped pseudo-transients, whose ramp
+       stays in force in libngspice until ``reset``, so later lines started
+       with the supplies at zero (+103 mV where a clean start gives -46 mV).
+     - serious
+     - Every tester line begins with ``reset``, solves its own DC operating
+       point with ngspice's pseudo-transient fallback switched off, and is
+       refused unless the supplies, the bias current (read as the drain
+       current of bias_gen's core device), the thermal nodes and the hold
+       node start as set. The plain decks check the same start before they
+       print a figure. The bolometer model clamps its temperature. The DAC
+       reference branch that gave the one real singular matrix is gone.
+     - ``tests/test_tester.py`` (a good start, each bad start, garbled and
+       missing vectors); every tester and deck bench
+   * - The pedestal misses at 50 C: -251 mV at 3.6 V with the bolometers at
+       -3 %, because the untrimmed pedestal drifts from -30 mV at 25 C to
+       -252 mV at 50 C and the voltage trim over-corrects a 3 % mismatch.
+     - serious
+     - The drift was decomposed term by term (design notes): the trim DAC's
+       reference gave -116 mV and the blind element's heating -41 mV. The DAC
+       is replaced by a ratio trim of MB's current, the blind element
+       conducts only while row_en is high, and the blind node and the column
+       are precharged from their replicas during the read.
+     - ``pedestal`` (six samples), ``trim`` and ``pairs`` benches
+   * - NETD at 50 C ambient has no reading: a 35 C scene lands 685 mV below
+       mid-scale at fast_hot.
+     - serious
+     - A low-gain mode (range input, Crange of three copies of the trimmed
+       Cint array) for ambients above 35 C. The netd and contrast benches run
+       each corner in the mode of its ambient and print it; netd also prints
+       where 30 and 40 C scenes land with R0 at -20 % and +20 % and fails if
+       one leaves the window.
+     - ``netd`` and ``contrast`` at fast_hot; ``gain_low`` row; ``loop`` in
+       both modes
+   * - NETD at slow_cold had 5 % of margin (95.1 mK), 87 mK of it the current
+       noise of the CG gate biases through their 5.4 pF decoupling.
+     - serious
+     - The CG gates are filtered by rhigh into 20 pF, the replica pair's gate
+       line by 19 Mohm into 9.6 pF, MA's slice and its replica are 2 um long,
+       and the CTIA's input pair is 80/2 um. The goal of 1.5 times the
+       bolometers' Johnson noise at x from 100 Hz to 8 kHz is met above about
+       2 kHz only (design notes).
+     - ``netd`` at every corner (``current_noise_ratio_*``)
+   * - A per-pair code cannot settle through a filtered gate in the read
+       phase.
+     - serious
+     - The code acts on the drain side (the ratio trim), and no code or mode
+       change passes through a filter.
+     - ``pairs`` bench at every corner
+   * - A ratio trim by slices of MB alone can only subtract.
+     - serious
+     - A fixed 15-unit slice of MA goes to the same dump node, so code 16
+       balances equal bolometers with both nodes at VBOL.
+     - trim codes of the ``pedestal`` and ``trim`` benches
+   * - Trimming with the bank held heats the held element by about one code
+       step.
+     - serious
+     - No hold: the production routine takes one step of the search per
+       frame for every pair with the bank running. The benches start each
+       element at the heating of its own duty.
+     - the production procedure in the datasheet and the model's population
+       run, both open
+   * - A regulated CG gate winds up while row_en is low and cannot recover in
+       five reset cycles at 0 C.
+     - serious, if chosen
+     - Not built: the ratio trim is used instead.
+     - none needed
+   * - The low-gain mode could leave +-10 %: an untrimmed 3 C0 reads +8.3 %
+       at cap_bcs.
+     - moderate
+     - Crange is three copies of the trimmed Cint array on the same gain
+       code.
+     - ``gain_low`` row at every corner
+
