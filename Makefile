@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := injection_core
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist rtl layout layout-plots build test unit signoff scenes tracking clean
+.PHONY: all netlist rtl layout layout-plots build test unit signoff scenes tracking crossings clean
 
 all: build
 
@@ -65,6 +65,11 @@ build/tracking/tracking.log: benches/tracking.sp build/netlist/injection_core.sp
 	tail -n +2 benches/tracking.sp >> build/tracking/run.sp
 	printf 'osdi $(MODELS)/osdi/psp103.osdi\nosdi $(MODELS)/osdi/r3_cmc.osdi\n' > build/tracking/.spiceinit
 	cd build/tracking && ngspice -b run.sp > tracking.log
+
+# Each block's shortest bench at the crossings of the specification's ranges;
+# the results are kept in doc/design_notes.rst.
+crossings: build
+	signoff sim benches/crossings.toml startup tracking loop gain -j 4 --out build/crossings
 
 clean:
 	rm -rf build
