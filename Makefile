@@ -3,7 +3,7 @@ CELLS := bias_gen injection_core injection_bias ctia sample_hold level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := injection_core
+DRAWN := injection_core ctia
 CONFIG := signoff/dawnreadout.toml
 
 .PHONY: all netlist rtl layout layout-plots build test unit signoff scenes tracking crossings clean

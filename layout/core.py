@@ -14,8 +14,14 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+TOPVIA1 = (125, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 THICKOX = (44, 0)
@@ -81,6 +87,29 @@ class Canvas:
         self.box(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
         self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+    def via3(self, x, y):
+        self.box(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL4, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def via4(self, x, y):
+        self.box(METAL4, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL5, x - 0.35, y - 0.31, x + 0.35, y + 0.31)
+
+    def topvia1(self, x, y):
+        self.box(METAL5, x - 0.35, y - 0.31, x + 0.35, y + 0.31)
+        self.box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.box(TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+    def line(self, net, y, xs, spines):
+        """Metal4 line at y through every x in xs, down to the net's spine."""
+        reach = list(xs) + [spines[net]]
+        self.via3(spines[net], y)
+        low, high = self.spine_reach.get(net, (y, y))
+        self.spine_reach[net] = (min(low, y), max(high, y))
+        self.box(METAL4, min(reach) - 0.2, y - 0.15, max(reach) + 0.2, y + 0.15)
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
@@ -235,6 +264,9 @@ class Row:
                 level = y + self.strip_track[net]
                 if level < y:
                     canvas.box(METAL1, centre - 0.08, level, centre + 0.08, y + 0.1)
+                elif part['width'] < 0.6:
+                    # a short strip and its via pad alone fall under M1.d
+                    canvas.box(METAL1, centre - 0.08, y - 0.35, centre + 0.08, y + 0.1)
                 canvas.via1(centre, level)
                 reach.setdefault(net, []).append(centre)
 
@@ -354,9 +386,9 @@ class Stack:
         self.after_tie = False
         return y
 
-    def tie(self, kind, net, gap=0.45):
+    def tie(self, kind, net, gap=0.45, left=LEFT, right=RIGHT):
         y = snap(self.top + gap)
-        tie_row(self.canvas, kind, LEFT, RIGHT, y, net, self.spines)
+        tie_row(self.canvas, kind, left, right, y, net, self.spines)
         self.top = y + TIE_WIDTH
         self.after_tie = True
         return y
@@ -535,6 +567,180 @@ def injection_core():
     return canvas, report
 
 
+# CTIA
+
+CTIA_SPINES = ['vss', 'ib_ctia', 'pbias', 'tail', 'vcm', 'x_amp', 'd1', 'n1', 'nz', 'vc', 'x', 'test', 'test_en',
+               'test_en_b', 'rst', 'rst_b'] \
+    + [name for k in range(3) for name in ('gain%d' % k, 'gain%d_b' % k)] \
+    + ['range', 'range_b', 'seg0', 'seg1', 'seg2', 'rb', 'rs0', 'rs1', 'rs2', 'vdd']
+
+CTIA_PORTS = ['vdd', 'vss', 'ib_ctia', 'vcm', 'x', 'x_amp', 'vc', 'test', 'test_en', 'test_en_b', 'rst', 'rst_b',
+              'gain0', 'gain1', 'gain2', 'gain0_b', 'gain1_b', 'gain2_b', 'range', 'range_b']
+
+# name, side of the MIM square (um), top plate, bottom plate
+CAPACITOR_ROWS = [
+    [('CC', 51.59, 'vc', 'nz'), ('CF', 25.77, 'pbias', 'vdd'), ('CINT0', 34.49, 'x', 'vc')],
+    [('CR1B', 34.49, 'x', 'rb'), ('CR2B', 34.49, 'x', 'rb'), ('CR3B', 34.49, 'x', 'rb'),
+     ('CINT3', 12.60, 'x', 'seg2')],
+    [('CINT2', 8.89, 'x', 'seg1'), ('CINT1', 6.27, 'x', 'seg0')]
+    + [(name % copy, side, 'x', net) for copy in (1, 2, 3)
+       for name, side, net in (('CR%dS2', 12.60, 'rs2'), ('CR%dS1', 8.89, 'rs1'), ('CR%dS0', 6.27, 'rs0'))],
+]
+CAP_GAP = 3.0           # MIM to MIM: both plate margins, Metal5 space and the top plates' own space
+
+
+def capacitors(canvas, rows, y, spines):
+    """Rows of MIM squares, each above a channel of Metal4 lines, one line a
+    net. A square's bottom plate drops to its line near its left corner and
+    its top plate near its right one, through TopVia1 beside the MIM."""
+    floor = y
+    for number, row in enumerate(rows):
+        nets = []
+        for _, _, top, _ in row:
+            if top not in nets:
+                nets.append(top)
+        tops = len(nets)
+        for _, _, _, bottom in row:
+            if bottom not in nets:
+                nets.append(bottom)
+
+        # the lowest line clears the plates below, the lowest top pad their TopMetal1
+        clear = 0.5 if number == 0 else 1.2
+        pads = 0.5 if number == 0 else 1.655
+        base = snap(floor + max(1.51 + 0.8 * (len(nets) - 1) + 0.31 + clear, 1.51 + 0.8 * (tops - 1) + 0.82 + pads))
+        level = {net: snap(base - 1.51 - 0.8 * index) for index, net in enumerate(nets)}
+
+        width = sum(side for _, side, _, _ in row) + CAP_GAP * (len(row) - 1)
+        x = LEFT + (RIGHT - LEFT - width) / 2
+        reach = {}
+        for name, side, top, bottom in row:
+            x = snap(x)
+            canvas.device('cmim', {'w': size(side), 'l': size(side)}, x, base)
+            left, right = x + 1.0, x + side - 1.4
+            canvas.box(METAL5, left - 0.35, level[bottom], left + 0.35, base - 0.3)
+            canvas.via4(left, level[bottom])
+            canvas.box(TOPMETAL1, right - 0.82, level[top], right + 0.82, base + 0.5)
+            canvas.topvia1(right, level[top])
+            canvas.via4(right, level[top])
+            reach.setdefault(bottom, []).append(left)
+            reach.setdefault(top, []).append(right)
+            x += side + CAP_GAP
+        for net, xs in reach.items():
+            canvas.line(net, level[net], xs, spines)
+        floor = base + max(side for _, side, _, _ in row)
+    return floor
+
+
+def resistor(canvas, name, params, x, y, nets, spines, offsets):
+    """A resistor PCell turned on its side, its two heads taken to Metal2
+    tracks, each head first moved by its offset on Metal1."""
+    cell = canvas.device(name, params, x, y, rotation=1)
+    heads = []
+    index = canvas.layout.layer(8, 2)
+    for shape in cell.shapes(index).each():
+        box = shape.dbbox()
+        heads.append((snap(x - box.center().y), snap(y + box.center().x)))
+    heads.sort()
+    for (hx, hy), net, offset in zip(heads, nets, offsets):
+        if offset:
+            canvas.box(METAL1, hx - 0.08, min(hy, hy + offset), hx + 0.08, max(hy, hy + offset))
+        canvas.via1(hx, hy + offset)
+        canvas.track(net, hy + offset, [hx], spines)
+
+
+def well_gap(stack, gap):
+    """Move up by gap before the next tie, as the well rules need."""
+    stack.top += gap - 0.45
+
+
+def ctia():
+    canvas = Canvas('ctia')
+    step = (RIGHT - LEFT - 4.0) / (len(CTIA_SPINES) - 1)
+    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(CTIA_SPINES)}
+    stack = Stack(canvas, spines, 0.0)
+    stack.tie('p', 'vss', gap=0.0)
+
+    # MIRROR LOAD
+    # MM1, MM2, MM2, MM1 in one row, dummies at the row ends.
+    mirror = [Finger('MM1', 'vss', 'd1', 'd1', 'n', 2.0, 16.0) if name == 'A'
+              else Finger('MM2', 'vss', 'n1', 'd1', 'n', 2.0, 16.0) for name in 'ABBA']
+    stack.row(Row(mirror, dummies=True, order=['vss', 'n1']))
+
+    # SECOND STAGE AND NMOS SWITCHES
+    stack.row(Row([Finger('MOUT', 'vss', 'vc', 'n1', 'n', 4.0, 2.0) for _ in range(4)], order=['vss', 'vc']))
+    narrow = []
+    for k in range(3):
+        narrow.append(Finger('MGX%d' % k, 'x', 'seg%d' % k, 'gain%d_b' % k, 'n', 0.5, 0.6))
+    narrow.append(Finger('MRX', 'x', 'rb', 'range_b', 'n', 0.5, 0.6))
+    for k in range(3):
+        narrow.append(Finger('MRGX%d' % k, 'x', 'rs%d' % k, 'gain%d_b' % k, 'n', 0.5, 0.6))
+    narrow.append(Finger('MTN', 'x', 'test', 'test_en', 'n', 0.5, 0.6))
+    pass_gates = [Finger('MGN%d' % k, 'vc', 'seg%d' % k, 'gain%d' % k, 'n', 1.0, 0.6) for k in range(3)]
+    pass_gates += [Finger('MRGN%d' % k, 'rb', 'rs%d' % k, 'gain%d' % k, 'n', 1.0, 0.6) for k in range(3)]
+    others = [Finger('MRN', 'vc', 'rb', 'range', 'n', 2.0, 0.6),
+              Finger('MRST', 'vc', 'x', 'rst', 'n', 0.6, 0.6),
+              Finger('MDUM', 'x', 'x', 'rst_b', 'n', 0.3, 0.6)]
+    order = ['x', 'vc', 'rb', 'test', 'seg0', 'seg1', 'seg2', 'rs0', 'rs1', 'rs2']
+    stack.row(Row(narrow + pass_gates + others, order=order))
+    stack.tie('p', 'vss')
+
+    # RESISTORS
+    # RF turned on its side is 108 um long; RZ is straight, so its heads sit
+    # at one height and are moved apart on Metal1.
+    y = snap(stack.top + 2.5)
+    resistor(canvas, 'rppd', {'w': '0.5u', 'l': '60u', 'b': '0'}, (LEFT + RIGHT) / 2 + 30.0, y,
+             ['nz', 'n1'], spines, [-1.2, 1.2])
+    y = snap(y + 4.5)
+    resistor(canvas, 'rhigh', {'w': '1u', 'l': '105u', 'b': '6'}, (LEFT + RIGHT) / 2 + 54.0, y + 0.2,
+             ['pbias', 'ib_ctia'], spines, [0.0, 0.0])
+    stack.top = y + 8.5
+    stack.tie('p', 'vss', gap=1.5)
+
+    # INPUT PAIR, IN ITS OWN WELL AT TAIL
+    # MIN1 and MIN2 cross-coupled over two rows, dummies at the row ends.
+    def pair(order):
+        return [Finger('MIN1', 'tail', 'd1', 'x_amp', 'p', 10.0, 2.0) if name == 'A'
+                else Finger('MIN2', 'tail', 'n1', 'vcm', 'p', 10.0, 2.0) for name in order]
+    first = Row(pair('AABBBBAA'), dummies=True, order=['tail', None, 'd1', None, 'n1', 'x_amp', 'vcm'])
+    second = Row(pair('BBAAAABB'), dummies=True, order=['tail', None, 'd1', None, 'n1', 'x_amp', 'vcm'])
+    left = snap(LEFT + (RIGHT - LEFT - first.width) / 2 - 1.5)
+    right = snap(RIGHT - (RIGHT - LEFT - first.width) / 2 + 1.5)
+    well_gap(stack, 1.24)
+    bottom = stack.tie('n', 'tail', left=left, right=right) - 0.62
+    stack.row(first)
+    stack.row(second)
+    top = stack.tie('n', 'tail', left=left, right=right) + TIE_WIDTH + 0.62
+    canvas.box(NWELL, left - 0.62, bottom, right + 0.62, top)
+    well_gap(stack, 1.24)
+    stack.tie('p', 'vss')
+
+    # BIAS AND PMOS SWITCHES, IN THE WELL AT VDD
+    well_gap(stack, 1.24)
+    bottom = stack.tie('n', 'vdd') - 0.62
+    bias = [Finger('MTAIL', 'vdd', 'tail', 'pbias', 'p', 4.0, 4.0) for _ in range(2)]
+    bias += [Finger('MLOAD2', 'vdd', 'vc', 'pbias', 'p', 4.0, 4.0) for _ in range(8)]
+    bias += [Finger('MREF', 'vdd', 'ib_ctia', 'ib_ctia', 'p', 4.0, 4.0)]
+    stack.row(Row(bias, order=['vdd', None, 'tail', None, 'vc']))
+    switches = [Finger('MGP%d' % k, 'vc', 'seg%d' % k, 'gain%d_b' % k, 'p', 2.0, 0.5) for k in range(3)]
+    switches += [Finger('MRGP%d' % k, 'rb', 'rs%d' % k, 'gain%d_b' % k, 'p', 2.0, 0.5) for k in range(3)]
+    switches += [Finger('MRP', 'vc', 'rb', 'range_b', 'p', 4.0, 0.5),
+                 Finger('MTP', 'x', 'test', 'test_en_b', 'p', 1.0, 0.5)]
+    stack.row(Row(switches, order=['vc', 'rb', 'x', 'test', 'seg0', 'seg1', 'seg2', 'rs0', 'rs1', 'rs2']))
+    top = stack.tie('n', 'vdd') + TIE_WIDTH + 0.62
+    canvas.box(NWELL, LEFT - 0.8, bottom, RIGHT + 0.8, top)
+    canvas.box(THICKOX, LEFT - 1.0, -1.0, RIGHT + 1.0, top + 0.4)
+
+    # CAPACITORS
+    capacitors(canvas, CAPACITOR_ROWS, top + 0.4, spines)
+
+    # SPINES AND PORTS
+    canvas.spines(spines)
+    for net in CTIA_PORTS:
+        low, high = canvas.spine_reach[net]
+        canvas.label(METAL3, net, spines[net], low)
+    return canvas, {}
+
+
 def report_centroids(canvas, groups):
     table = centroids([f for f in canvas.fingers if f.device != 'dummy'])
     for group in groups:
@@ -563,7 +769,7 @@ def plot(gds, png, width=520):
     view.save_image(png, width, int(width * box.height() / box.width()))
 
 
-CELLS = {'injection_core': injection_core}
+CELLS = {'injection_core': injection_core, 'ctia': ctia}
 
 if __name__ == '__main__':
     if sys.argv[1:2] == ['--plot']:
