@@ -143,8 +143,10 @@ def pitch(length):
 
 def segments(fingers, dummies):
     """Split a row into diffusions. Neighbouring fingers share a strip
-    whenever its net allows. A dummy at either end shares the end strip and
-    takes its net on all three terminals, so LVS drops it."""
+    whenever its net allows. With dummies true a dummy at either end shares
+    the end strip and takes its net on all three terminals, so LVS drops it;
+    with dummies a net name each dummy has a diffusion of its own on that
+    net."""
     result = []
     for index, finger in enumerate(fingers):
         current = result[-1] if result else None
@@ -165,7 +167,15 @@ def segments(fingers, dummies):
         result.append({'kind': finger.kind, 'width': finger.width, 'length': finger.length,
                        'strips': [first, second], 'fingers': [finger]})
 
-    if dummies:
+    if isinstance(dummies, str):
+        ends = []
+        for finger in (fingers[0], fingers[-1]):
+            dummy = dummy_like(finger)
+            dummy.source = dummy.drain = dummy.gate = dummies
+            ends.append({'kind': dummy.kind, 'width': dummy.width, 'length': dummy.length,
+                         'strips': [dummies, dummies], 'fingers': [dummy]})
+        result = ends[:1] + result + ends[1:]
+    elif dummies:
         head, tail = result[0], result[-1]
         left, right = dummy_like(head['fingers'][0]), dummy_like(tail['fingers'][-1])
         left.source = left.drain = left.gate = head['strips'][0]
@@ -242,9 +252,25 @@ class Row:
                     else snap(-0.45 - TRACK * (index - over))
         self.gate_track = {net: snap(self.height + 0.4 + TRACK * index) for index, net in enumerate(gates)}
 
+        self.anchor = None
         self.bottom = min([-0.18] + [y - 0.1 for y in self.strip_track.values()])
         self.top = max([self.height + 0.55] + [y + 0.1 for y in self.gate_track.values()])
         self.width = sum(active_width(part) for part in self.parts) + ACTIVE_GAP * (len(self.parts) - 1)
+
+    def offset(self, finger):
+        """Distance from the row's left edge to the centre of a finger."""
+        x = 0.0
+        for part in self.parts:
+            if finger in part['fingers']:
+                return x + 0.34 + part['fingers'].index(finger) * pitch(part['length']) + part['length'] / 2
+            x += active_width(part) + ACTIVE_GAP
+        raise ValueError('finger not in row')
+
+    def left(self):
+        """Left edge that centres the row, or its anchor finger, in the cell."""
+        if self.anchor:
+            return snap((LEFT + RIGHT) / 2 - self.offset(self.anchor))
+        return snap(LEFT + (RIGHT - LEFT - self.width) / 2)
 
     def draw(self, canvas, x, y, spines):
         reach = {}
@@ -380,8 +406,7 @@ class Stack:
     def row(self, row):
         gap = 0.45 if self.after_tie else 0.3
         y = snap(self.top + gap - row.bottom)
-        x = snap(LEFT + (RIGHT - LEFT - row.width) / 2)
-        row.draw(self.canvas, x, y, self.spines)
+        row.draw(self.canvas, row.left(), y, self.spines)
         self.top = y + row.top
         self.after_tie = False
         return y
@@ -394,7 +419,7 @@ class Stack:
         return y
 
 
-def interleaved(units, centre, filler, count, nets, kind, unit, order):
+def interleaved(units, centre, filler, count, nets, kind, unit, order, dummy):
     """Rows of a device with its slices between rows of its replica, the
     fewest that fit the width. Both the pattern of rows and the sequence of
     fingers read the same from either end, so every device keeps its
@@ -422,7 +447,9 @@ def interleaved(units, centre, filler, count, nets, kind, unit, order):
                 if index == total // 2:
                     labels[len(labels) // 2:len(labels) // 2] = centre
                 fingers = [Finger(label, *nets[label], kind, *unit) for label in labels]
-                rows.append(Row(fingers, dummies=True, order=order, mirror=index > total // 2))
+                rows.append(Row(fingers, dummies=dummy, order=order, mirror=index > total // 2))
+                if index == total // 2:
+                    rows[-1].anchor = fingers[len(labels) // 2]
             if max(row.width for row in rows) <= RIGHT - LEFT:
                 return rows
     raise ValueError('no row count fits')
@@ -462,8 +489,7 @@ def place_array(stack, rows, dummy, tie, net, most):
             else:
                 base += span + 0.3
         base = snap(base)
-        x = snap(LEFT + (RIGHT - LEFT - row.width) / 2)
-        row.draw(stack.canvas, x, base, stack.spines)
+        row.draw(stack.canvas, row.left(), base, stack.spines)
         previous = row
     implant(stack.canvas, tie, first, base + previous.height)
     stack.top = base + dummy.top
@@ -508,7 +534,7 @@ def injection_core():
     # The odd fingers of MA and MAS meet in the middle; every other finger
     # has a mirrored partner.
     rows_a = interleaved([(('MA', 'MA'), 15), (('MAS',), 1)], ['MA', 'MAS'], 'MAR', 305, NETS_A, 'n', FINGER_A,
-                         ['na', None, 'col', None, 'ad', None, 'as', 'vgar', 'vga'])
+                         ['na', None, 'col', None, 'ad', None, 'as', 'vss', 'vgar', 'vga'], 'vss')
     stack.tie('p', 'vss', gap=0.0)
     place_array(stack, rows_a, dummy_row(rows_a, 'n', FINGER_A, 'vss'), 'p', 'vss', 4)
     stack.tie('p', 'vss')
@@ -550,7 +576,7 @@ def injection_core():
     # mirrored partner.
     units = [(('MB', 'MB'), 72), (('MBS4', 'MBS4'), 4), (('MBS3', 'MBS3'), 2), (('MBS2', 'MBS2'), 1), (('MBS1',), 1)]
     rows_b = interleaved(units, ['MB', 'MBS0'], 'MBR', 1445, NETS_B, 'p', FINGER_B,
-                         ['blind', None, 'bx', 'nb'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'])
+                         ['blind', None, 'bx', 'nb', 'vdd'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'], 'vdd')
     place_array(stack, rows_b, dummy_row(rows_b, 'p', FINGER_B, 'vdd'), 'n', 'vdd', 6)
     stack.tie('n', 'vdd')
 
@@ -569,10 +595,9 @@ def injection_core():
 
 # CTIA
 
-CTIA_SPINES = ['vss', 'ib_ctia', 'pbias', 'tail', 'vcm', 'x_amp', 'd1', 'n1', 'nz', 'vc', 'x', 'test', 'test_en',
-               'test_en_b', 'rst', 'rst_b'] \
-    + [name for k in range(3) for name in ('gain%d' % k, 'gain%d_b' % k)] \
-    + ['range', 'range_b', 'seg0', 'seg1', 'seg2', 'rb', 'rs0', 'rs1', 'rs2', 'vdd']
+CTIA_SPINES = ['vss', 'ib_ctia', 'pbias', 'tail', 'vcm', 'x_amp', 'd1', 'n1', 'nz', 'test_en', 'test_en_b', 'rst',
+               'seg0', 'rs0', 'seg1', 'rs1', 'vc', 'x', 'rb', 'seg2', 'rs2', 'test', 'rst_b'] \
+    + [name for k in range(3) for name in ('gain%d' % k, 'gain%d_b' % k)] + ['range', 'range_b', 'vdd']
 
 CTIA_PORTS = ['vdd', 'vss', 'ib_ctia', 'vcm', 'x', 'x_amp', 'vc', 'test', 'test_en', 'test_en_b', 'rst', 'rst_b',
               'gain0', 'gain1', 'gain2', 'gain0_b', 'gain1_b', 'gain2_b', 'range', 'range_b']
@@ -587,6 +612,7 @@ CAPACITOR_ROWS = [
        for name, side, net in (('CR%dS2', 12.60, 'rs2'), ('CR%dS1', 8.89, 'rs1'), ('CR%dS0', 6.27, 'rs0'))],
 ]
 CAP_GAP = 3.0           # MIM to MIM: both plate margins, Metal5 space and the top plates' own space
+LINE = 1.2              # Metal4 line pitch under the MIMs, wide to keep the switched plates apart
 
 
 def capacitors(canvas, rows, y, spines):
@@ -607,8 +633,8 @@ def capacitors(canvas, rows, y, spines):
         # the lowest line clears the plates below, the lowest top pad their TopMetal1
         clear = 0.5 if number == 0 else 1.2
         pads = 0.5 if number == 0 else 1.655
-        base = snap(floor + max(1.51 + 0.8 * (len(nets) - 1) + 0.31 + clear, 1.51 + 0.8 * (tops - 1) + 0.82 + pads))
-        level = {net: snap(base - 1.51 - 0.8 * index) for index, net in enumerate(nets)}
+        base = snap(floor + max(1.51 + LINE * (len(nets) - 1) + 0.31 + clear, 1.51 + LINE * (tops - 1) + 0.82 + pads))
+        level = {net: snap(base - 1.51 - LINE * index) for index, net in enumerate(nets)}
 
         width = sum(side for _, side, _, _ in row) + CAP_GAP * (len(row) - 1)
         x = LEFT + (RIGHT - LEFT - width) / 2
@@ -660,14 +686,19 @@ def ctia():
     stack = Stack(canvas, spines, 0.0)
     stack.tie('p', 'vss', gap=0.0)
 
-    # MIRROR LOAD
-    # MM1, MM2, MM2, MM1 in one row, dummies at the row ends.
-    mirror = [Finger('MM1', 'vss', 'd1', 'd1', 'n', 2.0, 16.0) if name == 'A'
-              else Finger('MM2', 'vss', 'n1', 'd1', 'n', 2.0, 16.0) for name in 'ABBA']
-    stack.row(Row(mirror, dummies=True, order=['vss', 'n1']))
+    # RESISTORS
+    # RF turned on its side is 108 um long; RZ is straight, so its heads sit
+    # at one height and are moved apart on Metal1.
+    y = snap(stack.top + 2.5)
+    resistor(canvas, 'rppd', {'w': '0.5u', 'l': '60u', 'b': '0'}, (LEFT + RIGHT) / 2 + 30.0, y,
+             ['nz', 'n1'], spines, [-1.2, 1.2])
+    y = snap(y + 4.5)
+    resistor(canvas, 'rhigh', {'w': '1u', 'l': '105u', 'b': '6'}, (LEFT + RIGHT) / 2 + 54.0, y + 0.2,
+             ['pbias', 'ib_ctia'], spines, [0.0, 0.0])
+    stack.top = y + 8.5
+    stack.tie('p', 'vss', gap=1.5)
 
-    # SECOND STAGE AND NMOS SWITCHES
-    stack.row(Row([Finger('MOUT', 'vss', 'vc', 'n1', 'n', 4.0, 2.0) for _ in range(4)], order=['vss', 'vc']))
+    # NMOS SWITCHES AND SECOND STAGE
     narrow = []
     for k in range(3):
         narrow.append(Finger('MGX%d' % k, 'x', 'seg%d' % k, 'gain%d_b' % k, 'n', 0.5, 0.6))
@@ -680,21 +711,20 @@ def ctia():
     others = [Finger('MRN', 'vc', 'rb', 'range', 'n', 2.0, 0.6),
               Finger('MRST', 'vc', 'x', 'rst', 'n', 0.6, 0.6),
               Finger('MDUM', 'x', 'x', 'rst_b', 'n', 0.3, 0.6)]
-    order = ['x', 'vc', 'rb', 'test', 'seg0', 'seg1', 'seg2', 'rs0', 'rs1', 'rs2']
+    # The switched plates move between x and vc with the codes, so any
+    # coupling among their tracks adds to Cint; each keeps a free track to
+    # its neighbours.
+    plates = ['x', 'vc', 'rb', 'seg0', 'seg1', 'seg2', 'rs0', 'rs1', 'rs2', 'test']
+    order = [net for plate in plates for net in (plate, None)]
     stack.row(Row(narrow + pass_gates + others, order=order))
-    stack.tie('p', 'vss')
+    stack.row(Row([Finger('MOUT', 'vss', 'vc', 'n1', 'n', 4.0, 2.0) for _ in range(4)], order=['vss', 'vc']))
 
-    # RESISTORS
-    # RF turned on its side is 108 um long; RZ is straight, so its heads sit
-    # at one height and are moved apart on Metal1.
-    y = snap(stack.top + 2.5)
-    resistor(canvas, 'rppd', {'w': '0.5u', 'l': '60u', 'b': '0'}, (LEFT + RIGHT) / 2 + 30.0, y,
-             ['nz', 'n1'], spines, [-1.2, 1.2])
-    y = snap(y + 4.5)
-    resistor(canvas, 'rhigh', {'w': '1u', 'l': '105u', 'b': '6'}, (LEFT + RIGHT) / 2 + 54.0, y + 0.2,
-             ['pbias', 'ib_ctia'], spines, [0.0, 0.0])
-    stack.top = y + 8.5
-    stack.tie('p', 'vss', gap=1.5)
+    # MIRROR LOAD
+    # MM2, MM1, MM1, MM2 in one row, dummies on vss at the row ends.
+    mirror = [Finger('MM1', 'vss', 'd1', 'd1', 'n', 2.0, 16.0) if name == 'A'
+              else Finger('MM2', 'vss', 'n1', 'd1', 'n', 2.0, 16.0) for name in 'BAAB']
+    stack.row(Row(mirror, dummies='vss', order=['vss', 'n1']))
+    stack.tie('p', 'vss')
 
     # INPUT PAIR, IN ITS OWN WELL AT TAIL
     # MIN1 and MIN2 cross-coupled over two rows, dummies at the row ends.
@@ -725,7 +755,7 @@ def ctia():
     switches += [Finger('MRGP%d' % k, 'rb', 'rs%d' % k, 'gain%d_b' % k, 'p', 2.0, 0.5) for k in range(3)]
     switches += [Finger('MRP', 'vc', 'rb', 'range_b', 'p', 4.0, 0.5),
                  Finger('MTP', 'x', 'test', 'test_en_b', 'p', 1.0, 0.5)]
-    stack.row(Row(switches, order=['vc', 'rb', 'x', 'test', 'seg0', 'seg1', 'seg2', 'rs0', 'rs1', 'rs2']))
+    stack.row(Row(switches, order=order))
     top = stack.tie('n', 'vdd') + TIE_WIDTH + 0.62
     canvas.box(NWELL, LEFT - 0.8, bottom, RIGHT + 0.8, top)
     canvas.box(THICKOX, LEFT - 1.0, -1.0, RIGHT + 1.0, top + 0.4)
@@ -738,7 +768,7 @@ def ctia():
     for net in CTIA_PORTS:
         low, high = canvas.spine_reach[net]
         canvas.label(METAL3, net, spines[net], low)
-    return canvas, {}
+    return canvas, {'capacitors': sum(len(row) for row in CAPACITOR_ROWS)}
 
 
 def report_centroids(canvas, groups):
@@ -783,3 +813,5 @@ if __name__ == '__main__':
         print('%s: %.2f x %.2f um, %s' % (name, box.width(), box.height(), report))
         if name == 'injection_core':
             report_centroids(canvas, [['MA', 'MAS', 'MAR'], ['MB', 'MBR'] + ['MBS%d' % k for k in range(5)]])
+        if name == 'ctia':
+            report_centroids(canvas, [['MIN1', 'MIN2'], ['MM1', 'MM2']])
