@@ -21,11 +21,11 @@ xctia vdd vss ib_ctia vcm x x_amp vc test test_en test_en_b rst rst_b
 
 * LOADS
 * x carries the injection core's enable and steering switches with the
-* common-gate drains behind them (0.25 to 0.26 pF by .ac on injection_core
-* at the three corners, rounded up) and its wiring. vc carries the S/H
-* input, its switch and 2 pF hold capacitor taken as one capacitor, and its
-* wiring.
-cinjection x vss 0.3p
+* common-gate drains behind them (0.49 pF by .ac on the extracted
+* injection_core at typical, rounded up) and the wiring between the cells.
+* vc carries the S/H input, its switch and 2 pF hold capacitor taken as one
+* capacitor, and its wiring.
+cinjection x vss 0.5p
 cwire_x x vss 60f
 chold vc vss 2.02p
 cwire_vc vc vss 0.1p

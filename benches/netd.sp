@@ -34,7 +34,8 @@ cbus_a col_a 0 2p
 xblind_a vdd blind_a low blind_element r0={r0} gpin={gpin}
 
 * CTIA, S/H AND VCM NOISE AT THE OUTPUT
-* x carries the common-gate drains as an estimated 0.3 pF. A 1 GH inductor
+* x carries the injection core's drains (0.49 pF by .ac on the extracted
+* injection_core at typical, rounded up). A 1 GH inductor
 * (noiseless, bench only) across Cint sets the DC point; it resonates with
 * Cint near 4 Hz, below the band that reaches the output.
 xbias_b vdd 0 vcm_b ib_ctia_b ib_sh_b ib_inj_b bias_gen
@@ -42,7 +43,7 @@ vload_inj_b vdd ib_inj_b 0.8
 xctia_b vdd 0 ib_ctia_b vcm_b x_b x_b vc_b test_b low high low high
 + high high low low low high range_h range_hb
 + ctia
-cx_b x_b 0 0.3p
+cx_b x_b 0 0.5p
 ldc_b x_b vc_b 1e9
 ctest_b test_b 0 30f
 rtest_b test_b 0 100k noisy=0

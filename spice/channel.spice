@@ -37,12 +37,12 @@ xls_gain2 vdd vss vlogic gain2 gain2_h gain2_hb level_shifter
 xls_range vdd vss vlogic range range_h range_hb level_shifter
 
 * ESTIMATED WIRE LOADS
-* Routing estimates for the floorplan of the core, before extraction.
+* Routing between the blocks, which no cell's layout holds. The column and
+* blind ports reach only injection_core, whose extraction carries their
+* wiring.
 cwire_x x vss 60f
 cwire_vc vc vss 100f
 cwire_vcm vcm vss 50f
 cwire_out out vss 80f
-cwire_col col vss 30f
-cwire_blind blind vss 30f
 cwire_test test vss 30f
 .ends channel
