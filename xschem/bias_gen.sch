@@ -60,36 +60,22 @@ C {lab_pin.sym} 820 330 0 0 {name=l29 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 820 390 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {rppd: nearly flat with temperature, sets about 240 nA} 860 400 0 0 0 0.2 0.2 {}
 T {START-UP} 40 560 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 620 0 0 {name=MSU1 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 590 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 620 0 0 {name=l32 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 120 650 0 0 {name=l33 sig_type=std_logic lab=su}
-C {lab_pin.sym} 120 620 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {undegenerated copy of the core, well above the pull-down once running; a stronger sense stalls gmin stepping} 140 660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 620 0 0 {name=MSU2A l=300u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 100 620 0 0 {name=RSU w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=99 m=1}
+C {lab_pin.sym} 100 590 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 650 0 0 {name=l33 sig_type=std_logic lab=su}
+T {19 Mohm: su sits at vdd while the core is off, and 0.1 to 0.2 uA flow once it runs} 140 660 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 620 0 0 {name=MSU1 l=8u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 590 0 0 {name=l35 sig_type=std_logic lab=su}
-C {lab_pin.sym} 440 620 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 650 0 0 {name=l37 sig_type=std_logic lab=pd_1}
+C {lab_pin.sym} 440 620 0 0 {name=l36 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 480 650 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 620 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {always-on pull-down, 60 to 140 nA} 500 660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 620 0 0 {name=MSU2B l=300u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 590 0 0 {name=l39 sig_type=std_logic lab=pd_1}
-C {lab_pin.sym} 800 620 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 650 0 0 {name=l41 sig_type=std_logic lab=pd_2}
-C {lab_pin.sym} 840 620 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {as MSU2A} 860 660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 620 0 0 {name=MSU2C l=300u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 590 0 0 {name=l43 sig_type=std_logic lab=pd_2}
-C {lab_pin.sym} 1160 620 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 650 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 620 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {as MSU2A} 1220 660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 620 0 0 {name=MSU3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 590 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 620 0 0 {name=l48 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1560 650 0 0 {name=l49 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 1560 620 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {kick of 7 to 14 uA while su is low, so the zero-current state is no DC solution; a stronger kick stalls gmin stepping} 1580 660 0 0 0 0.2 0.2 {}
+T {copy of MNA: pulls su low once the core runs. It senses vn, which gmin and leakage can only pull down, so neither can fake a running core} 500 660 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 620 0 0 {name=MSU3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 590 0 0 {name=l47 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 800 620 0 0 {name=l48 sig_type=std_logic lab=su}
+C {lab_pin.sym} 840 650 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 620 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {kick of about 1 uA out of vp while su is high. It feeds the core through the PMOS mirror, never straight into vnc or vn, where it would fool MSU1} 860 660 0 0 0 0.2 0.2 {}
 T {VCM} 40 820 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 880 0 0 {name=RDV w=1u l=169.12u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 850 0 0 {name=l51 sig_type=std_logic lab=vdd}
