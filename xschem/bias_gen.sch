@@ -75,7 +75,7 @@ C {lab_pin.sym} 840 590 0 0 {name=l47 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 800 620 0 0 {name=l48 sig_type=std_logic lab=su}
 C {lab_pin.sym} 840 650 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 620 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {kick of about 1 uA out of vp while su is high. It feeds the core through the PMOS mirror, never straight into vnc or vn, where it would fool MSU1} 860 660 0 0 0 0.2 0.2 {}
+T {kick of 1 to 3 uA out of vp while su is high. It feeds the core through the PMOS mirror, never straight into vnc or vn, where it would fool MSU1} 860 660 0 0 0 0.2 0.2 {}
 T {VCM} 40 820 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 880 0 0 {name=RDV w=1u l=169.12u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 850 0 0 {name=l51 sig_type=std_logic lab=vdd}
