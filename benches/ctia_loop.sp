@@ -56,6 +56,9 @@ ldc vc x 1e3
 
 .control
 set num_threads=1
+* optran with zero time switches off ngspice's pseudo-transient fallback, so a
+* failed operating point stops the run. reset restores the default.
+optran 1 1 1 0 0 0
 let margins = vector(2)
 let crossings = vector(2)
 let mode = 0
@@ -63,9 +66,10 @@ while mode < 2
   if mode = 1
     alterparam range_mode=1
     reset
+    optran 1 1 1 0 0 0
   end
   op
-  * a start that ngspice found only by its transient fallback leaves vcm low
+  * start check
   let offset = v(x) - v(vcm)
   if v(vcm) < 0.5 | v(vcm) > 1.6 | abs(offset) > 0.02
     echo "operating point refused: vcm $&v(vcm) V, x $&v(x) V"

@@ -26,6 +26,9 @@ vsense inj ib_inj 0
 set num_threads=1
 
 * FINAL STATE
+* The final state is ngspice's own operating point, with its pseudo-transient
+* fallback off.
+optran 1 1 1 0 0 0
 op
 let bias = i(vsense)
 let vcm_op = v(vcm)
