@@ -6,11 +6,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := injection_core ctia
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist rtl layout layout-plots build test unit signoff scenes tracking crossings clean
+.PHONY: all netlist rtl layout layout-plots extract build test unit signoff scenes tracking crossings clean
 
 all: build
 
-build: netlist rtl layout
+build: netlist rtl layout extract
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -35,6 +35,16 @@ layout:
 # The plots doc/layout_*.png are made here from the built layout.
 layout-plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds doc/layout_$$cell.png; done
+
+# EXTRACTION
+# Magic's netlist of each drawn cell, written by signoff, with its parallel
+# fingers merged so that the channel's benches run at schematic speed.
+extract: netlist layout
+	@mkdir -p build/extracted/merged
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml --to build/extracted && \
+	  $(PYTHON) -m dawnreadout.extraction build/extracted/$$cell.spice > build/extracted/merged/$$cell.spice || exit 1; \
+	done
 
 # CHECKS
 unit:

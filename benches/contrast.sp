@@ -32,8 +32,16 @@ vframe frame_src 0 0
 rframe frame_src frame_start 1k
 
 * SEQUENCER
-xsequencer vlogic 0 clk rst_n ref_read frame_start row_en ctia_rst sample line_done
+xsequencer vlogic 0 clk rst_n ref_read frame_start row_en ctia_rst_sequencer sample line_done
 + sequencer_drive vhigh={vlogic}
+
+* POWER-ON RESET
+* d_cosim starts its outputs at zero, which would leave the integrator's
+* reset open at the operating point. A bench pulse closes it until the
+* sequencer's own reset state takes over at its first event.
+vpor por_src 0 pwl(0 {vlogic} 0.5u {vlogic} 0.505u 0)
+rpor por_src por 1k
+xpor ctia_rst ctia_rst_sequencer por vlogic 0 sg13g2_or2_1
 
 * STATIC CODES
 * test_en low, trim code 16, gain code 3, gain mode of the ambient
@@ -93,13 +101,14 @@ xblind2 vdd blind row_select2_b blind_element
 xblind3 vdd blind row_select3_b blind_element
 
 * STARTING VALUES
-* Thermal nodes start at their mean heating. d_cosim starts its outputs at
-* zero, so at the operating point the reset is open, row_en is low and sample
-* is low: the summing node, the CTIA output and the hold node have no DC path
-* until the first clock edge, and get starting values.
+* Thermal nodes start at their mean heating. At the operating point row_en
+* and sample are low, so the hold node has no DC path until the first
+* sample and gets a starting value; the power-on reset holds the summing node
+* and the CTIA output, and the replicas precharge the column and the blind
+* node.
 .ic v(xpixel0.xbolo.y)=0 v(xpixel1.xbolo.y)=0 v(xpixel2.xbolo.y)=0 v(xpixel3.xbolo.y)=0
 + v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0 v(xblind3.xbolo.y)=0
-+ v(xchannel.xsample_hold.hold)=1.05 v(xchannel.x)=1.05 v(xchannel.vc)=1.05
++ v(xchannel.xsample_hold.hold)=1.05
 
 .control
 set num_threads=1
