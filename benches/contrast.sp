@@ -5,12 +5,17 @@ contrast: scenes 2 K below, at and 2 K above ambient, sequencer in the loop
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 
-* Four lines after reset, in the gain mode of the corner's ambient (low gain
-* above 35 C). Scenes are given relative to the ambient.
-*   line 0: pixel 0, ambient - 2 K
+* Five lines after reset, in the gain mode of the corner's ambient (low gain
+* above 35 C). Scenes are given relative to the ambient. The first line is
+* not read: it starts from the operating point, not from a read phase, so
+* the gate of MB has not yet settled from the kick that every line's start
+* gives it, and the line reads a few millivolts apart from those that
+* follow (see the design notes).
+*   line 0: pixel 0, ambient - 2 K, not read
 *   line 1: ref_read, mid-scale
-*   line 2: pixel 2, ambient
-*   line 3: pixel 3, ambient + 2 K
+*   line 2: pixel 2, ambient - 2 K
+*   line 3: pixel 3, ambient
+*   line 4: pixel 4, ambient + 2 K
 * Line k starts at 1 us + k * 260 us. Each pixel and blind element is
 * addressed from cycle 100 of the line before, while row_en is low.
 
@@ -69,11 +74,13 @@ cload out 0 2p
 vaddress0 address0_src 0 pwl(0 {vlogic} 201u {vlogic} 201.005u 0)
 vaddress1 address1_src 0 pwl(0 0 201u 0 201.005u {vlogic} 461u {vlogic} 461.005u 0)
 vaddress2 address2_src 0 pwl(0 0 461u 0 461.005u {vlogic} 721u {vlogic} 721.005u 0)
-vaddress3 address3_src 0 pwl(0 0 721u 0 721.005u {vlogic})
+vaddress3 address3_src 0 pwl(0 0 721u 0 721.005u {vlogic} 981u {vlogic} 981.005u 0)
+vaddress4 address4_src 0 pwl(0 0 981u 0 981.005u {vlogic})
 xaddress0 address0 address0_src vlogic_bench 0 sg13g2_buf_1
 xaddress1 address1 address1_src vlogic_bench 0 sg13g2_buf_1
 xaddress2 address2 address2_src vlogic_bench 0 sg13g2_buf_1
 xaddress3 address3 address3_src vlogic_bench 0 sg13g2_buf_1
+xaddress4 address4 address4_src vlogic_bench 0 sg13g2_buf_1
 
 * ROW AND BANK DRIVERS
 * The array gates both the pixel's row switch and the blind bank's select
@@ -82,16 +89,19 @@ xgate0 row0 row_en address0 vlogic_bench 0 sg13g2_and2_1
 xgate1 row1 row_en address1 vlogic_bench 0 sg13g2_and2_1
 xgate2 row2 row_en address2 vlogic_bench 0 sg13g2_and2_1
 xgate3 row3 row_en address3 vlogic_bench 0 sg13g2_and2_1
+xgate4 row4 row_en address4 vlogic_bench 0 sg13g2_and2_1
 xrow0 vdd_bench 0 vlogic_bench row0 row_select0 row_select0_b level_shifter
 xrow1 vdd_bench 0 vlogic_bench row1 row_select1 row_select1_b level_shifter
 xrow2 vdd_bench 0 vlogic_bench row2 row_select2 row_select2_b level_shifter
 xrow3 vdd_bench 0 vlogic_bench row3 row_select3 row_select3_b level_shifter
+xrow4 vdd_bench 0 vlogic_bench row4 row_select4 row_select4_b level_shifter
 
 * COLUMN
 xpixel0 col 0 row_select0 pixel relative=1 tscene=-2
 xpixel1 col 0 row_select1 pixel relative=1 tscene=0
-xpixel2 col 0 row_select2 pixel relative=1 tscene=0
-xpixel3 col 0 row_select3 pixel relative=1 tscene=2
+xpixel2 col 0 row_select2 pixel relative=1 tscene=-2
+xpixel3 col 0 row_select3 pixel relative=1 tscene=0
+xpixel4 col 0 row_select4 pixel relative=1 tscene=2
 cbus col 0 2p
 
 * BLIND BANK
@@ -99,6 +109,7 @@ xblind0 vdd blind row_select0_b blind_element
 xblind1 vdd blind row_select1_b blind_element
 xblind2 vdd blind row_select2_b blind_element
 xblind3 vdd blind row_select3_b blind_element
+xblind4 vdd blind row_select4_b blind_element
 
 * STARTING VALUES
 * Thermal nodes start at their mean heating. At the operating point row_en
@@ -107,7 +118,8 @@ xblind3 vdd blind row_select3_b blind_element
 * and the CTIA output, and the replicas precharge the column and the blind
 * node.
 .ic v(xpixel0.xbolo.y)=0 v(xpixel1.xbolo.y)=0 v(xpixel2.xbolo.y)=0 v(xpixel3.xbolo.y)=0
-+ v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0 v(xblind3.xbolo.y)=0
++ v(xpixel4.xbolo.y)=0 v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0
++ v(xblind3.xbolo.y)=0 v(xblind4.xbolo.y)=0
 + v(xchannel.xsample_hold.hold)=1.05
 
 .control
@@ -117,7 +129,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 save v(out) v(range) v(vdd) v(vlogic) @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids]
 + v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
-tran 0.5u 985u 0 0.5u
+tran 0.5u 1245u 0 0.5u
 
 * START
 * The run counts only if supplies, bias current, thermal nodes and the hold
@@ -137,10 +149,10 @@ let range_mode = range_level gt 0.5 * logic_start
 echo "range_mode = $&range_mode"
 
 * read each held output at cycle 100 of its line
-meas tran below find v(out) at=201u
 meas tran mid find v(out) at=461u
-meas tran at_ambient find v(out) at=721u
-meas tran above find v(out) at=981u
+meas tran below find v(out) at=721u
+meas tran at_ambient find v(out) at=981u
+meas tran above find v(out) at=1241u
 
 let scene_below = 1e3 * (below - mid)
 let scene_ambient = 1e3 * (at_ambient - mid)
