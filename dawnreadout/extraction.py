@@ -14,6 +14,8 @@ Usage: python3 -m dawnreadout.extraction EXTRACTED.spice > MERGED.spice
 import re
 import sys
 
+from .command import run
+
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 _SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -113,8 +115,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ExtractionError as error:
-        print(f"extraction merge failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "extraction merge", ExtractionError)

@@ -6,8 +6,8 @@ value, and the bench then measures the gain in both modes at the corner's
 own supply and temperature, with that code.
 Run by signoff as a command bench; prints its figures as 'name = value'.
 """
-import sys
 
+from .command import run
 from .tester import Tester, TesterError, environment
 
 TRIM_CODE = 16
@@ -101,8 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except TesterError as error:
-        print(f"gain bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "gain bench", TesterError)

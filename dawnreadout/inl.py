@@ -4,8 +4,8 @@ Run by signoff as a command bench; a first pair of charges measures the gain,
 and the seven charges are then spread so that the outer two land 0.55 V
 either side of mid-scale.
 """
-import sys
 
+from .command import run
 from .figures import FigureError
 from .gain import GAIN_CODE, measure, output_for
 from .tester import Tester, TesterError, environment
@@ -58,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (FigureError, TesterError) as error:
-        print(f"inl bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "inl bench", (FigureError, TesterError))

@@ -8,6 +8,7 @@ import os
 import sys
 
 from . import figures, noise
+from .command import run
 
 INTEGRATION = 130e-6          # s, fall of ctia_rst to fall of sample
 FRAME_RATE = 16.0             # Hz, 240 lines of 260 us; mid-scale is read every frame
@@ -116,8 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (figures.FigureError, noise.NoiseError) as error:
-        print(f"netd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "netd bench", (figures.FigureError, noise.NoiseError))

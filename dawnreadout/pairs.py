@@ -7,9 +7,9 @@ before. Pair B alone, from its own DC operating point, shows what its
 continuous reading should be. Run by signoff as a command bench; prints its
 figures as 'name = value'.
 """
-import sys
 
 from . import trim
+from .command import run
 from .pedestal import GAIN_CODE, MISMATCH, R0_LOW, TRIM_TEMP, TRIM_VDD, range_for
 from .tester import Tester, TesterError, environment, worst
 
@@ -66,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TesterError, trim.TrimError) as error:
-        print(f"pairs bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "pairs bench", (TesterError, trim.TrimError))

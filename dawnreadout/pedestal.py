@@ -5,9 +5,9 @@ With --corner it reads the pedestal at the corner's own supply and
 temperature only (the trim bench); without, at 2.7 and 3.6 V and 0 and 50 C.
 """
 import argparse
-import sys
 
 from . import trim
+from .command import run
 from .tester import Tester, TesterError, environment, worst
 
 TRIM_VDD = 3.3
@@ -72,8 +72,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TesterError, trim.TrimError) as error:
-        print(f"pedestal bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "pedestal bench", (TesterError, trim.TrimError))

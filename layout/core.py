@@ -27,6 +27,16 @@ NWELL = (31, 0)
 THICKOX = (44, 0)
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
+# VIAS
+# Lower metal, cut and upper metal of each via, as half width and half height.
+VIAS = {
+    'via1': ((METAL1, 0.145, 0.105), (VIA1, 0.095, 0.095), (METAL2, 0.145, 0.1)),
+    'via2': ((METAL2, 0.145, 0.1), (VIA2, 0.095, 0.095), (METAL3, 0.1, 0.145)),
+    'via3': ((METAL3, 0.1, 0.145), (VIA3, 0.095, 0.095), (METAL4, 0.15, 0.15)),
+    'via4': ((METAL4, 0.15, 0.15), (VIA4, 0.095, 0.095), (METAL5, 0.35, 0.31)),
+    'topvia1': ((METAL5, 0.35, 0.31), (TOPVIA1, 0.21, 0.21), (TOPMETAL1, 0.82, 0.82)),
+}
+
 # PITCHES AND CLEARANCES
 GRID = 0.005
 TRACK = 0.42            # Metal2 and Metal3 line pitch, 0.2 wide
@@ -78,35 +88,14 @@ class Canvas:
     def contact(self, x, y):
         self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
-    def via1(self, x, y):
-        self.box(METAL1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-        self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-    def via2(self, x, y):
-        self.box(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-        self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-    def via3(self, x, y):
-        self.box(METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-        self.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL4, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-    def via4(self, x, y):
-        self.box(METAL4, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.box(VIA4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(METAL5, x - 0.35, y - 0.31, x + 0.35, y + 0.31)
-
-    def topvia1(self, x, y):
-        self.box(METAL5, x - 0.35, y - 0.31, x + 0.35, y + 0.31)
-        self.box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        self.box(TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    def via(self, name, x, y):
+        for layer, half_width, half_height in VIAS[name]:
+            self.box(layer, x - half_width, y - half_height, x + half_width, y + half_height)
 
     def line(self, net, y, xs, spines):
         """Metal4 line at y through every x in xs, down to the net's spine."""
         reach = list(xs) + [spines[net]]
-        self.via3(spines[net], y)
+        self.via('via3', spines[net], y)
         low, high = self.spine_reach.get(net, (y, y))
         self.spine_reach[net] = (min(low, y), max(high, y))
         self.box(METAL4, min(reach) - 0.2, y - 0.15, max(reach) + 0.2, y + 0.15)
@@ -119,7 +108,7 @@ class Canvas:
         reach = list(xs)
         if net in spines:
             reach.append(spines[net])
-            self.via2(spines[net], y)
+            self.via('via2', spines[net], y)
             low, high = self.spine_reach.get(net, (y, y))
             self.spine_reach[net] = (min(low, y), max(high, y))
         self.box(METAL2, min(reach) - 0.2, y - 0.1, max(reach) + 0.2, y + 0.1)
@@ -293,7 +282,7 @@ class Row:
                 elif part['width'] < 0.6:
                     # a short strip and its via pad alone fall under M1.d
                     canvas.box(METAL1, centre - 0.08, y - 0.35, centre + 0.08, y + 0.1)
-                canvas.via1(centre, level)
+                canvas.via('via1', centre, level)
                 reach.setdefault(net, []).append(centre)
 
             # gates, one bar for each run
@@ -318,7 +307,7 @@ class Row:
                 level = y + self.gate_track[run['net']]
                 if abs(level - (top + 0.4)) > 0.001:
                     canvas.box(METAL1, centre - 0.08, top + 0.4, centre + 0.08, level)
-                canvas.via1(centre, level)
+                canvas.via('via1', centre, level)
                 gate_reach.setdefault(run['net'], []).append(centre)
             x += active_width(part) + ACTIVE_GAP
 
@@ -340,7 +329,7 @@ def tie_row(canvas, kind, left, right, y, net, spines):
     count = max(2, int(length / 8))
     xs = [left + 0.5 + (length - 1.0) * n / (count - 1) for n in range(count)]
     for x in xs:
-        canvas.via1(x, y + 0.5)
+        canvas.via('via1', x, y + 0.5)
     canvas.track(net, y + 0.5, xs, spines)
 
 
@@ -644,10 +633,10 @@ def capacitors(canvas, rows, y, spines):
             canvas.device('cmim', {'w': size(side), 'l': size(side)}, x, base)
             left, right = x + 1.0, x + side - 1.4
             canvas.box(METAL5, left - 0.35, level[bottom], left + 0.35, base - 0.3)
-            canvas.via4(left, level[bottom])
+            canvas.via('via4', left, level[bottom])
             canvas.box(TOPMETAL1, right - 0.82, level[top], right + 0.82, base + 0.5)
-            canvas.topvia1(right, level[top])
-            canvas.via4(right, level[top])
+            canvas.via('topvia1', right, level[top])
+            canvas.via('via4', right, level[top])
             reach.setdefault(bottom, []).append(left)
             reach.setdefault(top, []).append(right)
             x += side + CAP_GAP
@@ -670,7 +659,7 @@ def resistor(canvas, name, params, x, y, nets, spines, offsets):
     for (hx, hy), net, offset in zip(heads, nets, offsets):
         if offset:
             canvas.box(METAL1, hx - 0.08, min(hy, hy + offset), hx + 0.08, max(hy, hy + offset))
-        canvas.via1(hx, hy + offset)
+        canvas.via('via1', hx, hy + offset)
         canvas.track(net, hy + offset, [hx], spines)
 
 

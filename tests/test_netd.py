@@ -61,16 +61,18 @@ def test_missing_spectrum_fails(tmp_path):
         netd.evaluate(LOG, str(tmp_path), 25.0)
 
 
-def test_missing_figure_fails(tmp_path):
+# missing figure, implausible follower gain, refused start, missing landing
+@pytest.mark.parametrize("old, new", [
+    ("follower_gain = 0.9\n", ""),
+    ("follower_gain = 0.9", "follower_gain = 2.0"),
+    ("start_ok = 1", "start_ok = 0"),
+    ("current_scene40_r0high_a = -3.0e-09\n", ""),
+])
+def test_bad_log_fails(tmp_path, old, new):
     write(tmp_path)
+    assert old in LOG
     with pytest.raises(FigureError):
-        netd.evaluate(LOG.replace("follower_gain = 0.9\n", ""), str(tmp_path), 25.0)
-
-
-def test_implausible_follower_gain_fails(tmp_path):
-    write(tmp_path)
-    with pytest.raises(FigureError):
-        netd.evaluate(LOG.replace("follower_gain = 0.9", "follower_gain = 2.0"), str(tmp_path), 25.0)
+        netd.evaluate(LOG.replace(old, new), str(tmp_path), 25.0)
 
 
 def test_scene_landings_follow_the_step_sign(tmp_path):
@@ -81,18 +83,6 @@ def test_scene_landings_follow_the_step_sign(tmp_path):
     assert scenes["scene40_r0high"] == pytest.approx(3.0e-9 * 130e-6 * 5e11)
     flipped = LOG.replace("current_step_a_per_k = -2.4e-10", "current_step_a_per_k = 2.4e-10")
     assert netd.evaluate(flipped, str(tmp_path), 25.0)["scenes"]["scene40_r0low"] < 0
-
-
-def test_refused_start_fails(tmp_path):
-    write(tmp_path)
-    with pytest.raises(FigureError):
-        netd.evaluate(LOG.replace("start_ok = 1", "start_ok = 0"), str(tmp_path), 25.0)
-
-
-def test_missing_landing_fails(tmp_path):
-    write(tmp_path)
-    with pytest.raises(FigureError):
-        netd.evaluate(LOG.replace("current_scene40_r0high_a = -3.0e-09\n", ""), str(tmp_path), 25.0)
 
 
 def test_current_noise_ratio_known_answer(tmp_path):
