@@ -168,9 +168,11 @@ through the amended plan. The table keeps the nine findings of that review.
      - The CG gates are filtered by rhigh into 20 pF, the replica pair's gate
        line by 19 Mohm into 9.6 pF, MA's slice and its replica are 2 um long,
        and the CTIA's input pair is 80/2 um. The goal of 1.5 times the
-       bolometers' Johnson noise at x from 100 Hz to 8 kHz is met above about
-       2 kHz only (design notes).
-     - ``netd`` at every corner (``current_noise_ratio_*``)
+       bolometers' Johnson noise at x from 100 Hz to 8 kHz is missed at
+       100 Hz at every corner and is held out of reach after three recorded
+       attempts: the flicker of MA's fixed slice and the ratio trim's
+       partition noise set the floor (design notes).
+     - ``netd`` at every corner; the project's ``current_noise_ratio`` row
    * - A per-pair code cannot settle through a filtered gate in the read
        phase.
      - serious
