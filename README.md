@@ -6,56 +6,93 @@ An active bolometer and a blind bolometer are pulsed together for one line,
 and their currents meet with opposite signs at the inverting input of a
 capacitive transimpedance amplifier (CTIA). Only their difference is
 integrated, so ambient drift and the self-heating of the bias pulse cancel.
-A 5-bit trim of the blind branch removes the residual, a 3-bit trim of the
-integration capacitor removes the MIM spread from the gain, and a
-sample-and-hold with a PMOS source follower drives the column output.
+A 5-bit ratio trim of the blind current removes the residual, a 3-bit trim
+of the integration capacitor removes the MIM spread from the gain, a range
+input switches a low-gain mode for warm ambients, and a sample-and-hold with
+a PMOS source follower drives the column output.
 
 The analog runs on sg13_hv MOS from vdd = 2.7 to 3.6 V over 0 to 50 C. The
 sequencer and the low side of the level shifters run on vlogic = 1.2 V.
 
 ```
- vdd ── blind bank ── blind ──[MB pmos CG]──[enable]──┐        Cint: base + 3-bit trim
-                       gate VGB: replica + 5-bit trim  │      ┌─────||─────┐
- test ──[test sw]───────────────────────────────────── x ─────┤─[reset sw]─┤
-                       gate VGA: replica               │ vcm ─(+) CTIA ────┴─ vc ─[sample]─ Ch ─[PMOS SF]─ out
- col ── A ─────────────────────────────[MA nmos CG]────┘
-  │ 2 pF bus
- [row sw]── active bolometer ── vss      bias_gen: beta multiplier, start-up, bias sinks, vcm
-                                         level_shifter x12: row_en ctia_rst sample test_en trim[4:0] gain[2:0]
+ vdd ─ blind bank ─ blind ─[MB, PMOS CG, 5-bit ratio trim]─┐
+                                                           ├─ x ─┬─ CTIA ─ vc ─ S/H ─ PMOS follower ─ out
+ vss ─ active pixel ─ col ─[MA, NMOS CG, fixed slice]──────┘     │
+ test ─[test_en]─ x                                              └─ Cint (gain[2:0]) ∥ Crange (range), reset
+ slices not steered to x ─> dump, held at vcm
+
+ injection_core (drawn)  MA, MB, replicas MAR and MBR, slices, enables, precharges
+ injection_bias          replica current pair, RA = RB, gate filters, dump follower
+ ctia (drawn)            two-stage Miller amplifier, Cint, Crange, reset and test switches
+ bias_gen                beta multiplier with start-up, bias sinks, vcm with fast settle
+ sample_hold             sample switch, 2 pF hold capacitor, PMOS follower
+ level_shifter x13       row_en ctia_rst sample test_en trim[4:0] gain[2:0] range
 ```
+
+The trim is a ratio of the blind current, so it tracks temperature. MB is
+320 equal fingers, a main device of 289 and binary slices of 1 to 16 units
+of 0.3125 % each; a slice that is not selected goes to the dump node, which
+a follower holds at vcm. MA has a fixed 15-unit slice to the same node, so
+code 16 balances equal bolometers and the codes span -5 % to +4.7 %. The
+code may change only while row_en is low, when MB is switched off; the gate
+of MB never moves with it. While row_en is low the column and the blind node
+are precharged from their replicas, and the blind element conducts only
+with row_en, like the pixel's row switch.
 
 ## Results
 
-The figures below come from one run of `.ci/run` at commit aa11646
-(`signoff run` whole on `signoff/dawnreadout.toml`), on the schematic
-(xschem netlists with the kit's junction areas and estimated wire loads),
-with no layout extracted. Its verdict was SIGNOFF OPEN: everything
-that failed stands in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a fresh clone at commit
+06fbd58 (`signoff run` whole on every configuration, 20 min 12 s on 8
+cores). Its verdict was SIGNOFF OPEN: everything that failed stands in
+`signoff/pending`. The two drawn cells, injection_core and ctia, each
+passed DRC, LVS and their own row (SIGNOFF PASS in
+`signoff/injection_core.toml` and `signoff/ctia.toml`).
+
+Every channel bench simulates the extracted netlists of injection_core and
+ctia (Magic's extraction with its capacitors, fingers merged), and the
+schematics of bias_gen, injection_bias, sample_hold and the level shifters,
+which are not drawn yet. signoff therefore labels these rows "on the
+schematic". Corners are typical (tt, 3.3 V, 25 C), slow_cold (ss, 2.7 V,
+0 C) and fast_hot (ff, 3.6 V, 50 C). A corner whose ambient is above 35 C
+runs in the low-gain mode (range high), so fast_hot reads in low gain
+wherever the mode matters.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.4925 (code 4) | 0.5080 (code 0) | 0.5023 (code 7) | met |
-| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0091 | 0.0083 | 0.0053 | met |
-| output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.1001 | 1.1000 | 1.1000 | met |
-| netd, estimated from .noise (mK) | at most 100 | 43.0 | 95.1 | no figure | open |
-| phase_margin (deg) | at least 60 | 74.8 | 75.5 | 74.2 | met |
-| power at 3.3 V (uW) | at most 60 | 32.6 | | | met |
-| scene_span, 30 to 40 C (mV) | at least 130 | 165.4 | | | met |
-| scene_headroom (mV) | at least 0 | 284.3 | | | met |
-| pedestal after trim, six samples (mV) | +-250 | no figure | | | open |
-| trim_corners, contrast, startup, model, logic rows | | no bench | | | open |
+| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.50025 | 0.50532 | 0.49329 | met |
+| gain_low, range high (V/pC) | 0.1125 to 0.1375 | 0.12601 | 0.12639 | 0.12483 | met |
+| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0085 | 0.0070 | 0.0065 | met |
+| output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.1001 | 1.1000 | 1.1002 | met |
+| netd, estimated from .noise (mK) | at most 100 | 29.01 | 51.17 | 29.8 (low gain) | met |
+| phase_margin, worse of the two modes (deg) | at least 60 | 81.56 | 82.48 | 80.21 | met |
+| trim_corners (mV) | +-250 | +10.19 | +3.59 | -12.42 (low gain) | met |
+| pedestal after trim, six mismatch samples (mV) | +-250 | -19.57 to +7.64 | | | met |
+| pairs, consecutive lines (mV) | +-250 | -29.94 | +3.59 | -48.52 (low gain) | met |
+| contrast_step (mV) | at least 3 | 26.79 | 5.66 | 23.56 (low gain) | met |
+| contrast_headroom (mV) | at least 0 | 425.2 | 487.9 | 421.3 | met |
+| startup, bias within 1 % (us) | at most 100 | 58.6 | 74.4 | 47.7 | met |
+| power at 3.3 V (uW) | at most 60 | 35.59 | | | met |
+| scene_span, 30 to 40 C (mV) | at least 130 | 152.8 | | | met |
+| scene_headroom (mV) | at least 0 | 325.3 | | | met |
+| current_noise_ratio, worst from 100 Hz to 8 kHz | at most 1.5 | 2.096 | 1.659 | 2.749 | out of reach, three recorded attempts |
+| model, trim population, sequencer bench and flow rows | | not built | | | pending |
 
-- The scene bench gives +50.3, +132.5 and +215.7 mV from mid-scale for the
-  30, 35 and 40 C scenes at typical.
-- At fast_hot a 35 C scene lies 685 mV below mid-scale, outside the output
-  window, so the netd bench gives no NETD there (35.9 mK at the shuttered
-  point). A low-gain mode for 50 C ambient is not built.
-- The pedestal bench trims every sample at 25 C (codes 5 to 7 and 24 to 26
-  for the bolometers mismatched by +3 % and -3 %), but its lines at 0 and
-  50 C lose their operating point in every sample of this run. The design
-  notes keep the figures that were measured.
-- The planted fault (the CTIA's Miller capacitor left out) drops the phase
-  margin to 0.4 to 16.5 degrees and is caught.
+- The pedestal samples trimmed to codes 6 to 8 (+3 %) and 23 to 26 (-3 %)
+  from a pedestal before trim of -267 to +248 mV; the worst after trim is
+  sample 1 at -3 %, 3.6 V, 50 C. Each line starts from its own DC operating
+  point, with no pseudo-transient fallback, and its start is checked.
+- The pairs bench reads two pairs on consecutive lines of one transient.
+  Its worst case at fast_hot includes -35.8 mV from the kick of the line's
+  start on MB's gate, which a line read from the DC operating point does
+  not see (design notes).
+- The current noise at x misses its goal of 1.5 times the two bolometers'
+  Johnson noise at 100 Hz. The flicker of MA's fixed slice and the
+  partition noise of the ratio trim set the floor; the three attempts on
+  injection_bias are recorded in `doc/attempts/` and the design notes.
+- The planted faults are both caught: the CTIA's Miller capacitor left out
+  of the schematic and the layout script (phase_margin fails) and a swapped
+  cross-connection in the common-centroid pair of the layout script (LVS
+  fails).
 
 ## Ports
 
@@ -67,12 +104,13 @@ that failed stands in `signoff/pending`.
 | blind | analog | selected blind bolometer; the bank's other end is vdd |
 | test | analog in | production test-charge input, joined to the summing node while test_en is high |
 | out | analog out | held output, 1 V window centred on mid-scale |
-| row_en | in, 1.2 V | bias pulse for both bolometers |
+| row_en | in, 1.2 V | bias pulse for both bolometers; the blind bank's select follows it |
 | ctia_rst | in, 1.2 V | integrator reset |
 | sample | in, 1.2 V | S/H tracks while high |
 | test_en | in, 1.2 V | joins the test input to the summing node |
-| trim[4:0] | in, 1.2 V | blind-branch trim code, 16 is the centre, a higher code drives more blind current |
+| trim[4:0] | in, 1.2 V | blind-current ratio trim, 0.3125 % a code, 16 balances equal bolometers, a higher code drives more blind current; change it only while row_en is low |
 | gain[2:0] | in, 1.2 V | integration capacitor code, Cint = 2.0 pF (0.895 + 0.03 code) |
+| range | in, 1.2 V | low-gain mode: Crange, three copies of the Cint array on the same code, is added, for 0.125 V/pC; used above 35 C ambient |
 
 The sequencer (`rtl/sequencer.sv`) makes row_en, ctia_rst, sample and
 blind_sel from a 500 kHz clock. A line is 130 cycles. The CTIA is reset in
@@ -81,36 +119,64 @@ at the start of cycle 70 (130 us). Reset closes and row_en falls one cycle
 later, at cycle 71, so the held value is taken before anything else moves.
 On a ref_read line the S/H samples in cycles 2 and 3, during reset, which
 gives mid-scale. frame_start restarts blind_sel, so a pixel row meets the
-same blind element in every frame.
+same blind element in every frame. The next pair's trim code is presented
+during the read phase of the line before, while row_en is low.
+
+## Layout
+
+`layout/core.py` draws the two cells whose matching matters, injection_core
+and ctia, from the kit's PCells with KLayout's Python module (`make
+layout`). MA and MB with their replicas and slices are equal unit fingers,
+interleaved about a common centroid with dummy rows at the ends, the CTIA's
+input pair is cross-coupled over two rows and its mirror load interdigitated,
+and each MIM of the Cint and Crange arrays is a square sized so that the
+ratios hold at every capacitor corner.
+Each cell passes DRC and LVS in its own configuration
+(`signoff/injection_core.toml`, `signoff/ctia.toml`), and its own row is
+measured on the extracted cell there: the source tracking of the
+common-gate devices against their replicas, and the CTIA's loop with its
+column load. `make extract` takes the Magic extraction of each cell and
+merges its parallel fingers into one device per set, keeping every
+capacitor and resistor of the extraction (`dawnreadout/extraction.py`);
+the channel's benches simulate these netlists. The GDS is never committed.
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| injection_core | 139.0 x 199.6 | 27,745 |
+| ctia | 139.0 x 218.1 | 30,313 |
+
+![injection_core](doc/layout_injection_core.png) ![ctia](doc/layout_ctia.png)
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the five leaf cells as xschem schematics |
+| `xschem/` | the six leaf cells as xschem schematics |
 | `spice/channel.spice` | the channel subcircuit above them |
 | `rtl/sequencer.sv` | the integrate-reset-sample sequencer |
-| `benches/` | ngspice benches, one per row, and the bench models in `benches/lib/` |
-| `dawnreadout/` | the production trim routine, the NETD and INL evaluation, and a libngspice session |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and the planted faults |
-| `doc/` | design review and design notes |
+| `layout/core.py` | the layout script of injection_core and ctia |
+| `benches/` | ngspice benches and the bench models in `benches/lib/`; `crossings.toml` for the crossing corners |
+| `dawnreadout/` | the tester session and its start check, the production trim, the pedestal, pairs, gain, INL and NETD benches, and the merge of the extracted fingers |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, `tests/faults/` the planted faults |
+| `doc/` | design review, design notes and the layout plots |
 
 ## Use
 
 The project needs the tools of this machine kind on PATH (ngspice 45 with
-libngspice and the XSPICE code models, xschem, Icarus Verilog, make), the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+libngspice and the XSPICE code models, xschem, Icarus Verilog, Magic,
+KLayout with its Python module under `$PYTHON_EXE`, make), the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
-Run the channel on the 30, 35 and 40 C scenes at the typical corner and print
-the outputs from mid-scale:
+| Command | Does |
+|---|---|
+| `make build` | netlists, the sequencer, the layout and the merged extraction |
+| `make scenes` | the channel on the 30, 35 and 40 C scenes at typical |
+| `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make layout-plots` | the PNGs of the drawn cells |
+| `signoff sim signoff/dawnreadout.toml BENCH --corner slow_cold` | one bench at one corner, for design work |
+| `make test` | build, unit tests, `signoff run` on every configuration, then the pending list |
 
-    make scenes
-
-Build everything from source, run the unit tests and `signoff run` whole,
-then print the pending list (this is what CI runs):
-
-    make test
+`make test` is what CI runs (`.ci/run`).
