@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := injection_core ctia
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist rtl layout layout-plots extract build test unit signoff scenes tracking crossings clean
+.PHONY: all netlist rtl layout layout-plots extract build test unit signoff scenes tracking crossings model datasheet-plots clean
 
 all: build
 
@@ -80,6 +80,23 @@ build/tracking/tracking.log: benches/tracking.sp build/netlist/injection_core.sp
 # the results are kept in doc/design_notes.rst.
 crossings: build
 	signoff sim benches/crossings.toml startup tracking loop gain -j 4 --out build/crossings
+
+# MODEL AND DATASHEET
+# The model bench at one corner (make model CORNER=slow_cold): block runs,
+# the whole channel against the model, and the trim of 1000 pairs.
+CORNER ?= typical
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The datasheet's curves doc/output_vs_scene.png, doc/inl.png,
+# doc/pedestal_histogram.png and doc/netd_vs_ambient.png are generated here:
+# the model bench at typical, then the netd bench from 0 to 50 C.
+MODEL_RUN := build/signoff/dawnreadout.sim.model/spec/model/typical
+NETD_VALUES := build/signoff/dawnreadout.sim.netd/spec/values.csv
+datasheet-plots: build
+	signoff sim $(CONFIG) model --corner typical
+	signoff sim $(CONFIG) netd --corner typical --at temp=0,10,20,30,40,50
+	$(PYTHON) -m dawnreadout.plots $(MODEL_RUN) $(NETD_VALUES) doc
 
 clean:
 	rm -rf build

@@ -16,36 +16,52 @@ def _checked(code, value):
     return float(value)
 
 
-def search(pedestal_at):
-    """Find the code whose pedestal is nearest zero.
+def steps():
+    """The binary search as a generator, one measurement a step.
 
-    pedestal_at(code) returns the shuttered output less mid-scale. A higher
-    code drives more blind current, so the pedestal falls as the code rises.
-    Returns (code, pedestals measured, by code).
+    It yields the code to measure next and is sent that code's pedestal,
+    the shuttered output less mid-scale. A higher code drives more blind
+    current, so the pedestal falls as the code rises. It returns (code,
+    pedestals measured, by code). Production runs one step a frame for every
+    pair of the array at once.
     """
     measured = {}
-
-    def measure(code):
-        if code not in measured:
-            measured[code] = _checked(code, pedestal_at(code))
-        return measured[code]
 
     # binary search
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        if measure(trial) > 0:
+        if trial not in measured:
+            measured[trial] = _checked(trial, (yield trial))
+        if measured[trial] > 0:
             code = trial
 
     # nearer of the two bracketing codes
-    if code == 0 and measure(0) <= 0:
+    if code == 0:
+        if 0 not in measured:
+            measured[0] = _checked(0, (yield 0))
+    if code == 0 and measured[0] <= 0:
         best = 0
     else:
         upper = min(code + 1, TOP)
-        best = code if abs(measure(code)) <= abs(measure(upper)) else upper
+        for candidate in (code, upper):
+            if candidate not in measured:
+                measured[candidate] = _checked(candidate, (yield candidate))
+        best = code if abs(measured[code]) <= abs(measured[upper]) else upper
 
     # a plant whose pedestal rises over the codes tried has its sign swapped
     lowest, highest = min(measured), max(measured)
     if measured[highest] > measured[lowest]:
         raise TrimError(f"pedestal rises from code {lowest} to code {highest}")
     return best, measured
+
+
+def search(pedestal_at):
+    """Trim one pair: pedestal_at(code) is measured at each step of steps()."""
+    search_steps = steps()
+    try:
+        code = next(search_steps)
+        while True:
+            code = search_steps.send(pedestal_at(code))
+    except StopIteration as done:
+        return done.value

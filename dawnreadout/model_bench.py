@@ -1,0 +1,288 @@
+"""Model bench: block runs feed the model, compared with the whole channel.
+
+Run by signoff as a command bench at each corner; prints its figures as
+'name = value'. The whole-channel run (sequencer in the loop) goes on in
+its own ngspice while the block runs take theirs.
+"""
+import argparse
+import dataclasses
+import json
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from . import figures, model, netd, noise, population, trim
+from .blocks import Blocks, mismatch_header
+from .command import run
+from .pedestal import GAIN_CODE, range_for
+from .tester import OSDI, ROOT, STDCELL, TesterError, environment
+
+CHANNEL_BENCH = "benches/lib/model_channel.spice"
+NOISE_BENCH = "benches/netd.sp"
+CHANNEL_LIBRARIES = ("spice/channel.spice", "benches/lib/bolometer.spice",
+                     "benches/lib/sequencer_drive.spice")
+
+# LINES OF THE CHANNEL RUN
+# line: (scene above ambient in K, trim code); line 1 is the ref_read line.
+LINES = {2: (0.0, 16), 3: (10.0, 10), 4: (20.0, 20)}
+FIRST_LINE = 1e-6                  # s, start of line 0
+CODE_LEAD = 30 * model.CYCLE       # a line's code is presented from cycle 100 of the line before
+START_TOLERANCES = {"start_hold_v": (1.05, 1e-3), "start_pixel_k": (0.0, 1e-6),
+                    "start_blind_k": (0.0, 1e-6)}
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+MISMATCH_SEEDS = tuple(range(1, 7))
+CORNER_R0 = 8e6                    # ohm, the channel run's bolometers
+CORNER_CURRENTS = (-3, -2, -1, 0, 1, 2, 3)   # test currents over the output span
+
+
+def line_start(line):
+    return FIRST_LINE + line * model.LINE
+
+
+# CHANNEL RUN
+
+def channel_deck(env, range_code):
+    """The whole-channel deck: corner, cells, levels above them, then the lines."""
+    parts = ["model bench: whole channel, sequencer in the loop",
+             _read(env["header"]), _read(env["netlist"]), f".include {STDCELL}"]
+    for relative in CHANNEL_LIBRARIES:
+        parts.append(_read(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
+    scenes = " ".join(f"scene{line}={scene}" for line, (scene, _) in LINES.items())
+    parts.append(f".param range_code={range_code} {scenes}")
+    parts.extend(trim_sources())
+    parts.append(_read(os.path.join(ROOT, CHANNEL_BENCH)))
+    parts.append(".end")
+    return "\n".join(parts)
+
+
+def trim_sources():
+    """One PWL source a trim bit, each line's code from cycle 100 of the line before."""
+    changes = [(0.0, trim.CENTRE)]
+    for line, (_, code) in sorted(LINES.items()):
+        changes.append((line_start(line) - CODE_LEAD, code))
+    sources = []
+    for bit in range(model.TRIM_BITS):
+        points, level = [], None
+        for time, code in changes:
+            new = "{vlogic}" if code >> bit & 1 else "0"
+            if level is not None:
+                points.append(f"{time - 5e-9:.9g} {level}")
+            points.append(f"{time:.9g} {new}")
+            level = new
+        sources.append(f"vtrim{bit} trim{bit}_src 0 pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def start_channel(env, range_code):
+    folder = os.path.join(env["dir"], "channel")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "channel.sp"), "w") as handle:
+        handle.write(channel_deck(env, range_code))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        handle.writelines(f"osdi {path}\n" for path in OSDI)
+    log = open(os.path.join(folder, "channel.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "channel.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), os.path.join(folder, "channel.log")
+
+
+def start_noise(env):
+    """The netd deck at the corner, for the .noise terms of the model."""
+    folder = os.path.join(env["dir"], "noise")
+    os.makedirs(folder, exist_ok=True)
+    deck = _read(os.path.join(ROOT, NOISE_BENCH)).replace("$ROOT", ROOT).splitlines()
+    with open(os.path.join(folder, "netd.sp"), "w") as handle:
+        handle.write("\n".join([deck[0], _read(env["header"]), _read(env["netlist"])] + deck[1:]))
+        handle.write("\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        handle.writelines(f"osdi {path}\n" for path in OSDI)
+    log = open(os.path.join(folder, "run.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "netd.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), folder
+
+
+def model_netd(channel, process, folder):
+    """The model's NETD from the .noise terms, and the deck's own NETD."""
+    if process.wait() != 0:
+        raise TesterError(f"netd deck: ngspice exited {process.returncode}")
+    deck = netd.evaluate(_read(os.path.join(folder, "run.log")), folder, channel.temp)
+    frequency, current = netd.spectrum(os.path.join(folder, "netd_current.txt"))
+    charge = noise.integrated_charge(frequency, current, netd.INTEGRATION)
+    frequency, output = netd.spectrum(os.path.join(folder, "netd_output.txt"))
+    amplifier = noise.integrated_voltage(frequency, output, netd.FRAME_RATE, netd.TOP)
+    value, terms = channel.netd(charge, amplifier, GAIN_CODE, netd.HOLD_CAPACITANCE)
+    return value, terms, deck["netd"]
+
+
+def read_channel(text, vdd, vlogic):
+    """Held outputs of lines 1 to 4 from the channel run's log, refused unless its start was set."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TesterError(f"channel run: unreadable value in '{line.strip()}'") from None
+    needed = ["start_vdd", "start_vlogic", "start_bias_a", *START_TOLERANCES,
+              "out1_v", *(f"out{line}_v" for line in LINES)]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise TesterError("channel run: no value for " + ", ".join(missing))
+    problems = []
+    for name, expected in (("start_vdd", vdd), ("start_vlogic", vlogic)):
+        if abs(values[name] - expected) > 1e-3:
+            problems.append(f"{name} is {values[name]:.4f} V, set to {expected} V")
+    if not 50e-9 <= values["start_bias_a"] <= 2e-6:
+        problems.append(f"bias current is {values['start_bias_a']:.3e} A")
+    for name, (expected, tolerance) in START_TOLERANCES.items():
+        if abs(values[name] - expected) > tolerance:
+            problems.append(f"{name} is {values[name]:.4g}, set to {expected}")
+    if problems:
+        raise TesterError("channel run: start refused: " + "; ".join(problems))
+    return {line: values[f"out{line}_v"] for line in (1, *LINES)}
+
+
+def _read(path):
+    if not os.path.isfile(path):
+        raise TesterError(f"missing file {path}")
+    with open(path) as handle:
+        return handle.read()
+
+
+# MODEL OF THE SAME LINES
+
+def predicted(channel):
+    """The model's held outputs of lines 1 to 4 of the channel run."""
+    outputs = {1: channel.readout.mid_scale}
+    for line, (scene, code) in LINES.items():
+        idle = line_start(line)
+        outputs[line] = float(channel.out(code, GAIN_CODE, channel.temp + scene,
+                                          pixel_idle=idle, blind_idle=idle))
+    return outputs
+
+
+def error_pct_fs(model_outputs, channel_outputs):
+    """Largest difference between model and transistors, in % of the 1 V full scale."""
+    if set(model_outputs) != set(channel_outputs) or not model_outputs:
+        raise TesterError("model and channel do not hold the same lines")
+    return max(100 * abs(model_outputs[line] - channel_outputs[line]) / model.FULL_SCALE
+               for line in model_outputs)
+
+
+def main(argv=None):
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--pairs", type=int, default=population.PAIRS)
+    options.add_argument("--no-channel", action="store_true",
+                         help="skip the whole-channel run (population only)")
+    arguments = options.parse_args(argv)
+    env = environment()
+    vdd, temp = env["vdd"], env["temp"]
+    range_code = range_for(temp)
+    print(f"range_mode = {range_code}")
+
+    process = log_path = None
+    noise_process, noise_folder = start_noise(env)
+    if not arguments.no_channel:
+        process, log_path = start_channel(env, range_code)
+    try:
+        # one deck at a time, every condition on it, since each load costs the kit's models
+        blocks = Blocks(env)
+        conditions = [(vdd, temp, CORNER_R0)] + [(v, t, population.R0) for v, t in population.CONDITIONS]
+        injections = {}
+        for condition in conditions:
+            injections[condition] = blocks.injection(*condition[:2], r0=condition[2])
+            if condition == conditions[0]:
+                injections[condition].check_trim()
+        for condition in conditions:
+            injections[condition] = blocks.line_start(*condition[:2], injections[condition],
+                                                      r0=condition[2])
+        corner = model.Channel(vdd, temp, injections[conditions[0]],
+                               blocks.readout(vdd, temp, range_code, gain_codes=model_codes(),
+                                              currents=CORNER_CURRENTS))
+        report_parameters(corner, range_code)
+        other_mode = model.Channel(vdd, temp, corner.injection,
+                                   blocks.readout(vdd, temp, 1 - range_code, currents=(-1, 0, 1)))
+        use = {}
+        for condition in conditions[1:]:
+            condition_vdd, condition_temp, _ = condition
+            use[(condition_vdd, condition_temp)] = model.Channel(
+                condition_vdd, condition_temp, injections[condition],
+                blocks.readout(condition_vdd, condition_temp, range_for(condition_temp),
+                               currents=(-1, 0, 1)))
+        conditions = use
+        samples = [blocks.injection(population.TRIM_VDD, population.TRIM_TEMP, r0=population.R0,
+                                    header=mismatch_header(blocks.header, seed))
+                   for seed in MISMATCH_SEEDS]
+        save_parameters(os.path.join(env["dir"], "model.json"), corner, other_mode, conditions,
+                        samples)
+        spreads = population.spreads(samples)
+        for name, value in spreads.items():
+            if name != "rows":
+                print(f"spread_{name} = {value:.4g}")
+        result = population.run(conditions, spreads, arguments.pairs)
+        population.report(result)
+        population.save(os.path.join(env["dir"], "population.csv"), result)
+
+        value, terms, deck_netd = model_netd(corner, noise_process, noise_folder)
+        for name, term in terms.items():
+            print(f"noise_{name}_uv = {1e6 * term:.3f}")
+        print(f"netd_deck_mk = {1e3 * deck_netd:.2f}")
+        print(f"netd_mk = {1e3 * value:.2f}", flush=True)
+
+        if process is not None:
+            status = process.wait()
+            text = _read(log_path)
+            if status != 0:
+                raise TesterError(f"channel run: ngspice exited {status}")
+            channel_outputs = read_channel(text, vdd, env["vlogic"])
+            model_outputs = predicted(corner)
+            for line in sorted(channel_outputs):
+                print(f"line{line}_channel_v = {channel_outputs[line]:.5f}")
+                print(f"line{line}_model_v = {model_outputs[line]:.5f}")
+            print(f"error_pct_fs = {error_pct_fs(model_outputs, channel_outputs):.3f}")
+    finally:
+        for running in (process, noise_process):
+            if running is not None and running.poll() is None:
+                running.kill()
+
+
+def save_parameters(path, corner, other_mode, conditions, samples):
+    """The block parameters of this run, for the datasheet's curves."""
+    record = {"corner": model.to_dict(corner), "corner_other_mode": model.to_dict(other_mode),
+              "conditions": [model.to_dict(channel) for channel in conditions.values()],
+              "mismatch_samples": [dataclasses.asdict(sample) for sample in samples]}
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def model_codes():
+    return tuple(range(8))
+
+
+def report_parameters(channel, range_code):
+    injection, readout = channel.injection, channel.readout
+    print(f"vbol_active_v = {injection.source_active:.5f}")
+    print(f"vbol_blind_v = {injection.source_blind:.5f}")
+    print(f"source_resistance_active_kohm = {injection.resistance_active / 1e3:.2f}")
+    print(f"source_resistance_blind_kohm = {injection.resistance_blind / 1e3:.2f}")
+    print(f"active_fraction = {injection.active_fraction:.6f}")
+    print(f"blind_main = {injection.blind_main:.6f}")
+    print(f"line_start_charge_fc = {injection.line_start_charge * 1e15:.2f}")
+    for bit, weight in enumerate(injection.slice_weights):
+        print(f"slice{bit}_units = {weight * model.TRIM_UNITS:.4f}")
+    for code, capacitance in sorted(readout.cint.items()):
+        print(f"cint_{'low' if range_code else 'high'}_{code}_pf = {capacitance * 1e12:.4f}")
+    print(f"open_loop_gain_db = {20 * np.log10(abs(readout.open_loop_gain)):.1f}")
+    print(f"follower_gain = {np.polyval(np.polyder(readout.follower), readout.vc_zero):.5f}")
+    print(f"follower_shift_v = {np.polyval(readout.follower, readout.vc_zero) - readout.vc_zero:.5f}")
+    print(f"mid_scale_v = {readout.mid_scale:.5f}", flush=True)
+
+
+if __name__ == "__main__":
+    run(main, "model bench", (TesterError, model.ModelError, trim.TrimError, figures.FigureError,
+                              noise.NoiseError))
