@@ -38,6 +38,7 @@ rframe frame_src frame_start 1k
 
 * SEQUENCER
 xsequencer vlogic 0 clk rst_n ref_read frame_start row_en ctia_rst_sequencer sample line_done
++ code_next
 + sequencer_drive vhigh={vlogic}
 
 * POWER-ON RESET

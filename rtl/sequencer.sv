@@ -11,7 +11,8 @@ module sequencer (
     output logic       ctia_rst,
     output logic       sample,
     output logic [5:0] blind_sel,
-    output logic       line_done
+    output logic       line_done,
+    output logic       code_next   // the array may change trim[4:0] while high
 );
 
   // LINE TIMING
@@ -21,6 +22,8 @@ module sequencer (
   localparam int SAMPLE_FIRST = 67;
   localparam int REF_SAMPLE_FIRST = 2;
   localparam int REF_SAMPLE_LAST = 3;
+  localparam int CODE_FIRST = 72;      // one cycle after row_en falls
+  localparam int CODE_LAST = 128;      // the code stands through cycle 129
 
   logic [7:0] cycle;
   logic       ref_line;
@@ -58,12 +61,14 @@ module sequencer (
       ctia_rst  <= 1'b1;
       sample    <= 1'b0;
       line_done <= 1'b0;
+      code_next <= 1'b0;
     end else begin
       row_en    <= (next_cycle <= 8'(HOLD_CYCLE));
       ctia_rst  <= (next_cycle < 8'(RESET_END)) || (next_cycle > 8'(HOLD_CYCLE));
       sample    <= next_ref ? (next_cycle >= 8'(REF_SAMPLE_FIRST) && next_cycle <= 8'(REF_SAMPLE_LAST))
                             : (next_cycle >= 8'(SAMPLE_FIRST) && next_cycle < 8'(HOLD_CYCLE));
       line_done <= (next_cycle == 8'(LAST_CYCLE));
+      code_next <= (next_cycle >= 8'(CODE_FIRST)) && (next_cycle <= 8'(CODE_LAST));
     end
   end
 

@@ -112,15 +112,19 @@ wherever the mode matters.
 | gain[2:0] | in, 1.2 V | integration capacitor code, Cint = 2.0 pF (0.895 + 0.03 code) |
 | range | in, 1.2 V | low-gain mode: Crange, three copies of the Cint array on the same code, is added, for 0.125 V/pC; used above 35 C ambient |
 
-The sequencer (`rtl/sequencer.sv`) makes row_en, ctia_rst, sample and
-blind_sel from a 500 kHz clock. A line is 130 cycles. The CTIA is reset in
-cycles 0 to 4 and integrates from the start of cycle 5 to the fall of sample
-at the start of cycle 70 (130 us). Reset closes and row_en falls one cycle
+The sequencer (`rtl/sequencer.sv`) makes row_en, ctia_rst, sample,
+blind_sel and code_next from a 500 kHz clock. A line is 130 cycles. The
+CTIA is reset in cycles 0 to 4 and integrates from the start of cycle 5 to
+the fall of sample at the start of cycle 70 (130 us). Reset closes and row_en falls one cycle
 later, at cycle 71, so the held value is taken before anything else moves.
 On a ref_read line the S/H samples in cycles 2 and 3, during reset, which
 gives mid-scale. frame_start restarts blind_sel, so a pixel row meets the
 same blind element in every frame. The next pair's trim code is presented
-during the read phase of the line before, while row_en is low.
+during the read phase of the line before, while row_en is low. code_next is
+high from the start of cycle 72 to the end of cycle 128 of every line,
+ordinary or ref_read, and low in reset. The array may change trim[4:0] only
+while code_next is high, and the code that stands when code_next falls is
+the one used on the next line.
 
 ## Layout
 
