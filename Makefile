@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := injection_core ctia
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist rtl layout layout-plots extract build test unit signoff scenes tracking crossings clean
+.PHONY: all netlist rtl sequencer-bench flow layout layout-plots extract build test unit signoff scenes tracking crossings clean
 
 all: build
 
@@ -26,6 +26,14 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The testbench against the line table, and the kit's OpenROAD flow in
+# build/flow, as signoff runs them.
+sequencer-bench:
+	$(PYTHON) -m dawnreadout.sequencer
+
+flow:
+	$(PYTHON) -m dawnreadout.flow
 
 # LAYOUT
 # KLayout's Python places the kit's PCells; the GDS is never committed.
