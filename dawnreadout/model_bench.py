@@ -128,7 +128,8 @@ def read_channel(text, vdd, vlogic):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise TesterError(f"channel run: unreadable value in '{line.strip()}'") from None
-    needed = ["start_vdd", "start_vlogic", "start_bias_a", *START_TOLERANCES,
+    windows = [f"code_window{line}_v" for line in LINES if line > 2]
+    needed = ["start_vdd", "start_vlogic", "start_bias_a", *START_TOLERANCES, *windows,
               "out1_v", *(f"out{line}_v" for line in LINES)]
     missing = [name for name in needed if name not in values]
     if missing:
@@ -144,6 +145,10 @@ def read_channel(text, vdd, vlogic):
             problems.append(f"{name} is {values[name]:.4g}, set to {expected}")
     if problems:
         raise TesterError("channel run: start refused: " + "; ".join(problems))
+    closed = [name for name in windows if values[name] < 0.5 * vlogic]
+    if closed:
+        raise TesterError("channel run: a code changed outside the code_next window ("
+                          + ", ".join(closed) + ")")
     return {line: values[f"out{line}_v"] for line in (1, *LINES)}
 
 

@@ -168,6 +168,8 @@ start_bias_a = 2.5e-07
 start_hold_v = 1.05
 start_pixel_k = 0
 start_blind_k = 0
+code_window3_v = 1.2
+code_window4_v = 1.2
 out1_v = 1.667
 out2_v = 1.650
 out3_v = 1.80
@@ -192,6 +194,11 @@ def test_channel_log_garbled_value_fails():
 def test_channel_bad_start_is_refused():
     with pytest.raises(blocks.TesterError, match="start refused"):
         model_bench.read_channel(LOG.replace("start_hold_v = 1.05", "start_hold_v = 0.2"), 3.3, 1.2)
+
+
+def test_channel_code_outside_its_window_is_refused():
+    with pytest.raises(blocks.TesterError, match="code_next"):
+        model_bench.read_channel(LOG.replace("code_window4_v = 1.2", "code_window4_v = 0.01"), 3.3, 1.2)
 
 
 @pytest.mark.parametrize("first,second", [(0.010, 0.004), (0.004, 0.010)])

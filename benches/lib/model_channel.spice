@@ -9,7 +9,8 @@
 *   line 4: pixel 4 at ambient + scene4 K, code code4
 * Line k starts at 1 us + k * 260 us. Each pixel and blind element is
 * addressed from cycle 100 of the line before, and each line's code is
-* presented from cycle 100 of the line before, while row_en is low.
+* presented from cycle 100 of the line before, inside the sequencer's
+* code_next window.
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -30,7 +31,7 @@ rframe frame_src frame_start 1k
 
 * SEQUENCER
 xsequencer vlogic 0 clk rst_n ref_read frame_start row_en ctia_rst_sequencer sample line_done
-+ sequencer_drive vhigh={vlogic}
++ code_next sequencer_drive vhigh={vlogic}
 
 * POWER-ON RESET
 * d_cosim starts its outputs at zero, so a bench pulse holds the integrator's
@@ -115,7 +116,7 @@ set num_threads=1
 * optran with zero time switches off the pseudo-transient fallback, so a
 * failed operating point stops the run.
 optran 1 1 1 0 0 0
-save v(out) v(vdd) v(vlogic) v(xchannel.vc) v(xchannel.x) v(col) v(blind) v(row_en) v(sample) v(ctia_rst)
+save v(out) v(vdd) v(vlogic) v(xchannel.vc) v(xchannel.x) v(col) v(blind) v(row_en) v(sample) v(ctia_rst) v(code_next)
 + @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids] v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
 tran 0.5u 1245u 0 0.5u
 
@@ -133,6 +134,12 @@ echo "start_hold_v = $&hold_start"
 echo "start_pixel_k = $&pixel_start"
 echo "start_blind_k = $&blind_start"
 
+* the code changes must fall in the code_next window
+meas tran window3 find v(code_next) at=721u
+meas tran window4 find v(code_next) at=981u
+echo "code_window3_v = $&window3"
+echo "code_window4_v = $&window4"
+
 * held output at cycle 100 of lines 1 to 4
 meas tran out1 find v(out) at=461u
 meas tran out2 find v(out) at=721u
@@ -142,5 +149,4 @@ echo "out1_v = $&out1"
 echo "out2_v = $&out2"
 echo "out3_v = $&out3"
 echo "out4_v = $&out4"
-wrdata model_channel.txt v(out) v(xchannel.vc) v(xchannel.x) v(col) v(blind)
 .endc
