@@ -74,7 +74,8 @@ Findings
        sample in cycles 67 to 69.
      - minor
      - As built in ``rtl/sequencer.sv``.
-     - ``scene`` bench; the sequencer's own bench is open
+     - ``scene`` bench and the ``sequencer`` bench (ref_read lines against
+       its reference model)
    * - The follower's top at ss, 0 C leaves less than 0.3 V for its source.
      - minor
      - The follower shifts by 0.70 V at slow_cold, so at vc = 1.63 V it
@@ -89,16 +90,20 @@ Findings
        reference from frame to frame, so no trim code stays valid.
      - serious
      - frame_start restarts blind_sel, so a row meets the same element every
-       frame. A hold of blind_sel on tester and reference lines, per-pair trim
-       and benches with unequal blind elements are open.
-     - ``rtl/sequencer.sv``; open rows in ``signoff/pending``
+       frame, and each pair keeps its own code, which the array presents
+       while code_next is high in the line before. Reference and tester
+       lines advance blind_sel like pixel lines, so with up to 16 of them in
+       a frame of 240 pixel lines no element serves more than four lines.
+     - ``sequencer`` bench (blind_sel, frame_start, code_next), ``pairs``
+       bench with unequal pairs
    * - Sample falls and reset rises on one clock edge, so the held value
        depends on a race through two level shifters.
      - serious
      - sample falls at cycle 70, ctia_rst rises and row_en falls at 71; on a
        reference line sample ends one cycle before ctia_rst falls. The tester
        lines follow the same order.
-     - ``scene`` bench; the sequencer's own bench is open
+     - ``scene`` bench and the ``sequencer`` bench, which judges both edge
+       orders on the edge times
    * - NETD passes at 50 C on a scene that drives the channel out of range.
      - serious
      - The netd bench fails when a scene leaves the window, and runs each
@@ -191,7 +196,8 @@ through the amended plan. The table keeps the nine findings of that review.
        frame for every pair with the bank running. The benches start each
        element at the heating of its own duty.
      - the production procedure in the datasheet and the model's population
-       run, both open
+       run (``trim_population``), which trims 1000 pairs in lockstep with the
+       production routine's own code
    * - A regulated CG gate winds up while row_en is low and cannot recover in
        five reset cycles at 0 C.
      - serious, if chosen
@@ -204,3 +210,75 @@ through the amended plan. The table keeps the nine findings of that review.
        code.
      - ``gain_low`` row at every corner
 
+
+Third review
+------------
+
+The model, the production trim over a population, the sequencer's bench and
+flow and the datasheet were read against the plan as they were built. The
+table keeps what that reading and the first runs found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 36 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A model checked against tester lines, which start from their operating
+       point with row_en high, misses the charge that each line's start puts
+       on x in continuous operation (28 mV at typical against the whole
+       channel).
+     - serious
+     - The injection block is run on two lines of the sequencer's timing and
+       the model adds the measured line-start charge to every continuous
+       line (0.16 % FS left at typical).
+     - ``model_agreement`` at every corner, against five lines of the whole
+       channel with the sequencer in the loop
+   * - A parameter fitted to the channel result would make the model agree
+       by construction.
+     - serious
+     - Every parameter comes from a block run at the same corner; the
+       channel run goes on in its own ngspice and feeds nothing.
+     - ``dawnreadout/model_bench.py``; unit tests with known answers
+   * - A binary search cannot trim a ratio whose code map is not monotonic
+       (MB's 16-unit slice at half weight leaves codes 16 to 23 below
+       code 15), and a pedestal row over a +-3 % population alone does not
+       see it, because the search still lands within three units.
+     - serious
+     - The model refuses a corner whose own slice weights are not monotonic.
+       Pairs made non-monotonic by device mismatch are counted and trimmed.
+     - ``trim_population``; planted fault ``slice16_half_weight``
+   * - The production search run one pair at a time with a held blind
+       element is not the routine that the array runs.
+     - serious
+     - ``trim.steps`` is the search as a generator, one measurement a step;
+       the transistor benches drive it through ``trim.search`` and the
+       population drives every pair one step a frame.
+     - unit tests (lockstep against one pair at a time); ``trim`` and
+       ``trim_population``
+   * - The array had no signal telling it when a pair's code may change.
+     - serious
+     - code_next, registered, high in cycles 72 to 128 of every line; the
+       model bench changes its codes inside that window and refuses a run
+       whose change falls outside it.
+     - ``sequencer`` bench; model bench
+   * - A reset test that starts from a reset edge cannot see outputs left
+       unknown at power-up.
+     - moderate
+     - A second copy of the design holds rst_n low from time zero, with no
+       edge.
+     - ``sequencer_reset``
+   * - Clock uncertainty applied to hold as well as setup made the flow insert
+       70 hold buffers (55 % more area).
+     - minor
+     - Hold uncertainty 0.1 ns; three buffers remain.
+     - ``hold_slack`` (0.09 ns at the fast corner)
+   * - The integration counter ending one cycle early shortens the
+       integration by 2 us (1.5 %), which the gain trim would absorb, so no
+       analog row can be relied on to see it.
+     - serious
+     - The sequencer bench compares every output on every cycle with an
+       independent reference model.
+     - planted fault ``sequencer_counter_early``

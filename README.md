@@ -155,15 +155,16 @@ the channel's benches simulate these netlists. The GDS is never committed.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the six leaf cells as xschem schematics |
+| `xschem/` | the six leaf cells as xschem schematics, and the style fix that lets ImageMagick render their SVG plots |
 | `spice/channel.spice` | the channel subcircuit above them |
-| `rtl/sequencer.sv` | the integrate-reset-sample sequencer |
+| `rtl/sequencer.sv` | the integrate-reset-sample sequencer; `rtl/sequencer_tb.sv` its self-checking testbench |
+| `flow/` | the sequencer through the kit's OpenROAD flow (configuration, SDC, post-CTS repair, tracks) |
 | `layout/core.py` | the layout script of injection_core and ctia |
 | `benches/` | ngspice benches and the bench models in `benches/lib/`; `crossings.toml` for the crossing corners |
-| `dawnreadout/` | the tester session and its start check, the production trim, the pedestal, pairs, gain, INL and NETD benches, and the merge of the extracted fingers |
+| `dawnreadout/` | the tester session and its start check, the production trim, the pedestal, pairs, gain, INL and NETD benches, the model with its block runs, bench and population, the sequencer and flow benches, the datasheet's plots, and the merge of the extracted fingers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, `tests/faults/` the planted faults |
-| `doc/` | design review, design notes and the layout plots |
+| `doc/` | datasheet, design review, design notes, attempt records, and the plots of the datasheet, the layout and the schematics |
 
 ## Use
 
@@ -180,6 +181,10 @@ means that everything that failed is listed in `signoff/pending`.
 | `make scenes` | the channel on the 30, 35 and 40 C scenes at typical |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make layout-plots` | the PNGs of the drawn cells |
+| `make schematic-plots` | the PNGs of the six schematics |
+| `make model CORNER=slow_cold` | the model bench at one corner: block runs, the whole channel against the model, and the trim of 1000 pairs |
+| `make datasheet-plots` | the model bench at typical and the netd bench from 0 to 50 C, then the datasheet's curves |
+| `make sequencer-bench`, `make flow` | the sequencer's testbench and reset test, and its OpenROAD flow |
 | `signoff sim signoff/dawnreadout.toml BENCH --corner slow_cold` | one bench at one corner, for design work |
 | `make test` | build, unit tests, `signoff run` on every configuration, then the pending list |
 
