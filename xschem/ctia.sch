@@ -422,11 +422,17 @@ C {lab_pin.sym} -340 1080 2 0 {name=l134 sig_type=std_logic lab=gain1_b}
 C {lab_pin.sym} -340 1120 2 0 {name=l135 sig_type=std_logic lab=gain2_b}
 C {lab_pin.sym} -340 1160 2 0 {name=l136 sig_type=std_logic lab=range}
 C {lab_pin.sym} -340 1200 2 0 {name=l137 sig_type=std_logic lab=range_b}
-T {TWO-STAGE AMPLIFIER} 0 -60 0 0 0.3 0.3 {layer=4}
-T {C0 = 2.00 pF. Cint = C0 (0.895 + 0.03 code). With range high, Crange (three copies of the
-Cint array on the same code) is added, so the integration capacitance is four times Cint.
-Each cap_cmim is a square whose side solves 1.5 fF/um2 times area plus 0.04 fF/um times
-perimeter for its share of C0, so the segment ratios hold at every cap corner.} 420 -170 0 0 0.2 0.2 {}
+T {TWO-STAGE AMPLIFIER} 60 -40 0 0 0.3 0.3 {layer=4}
+T {C0 = 2.00 pF. Cint = C0 (0.895 + 0.03
+code). With range high, Crange (three
+copies of the Cint array on the same
+code) is added, so the integration
+capacitance is four times Cint. Each
+cap_cmim is a square whose side solves
+1.5 fF/um2 times area plus 0.04 fF/um
+times perimeter for its share of C0, so
+the segment ratios hold at every cap
+corner.} -420 1250 0 0 0.2 0.2 {}
 T {0.5 uA reference
 diode, one 4 um finger} 10 200 0 0 0.2 0.2 {}
 T {1 Mohm, seven 105 um legs
