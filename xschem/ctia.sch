@@ -194,8 +194,8 @@ N 1520 1820 1720 1820 {lab=rb}
 N 1720 1820 2260 1820 {lab=rb}
 N 40 1380 40 1450 {lab=x}
 N 40 1510 40 1580 {lab=rs0}
-N 190 1380 190 1450 {lab=x}
-N 190 1510 190 1580 {lab=rs0}
+N 190 1380 190 1420 {lab=x}
+N 190 1480 190 1580 {lab=rs0}
 N 340 1380 340 1450 {lab=x}
 N 340 1510 340 1580 {lab=rs0}
 N 580 1450 580 1380 {lab=x}
@@ -212,8 +212,8 @@ N 320 1580 340 1580 {lab=rs0}
 N 340 1580 580 1580 {lab=rs0}
 N 740 1380 740 1450 {lab=x}
 N 740 1510 740 1580 {lab=rs1}
-N 890 1380 890 1450 {lab=x}
-N 890 1510 890 1580 {lab=rs1}
+N 890 1380 890 1420 {lab=x}
+N 890 1480 890 1580 {lab=rs1}
 N 1040 1380 1040 1450 {lab=x}
 N 1040 1510 1040 1580 {lab=rs1}
 N 1280 1450 1280 1380 {lab=x}
@@ -230,8 +230,8 @@ N 1020 1580 1040 1580 {lab=rs1}
 N 1040 1580 1280 1580 {lab=rs1}
 N 1440 1380 1440 1450 {lab=x}
 N 1440 1510 1440 1580 {lab=rs2}
-N 1590 1380 1590 1450 {lab=x}
-N 1590 1510 1590 1580 {lab=rs2}
+N 1590 1380 1590 1420 {lab=x}
+N 1590 1480 1590 1580 {lab=rs2}
 N 1740 1380 1740 1450 {lab=x}
 N 1740 1510 1740 1580 {lab=rs2}
 N 1980 1450 1980 1380 {lab=x}
@@ -256,8 +256,8 @@ N 320 2500 520 2500 {lab=vc}
 N 520 2500 2260 2500 {lab=vc}
 N 40 2060 40 2130 {lab=x}
 N 40 2190 40 2260 {lab=rb}
-N 190 2060 190 2130 {lab=x}
-N 190 2190 190 2260 {lab=rb}
+N 190 2060 190 2100 {lab=x}
+N 190 2160 190 2260 {lab=rb}
 N 340 2060 340 2130 {lab=x}
 N 340 2190 340 2260 {lab=rb}
 N 40 2260 80 2260 {lab=rb}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 1480 900 0 0 {name=l69 sig_type=std_logic lab=seg2}
 C {lab_pin.sym} 0 1380 0 0 {name=l70 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 1820 0 0 {name=l71 sig_type=std_logic lab=rb}
 C {sg13g2_pr/cap_cmim.sym} 40 1480 0 0 {name=CR1S0 model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 190 1480 0 0 {name=CR2S0 model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 190 1450 0 0 {name=CR2S0 model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 340 1480 0 0 {name=CR3S0 model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 1480 2 1 {name=MRGX0 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1480 2 0 {name=l76 sig_type=std_logic lab=vss}
@@ -370,7 +370,7 @@ C {lab_pin.sym} 80 1690 0 0 {name=l82 sig_type=std_logic lab=gain0}
 C {lab_pin.sym} 280 1690 0 0 {name=l83 sig_type=std_logic lab=gain0_b}
 C {lab_pin.sym} 80 1580 0 0 {name=l84 sig_type=std_logic lab=rs0}
 C {sg13g2_pr/cap_cmim.sym} 740 1480 0 0 {name=CR1S1 model=cap_cmim w=8.89e-6 l=8.89e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 890 1480 0 0 {name=CR2S1 model=cap_cmim w=8.89e-6 l=8.89e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 890 1450 0 0 {name=CR2S1 model=cap_cmim w=8.89e-6 l=8.89e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1040 1480 0 0 {name=CR3S1 model=cap_cmim w=8.89e-6 l=8.89e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1480 2 1 {name=MRGX1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1480 2 0 {name=l89 sig_type=std_logic lab=vss}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 780 1690 0 0 {name=l95 sig_type=std_logic lab=gain1}
 C {lab_pin.sym} 980 1690 0 0 {name=l96 sig_type=std_logic lab=gain1_b}
 C {lab_pin.sym} 780 1580 0 0 {name=l97 sig_type=std_logic lab=rs1}
 C {sg13g2_pr/cap_cmim.sym} 1440 1480 0 0 {name=CR1S2 model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1590 1480 0 0 {name=CR2S2 model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1590 1450 0 0 {name=CR2S2 model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1740 1480 0 0 {name=CR3S2 model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1480 2 1 {name=MRGX2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1480 2 0 {name=l102 sig_type=std_logic lab=vss}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 1480 1580 0 0 {name=l110 sig_type=std_logic lab=rs2}
 C {lab_pin.sym} 0 2060 0 0 {name=l111 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 2500 0 0 {name=l112 sig_type=std_logic lab=vc}
 C {sg13g2_pr/cap_cmim.sym} 40 2160 0 0 {name=CR1B model=cap_cmim w=34.49e-6 l=34.49e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 190 2160 0 0 {name=CR2B model=cap_cmim w=34.49e-6 l=34.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 190 2130 0 0 {name=CR2B model=cap_cmim w=34.49e-6 l=34.49e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 340 2160 0 0 {name=CR3B model=cap_cmim w=34.49e-6 l=34.49e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 80 2260 0 0 {name=l116 sig_type=std_logic lab=rb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 2160 2 1 {name=MRX l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

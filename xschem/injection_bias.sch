@@ -1,180 +1,275 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p0 lab=vdd}
-C {iopin.sym} -300 40 0 0 {name=p1 lab=vss}
-C {iopin.sym} -300 80 0 0 {name=p2 lab=ib_inj}
-C {ipin.sym} -300 120 0 0 {name=p3 lab=vcm}
-C {iopin.sym} -300 160 0 0 {name=p4 lab=vgar}
-C {iopin.sym} -300 200 0 0 {name=p5 lab=vga}
-C {iopin.sym} -300 240 0 0 {name=p6 lab=na}
-C {iopin.sym} -300 280 0 0 {name=p7 lab=vgbr}
-C {iopin.sym} -300 320 0 0 {name=p8 lab=vgb}
-C {iopin.sym} -300 360 0 0 {name=p9 lab=nb}
-C {iopin.sym} -300 400 0 0 {name=p10 lab=dump}
-T {REPLICA CURRENT PAIR} 40 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 100 120 0 0 {name=RPR w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
-C {lab_pin.sym} 100 90 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 150 0 0 {name=l2 sig_type=std_logic lab=spr}
-T {1 Mohm, 0.5 V of degeneration, matched to RQA and RQB} 140 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 120 0 0 {name=MPR l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 150 0 0 {name=l3 sig_type=std_logic lab=prc}
-C {lab_pin.sym} 480 90 0 0 {name=l4 sig_type=std_logic lab=spr}
-C {lab_pin.sym} 440 120 0 0 {name=l5 sig_type=std_logic lab=vpr}
-C {lab_pin.sym} 480 120 0 0 {name=l6 sig_type=std_logic lab=spr}
-T {takes ib_inj, equal to MPQA, n-well at its source} 500 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 120 0 0 {name=MPRC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 150 0 0 {name=l7 sig_type=std_logic lab=vpr}
-C {lab_pin.sym} 840 90 0 0 {name=l8 sig_type=std_logic lab=prc}
-C {lab_pin.sym} 800 120 0 0 {name=l9 sig_type=std_logic lab=ib_inj}
-C {lab_pin.sym} 840 120 0 0 {name=l10 sig_type=std_logic lab=prc}
-T {cascode equal to MPQAC, own n-well} 860 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1180 120 0 0 {name=RLP w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 1180 90 0 0 {name=l11 sig_type=std_logic lab=vpr}
-C {lab_pin.sym} 1180 150 0 0 {name=l12 sig_type=std_logic lab=ib_inj}
-T {0.2 V between the gate lines keeps the cascodes saturated} 1220 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1540 120 0 0 {name=RQA w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
-C {lab_pin.sym} 1540 90 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1540 150 0 0 {name=l14 sig_type=std_logic lab=sqa}
-T {noise of MPQA cut by 1 + gm R} 1580 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1900 120 0 0 {name=RPF w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=99 m=1}
-C {lab_pin.sym} 1900 90 0 0 {name=l15 sig_type=std_logic lab=vpr}
-C {lab_pin.sym} 1900 150 0 0 {name=l16 sig_type=std_logic lab=vprf}
-T {19 Mohm into CPF: bias noise common to both replicas stops near 900 Hz} 1940 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2260 120 0 0 {name=CPF model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 90 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2260 150 0 0 {name=l18 sig_type=std_logic lab=vprf}
-T {9.6 pF} 2300 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 360 0 0 {name=MPQA l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 390 0 0 {name=l19 sig_type=std_logic lab=qa}
-C {lab_pin.sym} 120 330 0 0 {name=l20 sig_type=std_logic lab=sqa}
-C {lab_pin.sym} 80 360 0 0 {name=l21 sig_type=std_logic lab=vprf}
-C {lab_pin.sym} 120 360 0 0 {name=l22 sig_type=std_logic lab=sqa}
-T {matched pair with MPQB} 140 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 360 0 0 {name=MPQAC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 390 0 0 {name=l23 sig_type=std_logic lab=vgar}
-C {lab_pin.sym} 480 330 0 0 {name=l24 sig_type=std_logic lab=qa}
-C {lab_pin.sym} 440 360 0 0 {name=l25 sig_type=std_logic lab=ib_inj}
-C {lab_pin.sym} 480 360 0 0 {name=l26 sig_type=std_logic lab=qa}
-T {cascodes in own n-wells} 500 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 820 360 0 0 {name=RQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
-C {lab_pin.sym} 820 330 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 390 0 0 {name=l28 sig_type=std_logic lab=sqb}
-T {equal to RQA} 860 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 360 0 0 {name=MPQB l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1200 390 0 0 {name=l29 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1200 330 0 0 {name=l30 sig_type=std_logic lab=sqb}
-C {lab_pin.sym} 1160 360 0 0 {name=l31 sig_type=std_logic lab=vprf}
-C {lab_pin.sym} 1200 360 0 0 {name=l32 sig_type=std_logic lab=sqb}
-T {equal to MPQA} 1220 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 360 0 0 {name=MPQBC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 390 0 0 {name=l33 sig_type=std_logic lab=vndc}
-C {lab_pin.sym} 1560 330 0 0 {name=l34 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1520 360 0 0 {name=l35 sig_type=std_logic lab=ib_inj}
-C {lab_pin.sym} 1560 360 0 0 {name=l36 sig_type=std_logic lab=qb}
-T {equal to MPQAC} 1580 400 0 0 0.2 0.2 {}
-T {BLIND REPLICA SINK} 40 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 100 720 0 0 {name=RLN w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 100 690 0 0 {name=l37 sig_type=std_logic lab=vndc}
-C {lab_pin.sym} 100 750 0 0 {name=l38 sig_type=std_logic lab=vnd}
-T {low-voltage cascode bias, as RLP} 140 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 720 0 0 {name=MNDC l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 690 0 0 {name=l39 sig_type=std_logic lab=vnd}
-C {lab_pin.sym} 480 750 0 0 {name=l40 sig_type=std_logic lab=mdc}
-C {lab_pin.sym} 440 720 0 0 {name=l41 sig_type=std_logic lab=vndc}
-C {lab_pin.sym} 480 720 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {cascode, small: only holds the drain of MND} 500 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 720 0 0 {name=MND l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 690 0 0 {name=l43 sig_type=std_logic lab=mdc}
-C {lab_pin.sym} 840 750 0 0 {name=l44 sig_type=std_logic lab=snd}
-C {lab_pin.sym} 800 720 0 0 {name=l45 sig_type=std_logic lab=vnd}
-C {lab_pin.sym} 840 720 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {large area and degenerated: its noise reaches only the blind side} 860 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1180 720 0 0 {name=RND w=2u l=282u model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 1180 690 0 0 {name=l47 sig_type=std_logic lab=snd}
-C {lab_pin.sym} 1180 750 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {0.8 Mohm, 0.4 V of degeneration} 1220 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 720 0 0 {name=MNQB l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 690 0 0 {name=l49 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 1560 750 0 0 {name=l50 sig_type=std_logic lab=snq}
-C {lab_pin.sym} 1520 720 0 0 {name=l51 sig_type=std_logic lab=vnd}
-C {lab_pin.sym} 1560 720 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {sink for the blind replica} 1580 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1900 720 0 0 {name=RNQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 1900 690 0 0 {name=l53 sig_type=std_logic lab=snq}
-C {lab_pin.sym} 1900 750 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {equal to RND} 1940 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 720 0 0 {name=MNQBC l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 690 0 0 {name=l55 sig_type=std_logic lab=vgbr}
-C {lab_pin.sym} 2280 750 0 0 {name=l56 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 2240 720 0 0 {name=l57 sig_type=std_logic lab=vndc}
-C {lab_pin.sym} 2280 720 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {cascode, as MNDC} 2300 760 0 0 0.2 0.2 {}
-T {REPLICA RESISTORS} 40 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 100 1080 0 0 {name=RA w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
-C {lab_pin.sym} 100 1050 0 0 {name=l59 sig_type=std_logic lab=na}
-C {lab_pin.sym} 100 1110 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {1.6 Mohm: 0.5 uA sets VBOL} 140 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 460 1080 0 0 {name=RB w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
-C {lab_pin.sym} 460 1050 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 1110 0 0 {name=l62 sig_type=std_logic lab=nb}
-T {equal to RA} 500 1120 0 0 0.2 0.2 {}
-T {GATE FILTERS} 40 1340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 100 1440 0 0 {name=RFA w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 100 1410 0 0 {name=l63 sig_type=std_logic lab=vgar}
-C {lab_pin.sym} 100 1470 0 0 {name=l64 sig_type=std_logic lab=vga}
-T {1.9 Mohm: with the replica's own 1.7 Mohm, a pole near 2 kHz on 20 pF} 140 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 1440 0 0 {name=CGA model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-C {lab_pin.sym} 460 1410 0 0 {name=l65 sig_type=std_logic lab=vga}
-C {lab_pin.sym} 460 1470 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {20 pF to vss} 500 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 820 1440 0 0 {name=RFB w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 820 1410 0 0 {name=l67 sig_type=std_logic lab=vgbr}
-C {lab_pin.sym} 820 1470 0 0 {name=l68 sig_type=std_logic lab=vgb}
-T {as RFA} 860 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1180 1440 0 0 {name=CGB model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-C {lab_pin.sym} 1180 1410 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 1470 0 0 {name=l70 sig_type=std_logic lab=vgb}
-T {20 pF to vdd, so vgb rides with vdd} 1220 1480 0 0 0.2 0.2 {}
-T {DUMP NODE FOLLOWER} 40 1700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 100 1800 0 0 {name=RPT w=2u l=282u model=rhigh body=vss spiceprefix=X b=24 m=1}
-C {lab_pin.sym} 100 1770 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 1830 0 0 {name=l72 sig_type=std_logic lab=spt}
-T {5 Mohm: a fifth of RQA's current} 140 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 1800 0 0 {name=MPT l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1830 0 0 {name=l73 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 480 1770 0 0 {name=l74 sig_type=std_logic lab=spt}
-C {lab_pin.sym} 440 1800 0 0 {name=l75 sig_type=std_logic lab=vprf}
-C {lab_pin.sym} 480 1800 0 0 {name=l76 sig_type=std_logic lab=spt}
-T {tail, a fifth of MPQA: 0.1 uA} 500 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 1800 0 0 {name=MI1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 1830 0 0 {name=l77 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 840 1770 0 0 {name=l78 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 800 1800 0 0 {name=l79 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 840 1800 0 0 {name=l80 sig_type=std_logic lab=tail}
-T {input pair, n-well on tail, 40 um2 a side} 860 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 1800 0 0 {name=MI2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1200 1830 0 0 {name=l81 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1200 1770 0 0 {name=l82 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1160 1800 0 0 {name=l83 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1200 1800 0 0 {name=l84 sig_type=std_logic lab=tail}
-T {40 um2 a side: offset about 1 mV} 1220 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 1800 0 0 {name=MN1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 1770 0 0 {name=l85 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1560 1830 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 1800 0 0 {name=l87 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1560 1800 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {mirror load, 40 um2 for offset} 1580 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1800 0 0 {name=MN2 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 1770 0 0 {name=l89 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1920 1830 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1880 1800 0 0 {name=l91 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1920 1800 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {sinks or sources the dumped current, up to the 0.1 uA tail} 1940 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2260 1800 0 0 {name=CDUMP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2260 1770 0 0 {name=l93 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 2260 1830 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {1 pF: takes the slices' charge at the start of a line} 2300 1840 0 0 0.2 0.2 {}
+C {iopin.sym} 0 0 0 1 {name=p0 lab=vdd}
+C {iopin.sym} 0 900 0 1 {name=p1 lab=vss}
+C {iopin.sym} 0 500 0 1 {name=p2 lab=ib_inj}
+C {ipin.sym} 2040 340 0 0 {name=p3 lab=vcm}
+C {iopin.sym} 800 400 0 0 {name=p4 lab=vgar}
+C {iopin.sym} 800 500 0 0 {name=p5 lab=vga}
+C {iopin.sym} 1880 720 0 0 {name=p6 lab=na}
+C {iopin.sym} 1420 340 0 0 {name=p7 lab=vgbr}
+C {iopin.sym} 1720 520 0 0 {name=p8 lab=vgb}
+C {iopin.sym} 1880 160 0 0 {name=p9 lab=nb}
+C {iopin.sym} 2680 420 0 0 {name=p10 lab=dump}
+N 0 0 220 0 {}
+N 220 0 560 0 {}
+N 560 0 720 0 {}
+N 720 0 940 0 {}
+N 940 0 1640 0 {}
+N 1640 0 1880 0 {}
+N 1880 0 2280 0 {}
+N 2280 0 2920 0 {}
+N 0 900 720 900 {}
+N 720 900 1160 900 {}
+N 1160 900 1380 900 {}
+N 1380 900 1880 900 {}
+N 1880 900 2160 900 {}
+N 2160 900 2400 900 {}
+N 2400 900 2600 900 {}
+N 2600 900 2920 900 {}
+N 220 0 220 50 {}
+N 220 170 220 200 {}
+N 220 110 220 140 {}
+N 220 140 220 170 {}
+N 220 290 220 320 {}
+N 220 230 220 260 {}
+N 220 260 220 290 {}
+N 220 350 220 380 {}
+N 260 200 300 200 {}
+N 300 200 300 300 {}
+N 300 300 300 380 {}
+N 220 380 300 380 {}
+N 220 380 220 410 {}
+N 220 470 220 500 {}
+N 0 500 160 500 {}
+N 160 500 220 500 {}
+N 160 320 180 320 {}
+N 160 320 160 500 {}
+N 300 200 380 200 {}
+N 380 200 380 230 {}
+N 380 290 380 320 {}
+N 380 320 480 320 {}
+N 480 200 480 320 {}
+N 560 0 560 100 {}
+N 560 160 560 200 {}
+N 720 0 720 50 {}
+N 720 170 720 200 {}
+N 720 110 720 140 {}
+N 720 140 720 170 {}
+N 480 200 560 200 {}
+N 560 200 640 200 {}
+N 640 200 680 200 {}
+N 720 290 720 320 {}
+N 720 230 720 260 {}
+N 720 260 720 290 {}
+N 940 0 940 50 {}
+N 940 170 940 200 {}
+N 940 110 940 140 {}
+N 940 140 940 170 {}
+N 940 290 940 320 {}
+N 940 230 940 260 {}
+N 940 260 940 290 {}
+N 720 350 720 400 {}
+N 720 400 800 400 {}
+N 720 400 720 420 {}
+N 720 480 720 500 {}
+N 720 500 800 500 {}
+N 720 500 720 570 {}
+N 720 630 720 900 {}
+N 940 350 940 400 {}
+N 940 400 1160 400 {}
+N 1160 400 1280 400 {}
+N 1160 400 1160 420 {}
+N 1160 480 1160 500 {}
+N 1160 500 1160 590 {}
+N 1160 650 1160 680 {}
+N 1160 680 1160 710 {}
+N 1160 770 1160 790 {}
+N 1160 790 1160 810 {}
+N 1160 870 1160 900 {}
+N 1380 650 1380 680 {}
+N 1380 680 1380 710 {}
+N 1380 770 1380 790 {}
+N 1380 790 1380 810 {}
+N 1380 870 1380 900 {}
+N 1200 620 1280 620 {}
+N 1280 620 1340 620 {}
+N 1200 740 1220 740 {}
+N 1220 740 1340 740 {}
+N 1280 400 1280 450 {}
+N 1280 450 1280 620 {}
+N 1160 500 1220 500 {}
+N 1220 500 1220 560 {}
+N 1220 560 1220 740 {}
+N 1380 400 1380 590 {}
+N 1380 400 1520 400 {}
+N 1380 340 1380 400 {}
+N 1380 340 1420 340 {}
+N 1520 400 1520 420 {}
+N 1640 0 1640 270 {}
+N 1520 480 1520 520 {}
+N 1520 520 1640 520 {}
+N 1640 520 1720 520 {}
+N 1640 330 1640 520 {}
+N 1880 0 1880 50 {}
+N 1880 110 1880 160 {}
+N 1880 720 1880 770 {}
+N 1880 830 1880 900 {}
+N 2280 0 2280 50 {}
+N 2280 170 2280 200 {}
+N 2280 110 2280 140 {}
+N 2280 140 2280 170 {}
+N 2280 230 2280 255 {}
+N 2280 255 2280 280 {}
+N 2160 280 2280 280 {}
+N 2280 280 2400 280 {}
+N 2160 310 2160 340 {}
+N 2400 310 2400 340 {}
+N 2160 280 2160 310 {}
+N 2400 280 2400 310 {}
+N 2040 340 2120 340 {}
+N 2160 520 2160 550 {}
+N 2160 550 2160 900 {}
+N 2400 520 2400 550 {}
+N 2400 550 2400 900 {}
+N 2160 370 2160 420 {}
+N 2160 420 2160 440 {}
+N 2160 440 2160 490 {}
+N 2400 370 2400 420 {}
+N 2400 420 2400 490 {}
+N 2200 520 2280 520 {}
+N 2280 520 2360 520 {}
+N 2280 420 2280 520 {}
+N 2160 420 2280 420 {}
+N 2440 340 2460 340 {}
+N 2460 340 2460 420 {}
+N 2400 420 2460 420 {}
+N 2460 420 2600 420 {}
+N 2600 420 2680 420 {}
+N 2600 420 2600 670 {}
+N 2600 730 2600 900 {}
+C {sg13g2_pr/rhigh.sym} 220 80 0 0 {name=RPR w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 1 {name=MPR l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 320 0 0 {name=MPRC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 220 440 0 0 {name=RLP w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 720 80 0 0 {name=RQA w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 380 260 0 0 {name=RPF w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=99 m=1}
+C {sg13g2_pr/cap_cmim.sym} 560 130 0 0 {name=CPF model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 200 0 0 {name=MPQA l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MPQAC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 940 80 0 0 {name=RQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 1 {name=MPQB l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 320 0 1 {name=MPQBC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1160 450 0 0 {name=RLN w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 620 0 1 {name=MNDC l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 740 0 1 {name=MND l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1160 840 0 0 {name=RND w=2u l=282u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 740 0 0 {name=MNQB l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1380 840 0 0 {name=RNQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 620 0 0 {name=MNQBC l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1880 800 0 0 {name=RA w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rhigh.sym} 1880 80 0 0 {name=RB w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rhigh.sym} 720 450 0 0 {name=RFA w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CGA model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1520 450 0 0 {name=RFB w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1640 300 0 0 {name=CGB model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2280 80 0 0 {name=RPT w=2u l=282u model=rhigh body=vss spiceprefix=X b=24 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MPT l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 340 0 0 {name=MI1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 340 0 1 {name=MI2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 520 0 1 {name=MN1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 520 0 0 {name=MN2 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=CDUMP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {REPLICA CURRENT PAIR} 0 -80 0 0 0.3 0.3 {layer=4}
+C {lab_pin.sym} 220 140 0 0 {name=n1 sig_type=std_logic lab=spr}
+C {lab_pin.sym} 220 260 0 0 {name=n2 sig_type=std_logic lab=prc}
+C {lab_pin.sym} 300 300 2 0 {name=n3 sig_type=std_logic lab=vpr}
+T {1 Mohm, 0.5 V of
+degeneration, matched
+to RQA and RQB} -20 60 0 0 0.2 0.2 {}
+T {takes ib_inj, equal
+to MPQA, n-well
+at its source} -20 190 0 0 0.2 0.2 {}
+T {cascode equal to
+MPQAC, own n-well} -20 360 0 0 0.2 0.2 {}
+T {0.2 V between the gate
+lines keeps the
+cascodes saturated} 250 505 0 0 0.2 0.2 {}
+T {19 Mohm into CPF
+(9.6 pF): bias noise
+common to both
+replicas stops
+near 900 Hz} 400 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 140 0 0 {name=n4 sig_type=std_logic lab=sqa}
+C {lab_wire.sym} 640 200 0 0 {name=n5 sig_type=std_logic lab=vprf}
+C {lab_pin.sym} 720 260 0 0 {name=n6 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 680 320 0 0 {name=n7 sig_type=std_logic lab=ib_inj}
+C {lab_pin.sym} 940 140 0 0 {name=n8 sig_type=std_logic lab=sqb}
+C {lab_pin.sym} 980 200 2 0 {name=n9 sig_type=std_logic lab=vprf}
+C {lab_pin.sym} 940 260 0 0 {name=n10 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 980 320 2 0 {name=n11 sig_type=std_logic lab=ib_inj}
+T {RQA, RQB: noise of
+MPQA cut by 1 + gm R} 1040 50 0 0 0.2 0.2 {}
+T {matched pair
+MPQA, MPQB} 1040 190 0 0 0.2 0.2 {}
+T {cascodes in
+own n-wells} 1040 310 0 0 0.2 0.2 {}
+T {1.9 Mohm: with the
+replica own 1.7 Mohm,
+a pole near 2 kHz
+on 20 pF} 880 405 0 0 0.2 0.2 {}
+T {20 pF to vss} 740 660 0 0 0.2 0.2 {}
+T {BLIND REPLICA SINK} 1180 330 0 0 0.3 0.3 {layer=4}
+C {lab_pin.sym} 1160 680 0 0 {name=n12 sig_type=std_logic lab=mdc}
+C {lab_pin.sym} 1160 790 0 0 {name=n13 sig_type=std_logic lab=snd}
+C {lab_pin.sym} 1380 680 0 0 {name=n14 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 1380 790 0 0 {name=n15 sig_type=std_logic lab=snq}
+C {lab_pin.sym} 1280 450 2 0 {name=n16 sig_type=std_logic lab=vndc}
+C {lab_pin.sym} 1220 560 0 0 {name=n17 sig_type=std_logic lab=vnd}
+C {lab_pin.sym} 1160 620 0 0 {name=n18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 740 0 0 {name=n19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 620 2 0 {name=n20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 740 2 0 {name=n21 sig_type=std_logic lab=vss}
+T {RLN: low-voltage cascode
+bias, as RLP} 870 510 0 0 0.2 0.2 {}
+T {MNDC, MNQBC: cascodes,
+small: only hold the
+drain of MND and MNQB} 860 600 0 0 0.2 0.2 {}
+T {MND, MNQB: large area
+and degenerated: the
+noise reaches only
+the blind side} 860 720 0 0 0.2 0.2 {}
+T {0.8 Mohm, 0.4 V of
+degeneration} 860 870 0 0 0.2 0.2 {}
+T {RFB as RFA; CGB: 20 pF
+to vdd, so vgb
+rides with vdd} 1540 560 0 0 0.2 0.2 {}
+T {REPLICA RESISTORS} 1840 290 0 0 0.3 0.3 {layer=4}
+T {equal to RA} 1900 180 0 0 0.2 0.2 {}
+T {1.6 Mohm: 0.5 uA
+sets VBOL} 1900 660 0 0 0.2 0.2 {}
+T {DUMP NODE FOLLOWER} 2160 -80 0 0 0.3 0.3 {layer=4}
+C {lab_pin.sym} 2280 140 0 0 {name=n22 sig_type=std_logic lab=spt}
+C {lab_pin.sym} 2240 200 0 0 {name=n23 sig_type=std_logic lab=vprf}
+C {lab_pin.sym} 2280 255 0 0 {name=n24 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2160 440 0 0 {name=n25 sig_type=std_logic lab=m1}
+T {5 Mohm: a fifth
+of RQA current} 2390 40 0 0 0.2 0.2 {}
+T {tail, a fifth of
+MPQA: 0.1 uA} 2390 190 0 0 0.2 0.2 {}
+T {input pair, n-well on
+tail, 40 um2 a side:
+offset about 1 mV} 1950 380 0 0 0.2 0.2 {}
+T {MI2 as MI1} 2480 300 0 0 0.2 0.2 {}
+T {mirror load,
+40 um2 for offset} 1950 560 0 0 0.2 0.2 {}
+T {MN2 sinks or sources
+the dumped current, up
+to the 0.1 uA tail} 2410 600 0 0 0.2 0.2 {}
+T {CDUMP, 1 pF: takes the
+slices charge at the
+start of a line} 2620 760 0 0 0.2 0.2 {}
