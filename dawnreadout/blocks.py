@@ -10,9 +10,9 @@ from .ngspice import Session, SpiceError
 from .tester import (BIAS_CURRENT, BIAS_WINDOW, NO_PSEUDO_TRANSIENT, OSDI, ROOT, SUPPLY_TOLERANCE,
                      TesterError)
 
-INJECTION_BENCH = "benches/lib/injection_block.spice"
-LINES_BENCH = "benches/lib/injection_lines.spice"
-READOUT_BENCH = "benches/lib/ctia_block.spice"
+INJECTION_BENCH = ("benches/lib/injection_block.spice", "benches/lib/injection_dc.spice")
+LINES_BENCH = ("benches/lib/injection_block.spice", "benches/lib/injection_lines.spice")
+READOUT_BENCH = ("benches/lib/ctia_block.spice",)
 
 # INJECTION RUNS
 # Two active and two blind resistances give each side's Thevenin source;
@@ -58,7 +58,7 @@ def _read(path):
 
 def block_deck(header_text, netlist, bench):
     parts = ["* block run of the channel", header_text, _read(netlist)]
-    for relative in ("benches/lib/bolometer.spice", bench):
+    for relative in ("benches/lib/bolometer.spice", *bench):
         parts.append(_read(os.path.join(ROOT, relative)))
     parts.append(".options method=gear reltol=1e-4")
     parts.append(".end")

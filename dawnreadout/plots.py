@@ -17,12 +17,24 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import model  # noqa: E402
+from . import model, trim  # noqa: E402
 from .pedestal import GAIN_CODE  # noqa: E402
 
 SIZE = (6.0, 3.6)
 DPI = 110
 SPAN = 0.55                      # V, half the INL row's span
+
+
+def finish(figure, axes, path, xlabel, ylabel, title, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.4)
+    if legend:
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
 
 
 def load_model(folder):
@@ -42,21 +54,17 @@ def modes(first, second):
 
 
 def output_against_scene(high, low, path):
+    """Both modes after the production trim of equal bolometers in high gain."""
+    code, _ = trim.search(lambda trial: 1e3 * float(high.pedestal(trial, GAIN_CODE)))
     scenes = np.linspace(high.temp - 5, high.temp + 20, 26)
     figure, axes = plt.subplots(figsize=SIZE)
     for channel, label in ((high, "high gain"), (low, "low gain (range high)")):
-        outputs = [1e3 * (channel.out(16, GAIN_CODE, scene) - channel.readout.mid_scale)
+        outputs = [1e3 * (channel.out(code, GAIN_CODE, scene) - channel.readout.mid_scale)
                    for scene in scenes]
         axes.plot(scenes, outputs, label=label)
     axes.axhspan(-500, 500, color="0.92", zorder=0, label="output window")
-    axes.set_xlabel("scene temperature (C)")
-    axes.set_ylabel("output from mid-scale (mV)")
-    axes.set_title(f"Output against scene, {high.temp:.0f} C ambient, {high.vdd} V (model)")
-    axes.grid(True, alpha=0.4)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, path, "scene temperature (C)", "output from mid-scale (mV)",
+           f"Output against scene, {high.temp:.0f} C ambient, {high.vdd} V, code {code} (model)")
 
 
 def inl_over_span(high, path):
@@ -70,14 +78,8 @@ def inl_over_span(high, path):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(1e3 * outputs, inl)
     axes.axvspan(-1e3 * SPAN, 1e3 * SPAN, color="0.92", zorder=0, label="span of the INL row")
-    axes.set_xlabel("output from mid-scale (mV)")
-    axes.set_ylabel("INL (% of 1 V)")
-    axes.set_title(f"INL against a line fitted over the span, {high.vdd} V, {high.temp:.0f} C (model)")
-    axes.grid(True, alpha=0.4)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, path, "output from mid-scale (mV)", "INL (% of 1 V)",
+           f"INL against a line fitted over the span, {high.vdd} V, {high.temp:.0f} C (model)")
 
 
 def pedestal_histogram(folder, path):
@@ -99,13 +101,8 @@ def pedestal_histogram(folder, path):
     axes.axvline(-250, color="k", linewidth=0.8)
     axes.axvline(250, color="k", linewidth=0.8)
     axes.set_yscale("log")
-    axes.set_xlabel("pedestal (mV)")
-    axes.set_ylabel("pairs")
-    axes.set_title(f"Pedestal of {len(rows)} mismatched pairs (model)")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, path, "pedestal (mV)", "pairs",
+           f"Pedestal of {len(rows)} mismatched pairs (model)")
 
 
 def netd_against_ambient(values, path):
@@ -123,14 +120,9 @@ def netd_against_ambient(values, path):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot([p[0] for p in points], [p[1] for p in points], marker="o")
     axes.axhline(100, color="k", linewidth=0.8)
-    axes.set_xlabel("ambient (C)")
-    axes.set_ylabel("NETD (mK)")
     axes.set_ylim(0, 110)
-    axes.set_title("NETD at 3.3 V, tt, from .noise (low gain above 35 C)")
-    axes.grid(True, alpha=0.4)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axes, path, "ambient (C)", "NETD (mK)",
+           "NETD at 3.3 V, tt, from .noise (low gain above 35 C)", legend=False)
 
 
 def main(argv):

@@ -1,51 +1,13 @@
 * INJECTION LINES
-* The injection block of injection_block.spice on two lines of the
-* sequencer's timing, from the operating point of a read phase (row_en low).
-* The pixel's row switch and the bank's select follow row_en through a level
-* shifter, as the array's do. Thermal nodes stay pinned, so the charge that
-* the second line puts on x differs from its operating-point current only by
-* what the line's start disturbs.
-.param code=16 r0_active=8e6 r0_blind=8e6 rfactor_active=1 rfactor_blind=1 tscene=0
-
-* SUPPLIES
-vdd vdd 0 {vdd}
+* Two lines of the sequencer's timing from the operating point of a read
+* phase (row_en low). The pixel's row switch and the bank's select follow
+* row_en through a level shifter, as the array's do. Thermal nodes stay
+* pinned, so the charge that the second line puts on x differs from its
+* operating-point current only by what the line's start disturbs.
 vlogic vlogic 0 {vlogic}
 
-* ROW PULSE
 * row_en high in cycles 0 to 70 of lines starting at 10 us and 270 us
 vrow_en row_en 0 pwl(0 0 10u 0 10.005u {vlogic} 152u {vlogic} 152.005u 0
 + 270u 0 270.005u {vlogic} 412u {vlogic} 412.005u 0)
 xls_row_en vdd 0 vlogic row_en row_en_h row_en_hb level_shifter
 xrow_driver vdd 0 vlogic row_en row_select row_select_b level_shifter
-
-* BIAS AND LOADS
-xbias vdd 0 vcm ib_ctia ib_sh ib_inj bias_gen
-xctia vdd 0 ib_ctia vcm xc xc vc test 0 vdd vdd 0 0 0 0 vdd vdd vdd 0 vdd ctia
-xsh vdd 0 ib_sh vc out vdd 0 sample_hold
-ctest test 0 30f
-
-* INJECTION
-xinjection_bias vdd 0 ib_inj vcm vgar vga na vgbr vgb nb dump injection_bias
-xinjection_core vdd 0 x col blind dump vgar vga na vgbr vgb nb row_en_h row_en_hb
-+ trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b injection_core
-vtrim0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vtrim0_b trim0_b 0 {vdd*(1-floor(code/1)+2*floor(code/2))}
-vtrim1_b trim1_b 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
-vtrim2_b trim2_b 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
-vtrim3_b trim3_b 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
-vtrim4_b trim4_b 0 {vdd*(1-floor(code/16)+2*floor(code/32))}
-
-* SUMMING NODE
-vx x xs 0
-ex xs 0 vcm 0 1
-
-* BOLOMETERS
-vactive col col_meter 0
-xpixel col_meter 0 row_select pixel r0={r0_active} rfactor={rfactor_active} relative=1 tscene={tscene} gpin=1e3
-vblind blind_meter blind 0
-xblind vdd blind_meter row_select_b blind_element r0={r0_blind} rfactor={rfactor_blind} gpin=1e3
-cbus col 0 2p
