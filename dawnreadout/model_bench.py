@@ -195,34 +195,8 @@ def main(argv=None):
     if not arguments.no_channel:
         process, log_path = start_channel(env, range_code)
     try:
-        # one deck at a time, every condition on it, since each load costs the kit's models
         blocks = Blocks(env)
-        conditions = [(vdd, temp, CORNER_R0)] + [(v, t, population.R0) for v, t in population.CONDITIONS]
-        injections = {}
-        for condition in conditions:
-            injections[condition] = blocks.injection(*condition[:2], r0=condition[2])
-            if condition == conditions[0]:
-                injections[condition].check_trim()
-        for condition in conditions:
-            injections[condition] = blocks.line_start(*condition[:2], injections[condition],
-                                                      r0=condition[2])
-        corner = model.Channel(vdd, temp, injections[conditions[0]],
-                               blocks.readout(vdd, temp, range_code, gain_codes=model_codes(),
-                                              currents=CORNER_CURRENTS))
-        report_parameters(corner, range_code)
-        other_mode = model.Channel(vdd, temp, corner.injection,
-                                   blocks.readout(vdd, temp, 1 - range_code, currents=(-1, 0, 1)))
-        use = {}
-        for condition in conditions[1:]:
-            condition_vdd, condition_temp, _ = condition
-            use[(condition_vdd, condition_temp)] = model.Channel(
-                condition_vdd, condition_temp, injections[condition],
-                blocks.readout(condition_vdd, condition_temp, range_for(condition_temp),
-                               currents=(-1, 0, 1)))
-        conditions = use
-        samples = [blocks.injection(population.TRIM_VDD, population.TRIM_TEMP, r0=population.R0,
-                                    header=mismatch_header(blocks.header, seed))
-                   for seed in MISMATCH_SEEDS]
+        corner, other_mode, conditions, samples = characterise(blocks, vdd, temp, range_code)
         save_parameters(os.path.join(env["dir"], "model.json"), corner, other_mode, conditions,
                         samples)
         spreads = population.spreads(samples)
@@ -256,6 +230,38 @@ def main(argv=None):
                 running.kill()
 
 
+def characterise(blocks, vdd, temp, range_code):
+    """Block runs at the corner and at the population's conditions.
+
+    Every condition is run on one deck before the next deck is loaded,
+    because each load reads the kit's models again. A corner whose own
+    trim is not monotonic is refused before anything else is run.
+    """
+    points = [(vdd, temp, CORNER_R0)] + [(v, t, population.R0) for v, t in population.CONDITIONS]
+    injections = {}
+    for point in points:
+        injections[point] = blocks.injection(point[0], point[1], r0=point[2])
+        if point == points[0]:
+            injections[point].check_trim()
+    for point in points:
+        injections[point] = blocks.line_start(point[0], point[1], injections[point], r0=point[2])
+
+    corner = model.Channel(vdd, temp, injections[points[0]],
+                           blocks.readout(vdd, temp, range_code, gain_codes=tuple(range(8)),
+                                          currents=CORNER_CURRENTS))
+    report_parameters(corner, range_code)
+    other_mode = model.Channel(vdd, temp, corner.injection,
+                               blocks.readout(vdd, temp, 1 - range_code, currents=(-1, 0, 1)))
+    conditions = {(point[0], point[1]): model.Channel(
+        point[0], point[1], injections[point],
+        blocks.readout(point[0], point[1], range_for(point[1]), currents=(-1, 0, 1)))
+        for point in points[1:]}
+    samples = [blocks.injection(population.TRIM_VDD, population.TRIM_TEMP, r0=population.R0,
+                                header=mismatch_header(blocks.header, seed))
+               for seed in MISMATCH_SEEDS]
+    return corner, other_mode, conditions, samples
+
+
 def save_parameters(path, corner, other_mode, conditions, samples):
     """The block parameters of this run, for the datasheet's curves."""
     record = {"corner": model.to_dict(corner), "corner_other_mode": model.to_dict(other_mode),
@@ -263,10 +269,6 @@ def save_parameters(path, corner, other_mode, conditions, samples):
               "mismatch_samples": [dataclasses.asdict(sample) for sample in samples]}
     with open(path, "w") as handle:
         json.dump(record, handle, indent=1)
-
-
-def model_codes():
-    return tuple(range(8))
 
 
 def report_parameters(channel, range_code):
