@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := injection_core ctia
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist rtl sequencer-bench flow layout layout-plots extract build test unit signoff scenes tracking crossings model datasheet-plots clean
+.PHONY: all netlist rtl sequencer-bench flow layout layout-plots extract build test unit signoff scenes tracking crossings model datasheet-plots datasheet-table clean
 
 all: build
 
@@ -105,6 +105,16 @@ datasheet-plots: build
 	signoff sim $(CONFIG) model --corner typical
 	signoff sim $(CONFIG) netd --corner typical --at temp=0,10,20,30,40,50
 	$(PYTHON) -m dawnreadout.plots $(MODEL_RUN) $(NETD_VALUES) doc
+
+# doc/characteristics.rst from the spec/values.csv of the last whole run
+# (make datasheet-table RUN="the CI run at commit abc1234"). The old table is
+# kept when the generator writes nothing, and a table with rows not measured
+# is written but fails the target.
+VALUES := build/signoff/dawnreadout/spec/values.csv
+RUN ?= the last signoff run in build/
+datasheet-table:
+	@mkdir -p build; status=0; $(PYTHON) -m dawnreadout.datasheet_table $(VALUES) "$(RUN)" > build/characteristics.rst || status=$$?; \
+	if [ -s build/characteristics.rst ]; then mv build/characteristics.rst doc/characteristics.rst; fi; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,507 @@
+dawnreadout datasheet
+=====================
+
+dawnreadout is the column readout channel of an uncooled microbolometer
+array, an analog hard macro on IHP SG13G2. An active and a blind bolometer
+are pulsed together for one line, and their currents meet with opposite
+signs at the inverting input (x) of a capacitive transimpedance amplifier
+(CTIA), so only their difference is integrated. A 5-bit ratio trim of the
+blind current removes the residual of each pair, a 3-bit trim of the
+integration capacitor removes the MIM spread from the gain, a range input
+selects a low-gain mode for warm ambients, and a sample-and-hold with a PMOS
+source follower drives the column output. The analog part runs on sg13_hv
+devices from vdd = 2.7 to 3.6 V over 0 to 50 C. The sequencer
+(``rtl/sequencer.sv``, sg13g2_stdcell) and the low side of the level
+shifters run on vlogic = 1.2 V.
+
+::
+
+    vdd ─ blind bank ─ blind ─[MB, PMOS CG, 5-bit ratio trim]─┐
+                                                              ├─ x ─┬─ CTIA ─ vc ─ S/H ─ PMOS follower ─ out
+    vss ─ active pixel ─ col ─[MA, NMOS CG, fixed slice]──────┘     │
+    test ─[test_en]─ x                                              └─ Cint (gain[2:0]) ∥ Crange (range), reset
+    slices not steered to x ─> dump, held at vcm
+
+    injection_core (drawn)  MA, MB, replicas MAR and MBR, slices, enables, precharges
+    injection_bias          replica current pair, RA = RB, gate filters, dump follower
+    ctia (drawn)            two-stage Miller amplifier, Cint, Crange, reset and test switches
+    bias_gen                beta multiplier with start-up, bias sinks, vcm with fast settle
+    sample_hold             sample switch, 2 pF hold capacitor, PMOS follower
+    level_shifter x13       row_en ctia_rst sample test_en trim[4:0] gain[2:0] range
+
+Ports
+-----
+
+Every control input of the channel is a vlogic level, shifted to vdd by its
+own level shifter. The sequencer's outputs row_en, ctia_rst and sample drive
+the channel inputs of the same names.
+
+.. list-table:: Channel (``spice/channel.spice``)
+   :header-rows: 1
+   :widths: 14 10 10 20 46
+
+   * - Port
+     - Direction
+     - Domain
+     - Range
+     - Description
+   * - vdd
+     - supply
+     - analog
+     - 2.7 to 3.6 V
+     - analog supply
+   * - vss
+     - supply
+     -
+     - 0 V
+     - ground of both domains
+   * - vlogic
+     - supply
+     - logic
+     - 1.2 V (1.08 to 1.32 V)
+     - logic supply of the level shifters and the sequencer
+   * - col
+     - analog
+     - vdd
+     - about 0.8 V at typical
+     - column bus to the active bolometers, whose other end is vss
+   * - blind
+     - analog
+     - vdd
+     - about vdd - 0.8 V at typical
+     - selected blind bolometer, whose other end is vdd
+   * - test
+     - analog in
+     - vdd
+     - test charge
+     - production test input, joined to x while test_en is high
+   * - out
+     - analog out
+     - vdd
+     - 1 V window centred on mid-scale
+     - held output; mid-scale is the output held on a ref_read line
+   * - row_en
+     - in
+     - vlogic
+     - 0 / vlogic
+     - bias pulse for both bolometers; the blind bank's select follows it
+   * - ctia_rst
+     - in
+     - vlogic
+     - 0 / vlogic
+     - integrator reset while high
+   * - sample
+     - in
+     - vlogic
+     - 0 / vlogic
+     - S/H tracks while high and holds from its fall
+   * - test_en
+     - in
+     - vlogic
+     - 0 / vlogic
+     - joins the test input to x
+   * - trim[4:0]
+     - in
+     - vlogic
+     - 0 to 31
+     - blind-current ratio trim, 0.3125 % a code, code 16 balances equal
+       bolometers, a higher code drives more blind current and lowers the
+       output; may change only while row_en is low
+   * - gain[2:0]
+     - in
+     - vlogic
+     - 0 to 7
+     - integration capacitor, Cint = 2.0 pF (0.895 + 0.03 code)
+   * - range
+     - in
+     - vlogic
+     - 0 / vlogic
+     - low-gain mode, adds Crange (three copies of the Cint array on the
+       same code)
+
+.. list-table:: Sequencer (``rtl/sequencer.sv``)
+   :header-rows: 1
+   :widths: 14 10 10 20 46
+
+   * - Port
+     - Direction
+     - Domain
+     - Range
+     - Description
+   * - clk
+     - in
+     - vlogic
+     - 500 kHz
+     - line clock, one cycle is 2 us
+   * - rst_n
+     - in
+     - vlogic
+     - 0 / vlogic
+     - asynchronous reset, active low; hold it low across at least one
+       rising edge of clk
+   * - ref_read
+     - in
+     - vlogic
+     - 0 / vlogic
+     - makes the next line a reference line; taken on the edge that starts
+       cycle 0
+   * - frame_start
+     - in
+     - vlogic
+     - 0 / vlogic
+     - restarts blind_sel at 0; taken on the edge that starts cycle 0
+   * - row_en, ctia_rst, sample
+     - out
+     - vlogic
+     - 0 / vlogic
+     - to the channel inputs of the same names; reset values 1, 1 and 0
+   * - blind_sel[5:0]
+     - out
+     - vlogic
+     - 0 to 63
+     - blind element of the line, one up every line, so a pixel row meets
+       the same element in every frame
+   * - line_done
+     - out
+     - vlogic
+     - 0 / vlogic
+     - high in cycle 129, the last cycle of the line
+   * - code_next
+     - out
+     - vlogic
+     - 0 / vlogic
+     - high in cycles 72 to 128; the array may change trim[4:0] only while
+       it is high, and the code that stands at its fall is used on the next
+       line
+
+Line timing
+-----------
+
+A line is 130 cycles of 2 us (260 us). The CTIA integrates for 130 us, from
+the start of cycle 5 to the fall of sample at the start of cycle 70. Reset
+closes and row_en falls one cycle later, so the held value is taken before
+anything else moves. Every output is registered and changes on the clock edge
+that starts its cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Signal
+     - High in cycles
+     - Notes
+   * - row_en
+     - 0 to 70
+     - both bolometers conduct; MB's drains are off and the column and blind
+       node are precharged while it is low
+   * - ctia_rst
+     - 0 to 4, 71 to 129
+     - integration from cycle 5 to 70
+   * - sample, ordinary line
+     - 67 to 69
+     - falls at the start of cycle 70, one cycle before reset closes
+   * - sample, ref_read line
+     - 2 and 3
+     - samples during reset, which gives mid-scale
+   * - code_next
+     - 72 to 128
+     - on every line, ordinary or ref_read; the trim code for the next line
+       is presented here, while row_en is low
+   * - line_done
+     - 129
+     -
+
+Gain modes
+----------
+
+The gains below hold after the production gain trim at 25 C (below), which
+sets one gain code for both modes, because Crange is three copies of the trimmed Cint array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - range
+     - Gain
+     - Ambient
+   * - high gain
+     - low
+     - 0.5 V/pC
+     - 0 to 35 C
+   * - low gain
+     - high (Cint + Crange = 4 Cint)
+     - 0.125 V/pC
+     - above 35 C, up to 50 C
+
+At 25 C ambient in high gain, 30, 35 and 40 C skin scenes all land above
+mid-scale, the warmer scene higher. In the scene bench of the last CI run
+(``.ci/run`` at commit 06fbd58, typical, injection_core and ctia extracted)
+the 40 C scene lay 152.8 mV above the 30 C scene, and the largest of the
+three outputs lay 174.7 mV from mid-scale (325.3 mV of headroom to the edge
+of the 1 V window). The scene_span and scene_headroom rows of the table below
+give the figures of the current run.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+The corners are typical (tt, 3.3 V, 25 C), slow_cold (ss, 2.7 V, 0 C,
+resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 50 C, resistors and
+capacitors bcs). fast_hot lies above 35 C ambient, so it reads in low gain
+wherever the mode matters.
+
+Pedestal before and after trim
+------------------------------
+
+The pedestal is the shuttered output less mid-scale. Before trim it is set
+by the mismatch of each pixel to its blind element. After the 25 C trim what
+remains is the drift of the trimmed pair with supply and temperature.
+
+Transistor samples. The pedestal bench (``python3 -m dawnreadout.pedestal``)
+trims a pair at +3 % and a pair at -3 % bolometer mismatch in each of six
+device mismatch samples at 25 C and 3.3 V, then reads each at 2.7 and 3.6 V,
+0 and 50 C, every line from its own checked DC start. In the last CI run
+(commit 06fbd58, typical, injection_core and ctia extracted) the trim codes
+were 6 to 8 for +3 % and 23 to 26 for -3 %. The pedestal before trim was
+-267 to +248 mV and after trim -19.57 to +7.64 mV, the worst being sample 1
+at -3 %, 3.6 V, 50 C. The pedestal row of the table gives the current run,
+and the trim_corners row the same trim read at each corner's own supply and
+temperature.
+
+Model population. The model bench (``python3 -m dawnreadout.model_bench``)
+builds the channel's model from block runs at its corner and trims 1000 pairs
+(fixed seed) with the production procedure below. Each pair has a
+bolometer-to-reference mismatch drawn uniformly within +-3 %, R0 at -20 % and
+injection device spreads drawn with the covariance of six mismatch samples of
+the injection block. The pairs are trimmed at 25 C and 3.3 V with the shutter
+closed and then read at 2.7 and 3.6 V, 0 and 50 C.
+
+.. list-table:: Model population of 1000 pairs (model bench figures)
+   :header-rows: 1
+
+   * - Figure
+     - Model bench figure
+     - Value
+   * - Worst trimmed pedestal over 2.7 and 3.6 V, 0 and 50 C
+     - population_pedestal_mv
+     - trim_population row, see characteristics
+   * - Pedestal before trim, mean and sigma
+     - population_before_mean_mv, population_before_sigma_mv
+     - see characteristics
+   * - Pedestal after trim at 25 C and 3.3 V, sigma and worst
+     - population_trimmed_sigma_mv, population_trimmed_worst_mv
+     - see characteristics
+   * - Pedestal after trim over the four use conditions, sigma
+     - population_after_sigma_mv
+     - see characteristics
+   * - Trim codes used
+     - population_codes_min, population_codes_max
+     - see characteristics
+
+.. figure:: pedestal_histogram.png
+   :width: 80 %
+
+   Pedestal of the model population before trim (code 16, 3.3 V, 25 C) and
+   after trim at 2.7 and 3.6 V, 0 and 50 C (model bench at typical, ``make
+   datasheet-plots``).
+
+Production trim
+---------------
+
+The trim runs at 25 C and 3.3 V with the shutter closed, over the whole
+array at once.
+
+#. Gain. With test_en high, test charges of +0.5 and -0.5 pC are drawn
+   through the test input at gain code 3 in high gain, which moves the
+   output 0.25 V either side of mid-scale. The gain follows 1/Cint, so the
+   code whose Cint brings the measured gain nearest to 0.5 V/pC is set. It
+   serves the low-gain mode too.
+#. Ratio trim. Every pair starts at code 16 and takes one step of a binary
+   search per frame. The sign of its shuttered pedestal sets the bit under
+   test: a higher code drives more blind current and lowers the output, so a
+   positive pedestal keeps the bit. The blind bank runs as in use throughout,
+   so each blind element keeps the heating of its own duty. A search that
+   held one element for all its lines would heat it and bias its code by
+   about one step.
+#. After the five bits the nearer of the two bracketing codes is kept. Both
+   were measured during the search, so the trim takes five frames in all
+   (six for a pair still negative at code 1, which then reads code 0).
+
+The array stores one code per pixel and presents it on trim[4:0] while
+code_next is high in the line before. A trim code may change only while
+row_en is low, when MB is switched off.
+
+Power-up
+--------
+
+The startup bench (``benches/startup.sp``, bias_gen with the CTIA, the S/H
+and the injection input as loads, 10 us supply ramp, schematic, no device
+mismatch) gave the following times from the start of the ramp. The figures
+are those of the bias_gen table in the design notes. The startup row of the
+table above holds the bias settling of the current run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias within 1 %
+     - vcm within 1 mV
+     - Fast settle released
+   * - typical
+     - 58.6 us
+     - 289 us
+     - 888 us
+   * - slow_cold
+     - 74.4 us
+     - 562 us
+     - 1036 us
+   * - fast_hot
+     - 47.4 us
+     - 226 us
+     - 688 us
+
+Over a wider set (scratch copies of the same deck on the schematic, tt, ss
+and ff at 2.7 and 3.6 V, 0 and 50 C, and tt with mismatch seeds 1 to 4) the
+release came 0.56 to 1.27 ms after the ramp, every
+time after vcm had settled. A line read before vcm has settled is not valid.
+The first line to be used must therefore start at least 1.27 ms after the
+supply ramp, the latest release seen. The CI run at commit 06fbd58 gave
+47.7 us for the bias at fast_hot, with injection_core and ctia extracted.
+
+Area
+----
+
+The drawn core is injection_core and ctia, one above the other, 139.0 um
+wide within the 140 um pitch of a column pair. The other blocks are not drawn yet. Their figures below are
+device areas from the schematics (the sum of W x L over every MOS, MIM and
+resistor body of the xschem netlist), not layout areas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Source
+   * - injection_core
+     - 139.0 x 199.6
+     - 27,745
+     - drawn cell
+   * - ctia
+     - 139.0 x 218.1
+     - 30,313
+     - drawn cell
+   * - bias_gen
+     -
+     - 66,291, of which MIM 48,900
+     - device area
+   * - injection_bias
+     -
+     - 40,300, of which MIM 33,526
+     - device area
+   * - sample_hold
+     -
+     - 1,427
+     - device area
+   * - level_shifter
+     -
+     - 11 each, 13 in a channel
+     - device area
+
+.. image:: layout_injection_core.png
+   :width: 45 %
+
+.. image:: layout_ctia.png
+   :width: 45 %
+
+Supply above the hv gate rating
+-------------------------------
+
+The analog supply runs from 2.7 to 3.6 V. The kit's process specification
+gives 3.3 V as the maximum gate voltage of the hv devices at 27 C,
+conditioned on their drawn lengths. Every device whose gate can see the whole
+supply (the level shifters' cross-coupled PMOS, every vdd-domain inverter and
+the switches driven from vdd levels) is drawn at 0.6 um (NMOS) and 0.5 um
+(PMOS), the lengths that statement is conditioned on. Operation above 3.3 V
+is an overstress of these gates. It is stated here, and no bench checks it
+(design review).
+
+Curves
+------
+
+The model's curves come from the parameters of block runs at the corner (the
+model bench), not from a fit to the whole channel. The model bench holds the
+model against the whole channel in the model_agreement row.
+
+.. figure:: output_vs_scene.png
+   :width: 80 %
+
+   Output against scene temperature at 25 C ambient, high and low gain
+   (model, ``make datasheet-plots``).
+
+.. figure:: netd_vs_ambient.png
+   :width: 80 %
+
+   NETD against ambient, 0 to 50 C at 3.3 V, tt, low gain above 35 C (netd
+   bench from .noise, ``make datasheet-plots``).
+
+.. figure:: inl.png
+   :width: 80 %
+
+   INL over and beyond the output span (model, ``make datasheet-plots``).
+
+The pedestal histogram is under `Pedestal before and after trim`_, and the
+plots of the drawn core under Area (``make layout-plots``).
+
+Schematics
+----------
+
+One figure per leaf cell, made by ``make schematic-plots``.
+
+.. figure:: schematic_bias_gen.png
+   :width: 90 %
+
+   bias_gen
+
+.. figure:: schematic_injection_core.png
+   :width: 90 %
+
+   injection_core
+
+.. figure:: schematic_injection_bias.png
+   :width: 90 %
+
+   injection_bias
+
+.. figure:: schematic_ctia.png
+   :width: 90 %
+
+   ctia
+
+.. figure:: schematic_sample_hold.png
+   :width: 90 %
+
+   sample_hold
+
+.. figure:: schematic_level_shifter.png
+   :width: 90 %
+
+   level_shifter
+
+Known limits
+------------
+
+- The current noise at x misses its goal of 1.5 times the two bolometers'
+  Johnson noise. The worst ratio falls at 100 Hz at every corner
+  (current_noise_ratio row). The flicker of MA's fixed slice and the
+  partition noise of the ratio trim set the floor, and the goal is out of
+  reach after three recorded attempts (design notes). NETD meets its limit
+  at every corner.
+- The start of every line kicks the gate of MB through its overlap
+  capacitance, and the gate filter returns it within the integration. Lines
+  in continuous operation therefore read lower than a line from a DC start
+  (-35.8 mV at fast_hot in the pairs bench of the last CI run). The model
+  carries it as a measured line-start charge, and the pairs row covers it.
+- bias_gen, injection_bias, sample_hold and the level shifters are not drawn
+  yet. Every channel bench simulates them as schematics.
