@@ -79,12 +79,12 @@ the channel inputs of the same names.
      - analog out
      - vdd
      - 1 V window centred on mid-scale
-     - held output; mid-scale is the output held on a ref_read line
+     - held output, mid-scale being the output held on a ref_read line
    * - row_en
      - in
      - vlogic
      - 0 / vlogic
-     - bias pulse for both bolometers; the blind bank's select follows it
+     - bias pulse for both bolometers, which the blind bank's select follows
    * - ctia_rst
      - in
      - vlogic
@@ -106,7 +106,7 @@ the channel inputs of the same names.
      - 0 to 31
      - blind-current ratio trim, 0.3125 % a code, code 16 balances equal
        bolometers, a higher code drives more blind current and lowers the
-       output; may change only while row_en is low
+       output. It may change only while row_en is low.
    * - gain[2:0]
      - in
      - vlogic
@@ -137,24 +137,24 @@ the channel inputs of the same names.
      - in
      - vlogic
      - 0 / vlogic
-     - asynchronous reset, active low; hold it low across at least one
+     - asynchronous reset, active low, held low across at least one
        rising edge of clk
    * - ref_read
      - in
      - vlogic
      - 0 / vlogic
-     - makes the next line a reference line; taken on the edge that starts
+     - makes the next line a reference line, taken on the edge that starts
        cycle 0
    * - frame_start
      - in
      - vlogic
      - 0 / vlogic
-     - restarts blind_sel at 0; taken on the edge that starts cycle 0
+     - restarts blind_sel at 0, taken on the edge that starts cycle 0
    * - row_en, ctia_rst, sample
      - out
      - vlogic
      - 0 / vlogic
-     - to the channel inputs of the same names; reset values 1, 1 and 0
+     - to the channel inputs of the same names, 1, 1 and 0 in reset
    * - blind_sel[5:0]
      - out
      - vlogic
@@ -170,7 +170,7 @@ the channel inputs of the same names.
      - out
      - vlogic
      - 0 / vlogic
-     - high in cycles 72 to 128; the array may change trim[4:0] only while
+     - high in cycles 72 to 128. The array may change trim[4:0] only while
        it is high, and the code that stands at its fall is used on the next
        line
 
@@ -192,8 +192,8 @@ that starts its cycle.
      - Notes
    * - row_en
      - 0 to 70
-     - both bolometers conduct; MB's drains are off and the column and blind
-       node are precharged while it is low
+     - both bolometers conduct. While it is low, MB's drains are off and the
+       column and blind node are precharged from their replicas.
    * - ctia_rst
      - 0 to 4, 71 to 129
      - integration from cycle 5 to 70
@@ -205,7 +205,7 @@ that starts its cycle.
      - samples during reset, which gives mid-scale
    * - code_next
      - 72 to 128
-     - on every line, ordinary or ref_read; the trim code for the next line
+     - on every line, ordinary or ref_read. The trim code for the next line
        is presented here, while row_en is low
    * - line_done
      - 129
@@ -214,8 +214,9 @@ that starts its cycle.
 Gain modes
 ----------
 
-The gains below hold after the production gain trim at 25 C (below), which
-sets one gain code for both modes, because Crange is three copies of the trimmed Cint array.
+Both gains hold after the production gain trim at 25 C (`Production
+trim`_), which sets one gain code for both modes because Crange is three
+copies of the trimmed Cint array.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +233,10 @@ sets one gain code for both modes, because Crange is three copies of the trimmed
      - high (Cint + Crange = 4 Cint)
      - 0.125 V/pC
      - above 35 C, up to 50 C
+
+The output window is 1 V wide and centred on mid-scale, the output held on a
+ref_read line. The model bench puts mid-scale at 1.667 V at typical (block
+runs at commit e64768b, injection_core and ctia extracted).
 
 At 25 C ambient in high gain, 30, 35 and 40 C skin scenes all land above
 mid-scale, the warmer scene higher. In the scene bench of the last CI run
@@ -277,27 +282,49 @@ injection device spreads drawn with the covariance of six mismatch samples of
 the injection block. The pairs are trimmed at 25 C and 3.3 V with the shutter
 closed and then read at 2.7 and 3.6 V, 0 and 50 C.
 
-.. list-table:: Model population of 1000 pairs (model bench figures)
+The model bench at typical (``signoff sim
+signoff/dawnreadout.toml model --corner typical`` at commit e64768b,
+injection_core and ctia extracted) gave the figures below. The search took
+five frames for every pair, and the trim codes spread from 3 to 25. In 5 of
+the 1000 pairs a trim slice weighs less than the slices below it. The
+trim_population row of the table gives the worst trimmed pedestal of the
+current run.
+
+.. list-table:: Model population of 1000 pairs, typical process (mV)
    :header-rows: 1
 
-   * - Figure
-     - Model bench figure
-     - Value
-   * - Worst trimmed pedestal over 2.7 and 3.6 V, 0 and 50 C
-     - population_pedestal_mv
-     - trim_population row, see characteristics
-   * - Pedestal before trim, mean and sigma
-     - population_before_mean_mv, population_before_sigma_mv
-     - see characteristics
-   * - Pedestal after trim at 25 C and 3.3 V, sigma and worst
-     - population_trimmed_sigma_mv, population_trimmed_worst_mv
-     - see characteristics
-   * - Pedestal after trim over the four use conditions, sigma
-     - population_after_sigma_mv
-     - see characteristics
-   * - Trim codes used
-     - population_codes_min, population_codes_max
-     - see characteristics
+   * - Condition
+     - Mean
+     - Sigma
+     - Worst magnitude
+   * - before trim, code 16, 3.3 V, 25 C
+     - -59.91
+     - 132.55
+     - 349.04
+   * - after trim, 3.3 V, 25 C
+     -
+     - 7.73
+     - 22.17
+   * - after trim, 2.7 V, 0 C
+     - +3.82
+     - 1.76
+     -
+   * - after trim, 2.7 V, 50 C
+     - +10.32
+     - 6.75
+     -
+   * - after trim, 3.6 V, 0 C
+     - -2.05
+     - 1.76
+     -
+   * - after trim, 3.6 V, 50 C
+     - -11.89
+     - 6.75
+     -
+   * - after trim, the four conditions above together
+     -
+     - 9.54
+     - 29.60
 
 .. figure:: pedestal_histogram.png
    :width: 80 %
