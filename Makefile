@@ -110,12 +110,14 @@ model: build
 
 # The datasheet's curves doc/output_vs_scene.png, doc/inl.png,
 # doc/pedestal_histogram.png and doc/netd_vs_ambient.png are generated here:
-# the model bench at typical, then the netd bench from 0 to 50 C.
+# the model bench at typical, then the netd bench from 0 to 50 C. The netd
+# run exits 1 for the current-noise goal that it misses, and its values are
+# still plotted; the plot fails on fewer than two NETD points.
 MODEL_RUN := build/signoff/dawnreadout.sim.model/spec/model/typical
 NETD_VALUES := build/signoff/dawnreadout.sim.netd/spec/values.csv
 datasheet-plots: build
 	signoff sim $(CONFIG) model --corner typical
-	signoff sim $(CONFIG) netd --corner typical --at temp=0,10,20,30,40,50
+	signoff sim $(CONFIG) netd --corner typical --at temp=0,10,20,30,40,50 || test -s $(NETD_VALUES)
 	$(PYTHON) -m dawnreadout.plots $(MODEL_RUN) $(NETD_VALUES) doc
 
 # doc/characteristics.rst from the spec/values.csv of the last whole run
