@@ -116,19 +116,16 @@ class Injection:
         return fraction
 
     def check_trim(self):
-        """Refuse a trim that a binary search cannot use.
-
-        A higher code must drive more blind current into x, and each slice
-        must outweigh all the lower slices together, or the code-to-ratio
-        map is not monotonic.
-        """
-        weights = np.atleast_2d(np.asarray(self.slice_weights, dtype=float).T).T
+        """Refuse a trim whose slices take blind current away from x."""
+        weights = np.asarray(self.slice_weights, dtype=float)
         if np.any(weights <= 0):
             raise ModelError("a trim slice takes blind current away from x: the trim sign is swapped")
-        for bit in range(1, TRIM_BITS):
-            lower = weights[:bit].sum(axis=0)
-            if np.any(weights[bit] <= lower):
-                raise ModelError(f"trim not monotonic: slice {bit} weighs less than the slices below it")
+
+    def steps(self):
+        """Change of the blind fraction from each code to the next, in units of 1/320."""
+        codes = np.arange(1 << TRIM_BITS)
+        fractions = np.array([self.blind_fraction(code) for code in codes])
+        return np.diff(fractions, axis=0) * TRIM_UNITS
 
     def currents(self, active_ohm, blind_ohm):
         """Bolometer currents of each side (A)."""

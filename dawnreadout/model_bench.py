@@ -184,9 +184,14 @@ def main(argv=None):
     options.add_argument("--pairs", type=int, default=population.PAIRS)
     options.add_argument("--no-channel", action="store_true",
                          help="skip the whole-channel run (population only)")
+    options.add_argument("--slices", action="store_true",
+                         help="only the trim's slice weights and steps at the corner")
     arguments = options.parse_args(argv)
     env = environment()
     vdd, temp = env["vdd"], env["temp"]
+    if arguments.slices:
+        report_slices(Blocks(env).injection(vdd, temp, r0=CORNER_R0))
+        return
     range_code = range_for(temp)
     print(f"range_mode = {range_code}")
 
@@ -235,7 +240,7 @@ def characterise(blocks, vdd, temp, range_code):
 
     Every condition is run on one deck before the next deck is loaded,
     because each load reads the kit's models again. A corner whose own
-    trim is not monotonic is refused before anything else is run.
+    trim sign is swapped is refused before anything else is run.
     """
     points = [(vdd, temp, CORNER_R0)] + [(v, t, population.R0) for v, t in population.CONDITIONS]
     injections = {}
@@ -271,6 +276,16 @@ def save_parameters(path, corner, other_mode, conditions, samples):
         json.dump(record, handle, indent=1)
 
 
+def report_slices(injection):
+    injection.check_trim()
+    for bit, weight in enumerate(injection.slice_weights):
+        print(f"slice{bit}_units = {weight * model.TRIM_UNITS:.4f}")
+    steps = injection.steps()
+    print(f"step_min_code = {int(steps.argmin()) + 1}")
+    print(f"step_min_units = {steps.min():.4f}")
+    print(f"step_max_units = {steps.max():.4f}")
+
+
 def report_parameters(channel, range_code):
     injection, readout = channel.injection, channel.readout
     print(f"vbol_active_v = {injection.source_active:.5f}")
@@ -280,6 +295,7 @@ def report_parameters(channel, range_code):
     print(f"active_fraction = {injection.active_fraction:.6f}")
     print(f"blind_main = {injection.blind_main:.6f}")
     print(f"line_start_charge_fc = {injection.line_start_charge * 1e15:.2f}")
+    print(f"trim_step_min_units = {injection.steps().min():.4f}")
     for bit, weight in enumerate(injection.slice_weights):
         print(f"slice{bit}_units = {weight * model.TRIM_UNITS:.4f}")
     for code, capacitance in sorted(readout.cint.items()):

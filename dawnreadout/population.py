@@ -117,10 +117,8 @@ def run(conditions, spread, pairs=PAIRS, seed=SEED):
 
 
 def non_monotonic(injection):
-    """Pairs whose mismatch makes a slice weigh less than the slices below it."""
-    weights = np.asarray(injection.slice_weights, dtype=float)
-    below = np.cumsum(weights, axis=0)[:-1]
-    return int(np.any(weights[1:] <= below, axis=0).sum())
+    """Pairs whose mismatch makes a higher code drive less blind current somewhere."""
+    return int(np.any(injection.steps() <= 0, axis=0).sum())
 
 
 def report(result):

@@ -243,13 +243,17 @@ table keeps what that reading and the first runs found.
        channel run goes on in its own ngspice and feeds nothing.
      - ``dawnreadout/model_bench.py``; unit tests with known answers
    * - A binary search cannot trim a ratio whose code map is not monotonic
-       (MB's 16-unit slice at half weight leaves codes 16 to 23 below
-       code 15), and a pedestal row over a +-3 % population alone does not
-       see it, because the search still lands within three units.
+       (MB's 16-unit slice at half weight leaves code 16 seven units below
+       code 15), and a pedestal row over a +-3 % population does not see
+       it, because the search still lands within three units (31 to 54 mV
+       with the fault, against 250 mV).
      - serious
-     - The model refuses a corner whose own slice weights are not monotonic.
-       Pairs made non-monotonic by device mismatch are counted and trimmed.
-     - ``trim_population``; planted fault ``slice16_half_weight``
+     - The project row trim_monotonic holds the smallest step between
+       adjacent codes of the model's slice weights at each corner to half a
+       unit. Pairs made non-monotonic by device mismatch are counted and
+       trimmed.
+     - ``trim_monotonic`` (``slices`` bench); planted fault
+       ``slice16_half_weight``
    * - The production search run one pair at a time with a held blind
        element is not the routine that the array runs.
      - serious

@@ -197,6 +197,6 @@ def test_project_rows_follow_specification_rows():
 def test_reads_project_configuration():
     rows, corners, typical, stretch = datasheet_table.load(datasheet_table.CONFIG)
     names = [row["name"] for row in rows]
-    assert names[0] == "gain" and names[-3:] == ["pairs", "gain_low", "current_noise_ratio"]
+    assert names[0] == "gain" and names[-4:] == ["pairs", "gain_low", "trim_monotonic", "current_noise_ratio"]
     assert "netd_stretch" in stretch and "netd_stretch" not in names
     assert typical == "typical"

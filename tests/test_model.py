@@ -74,14 +74,24 @@ def test_swapped_trim_sign_is_refused():
         trim.search(lambda code: 1e3 * float(plant.pedestal(code, 3)))
 
 
-def test_half_weight_top_slice_is_refused():
+def test_half_weight_top_slice_steps_back():
+    # slice 16 at 8 units: code 16 drives 7 units less than code 15
     half = injection(slice_weights=(UNIT, 2 * UNIT, 4 * UNIT, 8 * UNIT, 8 * UNIT))
-    with pytest.raises(model.ModelError, match="monotonic"):
-        half.check_trim()
+    steps = half.steps()
+    assert steps[15] == pytest.approx(-7.0)
+    assert steps.min() == pytest.approx(-7.0)
+    assert np.delete(steps, 15) == pytest.approx(np.ones(30))
 
 
-def test_binary_weights_pass():
+def test_binary_weights_step_one_unit():
     injection().check_trim()
+    assert injection().steps() == pytest.approx(np.ones(31))
+
+
+def test_non_monotonic_pairs_counted():
+    pairs = injection(slice_weights=(np.full(3, UNIT), np.full(3, 2 * UNIT), np.full(3, 4 * UNIT),
+                                     np.full(3, 8 * UNIT), np.array([16, 8, 14.5]) * UNIT))
+    assert population.non_monotonic(pairs) == 2
 
 
 @pytest.mark.parametrize("code", [-1, 32])
