@@ -8,7 +8,6 @@ import argparse
 import dataclasses
 import json
 import os
-import re
 import subprocess
 
 import numpy as np
@@ -31,7 +30,6 @@ FIRST_LINE = 1e-6                  # s, start of line 0
 CODE_LEAD = 30 * model.CYCLE       # a line's code is presented from cycle 100 of the line before
 START_TOLERANCES = {"start_hold_v": (1.05, 1e-3), "start_pixel_k": (0.0, 1e-6),
                     "start_blind_k": (0.0, 1e-6)}
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 MISMATCH_SEEDS = tuple(range(1, 7))
 CORNER_R0 = 8e6                    # ohm, the channel run's bolometers
@@ -120,20 +118,13 @@ def model_netd(channel, process, folder):
 
 def read_channel(text, vdd, vlogic):
     """Held outputs of lines 1 to 4 from the channel run's log, refused unless its start was set."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TesterError(f"channel run: unreadable value in '{line.strip()}'") from None
     windows = [f"code_window{line}_v" for line in LINES if line > 2]
     needed = ["start_vdd", "start_vlogic", "start_bias_a", *START_TOLERANCES, *windows,
               "out1_v", *(f"out{line}_v" for line in LINES)]
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise TesterError("channel run: no value for " + ", ".join(missing))
+    try:
+        values = figures.read(text, needed)
+    except figures.FigureError as error:
+        raise TesterError(f"channel run: {error}") from None
     problems = []
     for name, expected in (("start_vdd", vdd), ("start_vlogic", vlogic)):
         if abs(values[name] - expected) > 1e-3:
