@@ -41,12 +41,15 @@ with row_en, like the pixel's row switch.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone at commit
-06fbd58 (`signoff run` whole on every configuration, 20 min 12 s on 8
-cores). Its verdict was SIGNOFF OPEN: everything that failed stands in
-`signoff/pending`. The two drawn cells, injection_core and ctia, each
-passed DRC, LVS and their own row (SIGNOFF PASS in
-`signoff/injection_core.toml` and `signoff/ctia.toml`).
+The figures below come from one run of `.ci/run` on a fresh clone with an
+empty HOME at commit c4cdf15 (`signoff run` whole on every configuration,
+25 min 5 s on 8 cores). Its verdict was SIGNOFF OPEN: the only row that
+failed, current_noise_ratio, stands in `signoff/pending` and is held out of
+reach after three recorded attempts. The two drawn cells, injection_core and
+ctia, each passed DRC, LVS and their own row (SIGNOFF PASS in
+`signoff/injection_core.toml` and `signoff/ctia.toml`). The datasheet,
+`doc/datasheet.rst`, gives the same run's figures as a table of limit,
+typical and worst.
 
 Every channel bench simulates the extracted netlists of injection_core and
 ctia (Magic's extraction with its capacitors, fingers merged), and the
@@ -74,8 +77,15 @@ wherever the mode matters.
 | power at 3.3 V (uW) | at most 60 | 35.59 | | | met |
 | scene_span, 30 to 40 C (mV) | at least 130 | 152.8 | | | met |
 | scene_headroom (mV) | at least 0 | 325.3 | | | met |
+| model_agreement, model against the whole channel (% FS) | at most 2 | 0.159 | 0.037 | 0.142 (low gain) | met |
+| trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 29.61 | 33.85 | 28.34 | met |
+| trim_monotonic, smallest step between codes (units) | at least 0.5 | 0.9996 | 0.9999 | 0.9989 | met |
+| sequencer_bench, failures | 0 | 0 | | | met |
+| sequencer_reset, unknown outputs after reset | 0 | 0 | | | met |
+| setup_slack, routed sequencer, slow and fast corners (ns) | at least 0 | 1598.17 | | | met |
+| hold_slack (ns) | at least 0 | 0.09 | | | met |
+| route_violations | 0 | 0 | | | met |
 | current_noise_ratio, worst from 100 Hz to 8 kHz | at most 1.5 | 2.096 | 1.659 | 2.749 | out of reach, three recorded attempts |
-| model, trim population, sequencer bench and flow rows | | not built | | | pending |
 
 - The pedestal samples trimmed to codes 6 to 8 (+3 %) and 23 to 26 (-3 %)
   from a pedestal before trim of -267 to +248 mV; the worst after trim is
@@ -89,10 +99,24 @@ wherever the mode matters.
   Johnson noise at 100 Hz. The flicker of MA's fixed slice and the
   partition noise of the ratio trim set the floor; the three attempts on
   injection_bias are recorded in `doc/attempts/` and the design notes.
-- The planted faults are both caught: the CTIA's Miller capacitor left out
-  of the schematic and the layout script (phase_margin fails) and a swapped
+- The model (`dawnreadout/model.py`) takes every parameter from block runs
+  at its corner, on the extracted injection_core and ctia, and is compared
+  with five lines of the whole channel with the sequencer in the loop. It
+  carries the charge that each line's start puts on x (54.6, 6.3 and
+  204.4 fC at typical, slow_cold and fast_hot), without which it read
+  28 mV high at typical. Its NETD from the .noise terms is 29.04, 51.24
+  and 29.81 mK against the netd bench's 29.01, 51.17 and 29.80 mK.
+- The population trims 1000 pairs (+-3 % mismatch, R0 at -20 %, device
+  spreads from six mismatch runs) one search step a frame: the pedestal
+  before trim has a sigma of 123 to 137 mV, and after trim 8.9 to 9.9 mV
+  over 2.7 and 3.6 V, 0 and 50 C.
+- The four planted faults are caught: the CTIA's Miller capacitor left out
+  of the schematic and the layout script (phase_margin fails), a swapped
   cross-connection in the common-centroid pair of the layout script (LVS
-  fails).
+  fails), MB's 16-unit slice drawn at half weight in both (trim_monotonic
+  fails at -7.18 units; the trimmed population stays at 31 to 54 mV, so
+  trim_population cannot see it, design notes), and the sequencer's
+  integration counter ending one cycle early (the sequencer bench fails).
 
 ## Ports
 
