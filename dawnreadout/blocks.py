@@ -8,7 +8,7 @@ import numpy as np
 from . import model
 from .ngspice import Session, SpiceError
 from .tester import (BIAS_CURRENT, BIAS_WINDOW, NO_PSEUDO_TRANSIENT, OSDI, ROOT, SUPPLY_TOLERANCE,
-                     TesterError)
+                     TesterError, read_file)
 
 INJECTION_BENCH = ("benches/lib/injection_block.spice", "benches/lib/injection_dc.spice")
 LINES_BENCH = ("benches/lib/injection_block.spice", "benches/lib/injection_lines.spice")
@@ -20,6 +20,7 @@ READOUT_BENCH = ("benches/lib/ctia_block.spice",)
 STEP_FACTOR = 1.05
 SLICE_CODES = (0, 1, 2, 4, 8, 16)
 PINNED_TOLERANCE = 1e-6          # K
+BLOCK_BIAS = BIAS_CURRENT.replace("xchannel.", "")   # bias_gen sits at the top of a block
 
 # LINE-START RUNS
 # The second of two lines, from the operating point of a read phase.
@@ -49,17 +50,10 @@ def mismatch_header(text, seed):
     return text
 
 
-def _read(path):
-    if not os.path.isfile(path):
-        raise TesterError(f"missing file {path}")
-    with open(path) as handle:
-        return handle.read()
-
-
 def block_deck(header_text, netlist, bench):
-    parts = ["* block run of the channel", header_text, _read(netlist)]
+    parts = ["* block run of the channel", header_text, read_file(netlist)]
     for relative in ("benches/lib/bolometer.spice", *bench):
-        parts.append(_read(os.path.join(ROOT, relative)))
+        parts.append(read_file(os.path.join(ROOT, relative)))
     parts.append(".options method=gear reltol=1e-4")
     parts.append(".end")
     return "\n".join(parts)
@@ -71,7 +65,7 @@ class Blocks:
     def __init__(self, env, log_name="blocks.log"):
         self.env = env
         self.spice = Session(os.path.join(env["dir"], log_name), OSDI)
-        self.header = _read(env["header"])
+        self.header = read_file(env["header"])
         self.loaded = None
 
     def _load(self, bench, header=None):
@@ -94,7 +88,7 @@ class Blocks:
         supply = self.spice.vector("v(vdd)")[0]
         if abs(supply - vdd) > SUPPLY_TOLERANCE:
             problems.append(f"vdd is {supply:.4f} V, set to {vdd} V")
-        bias = self.spice.vector(BIAS_CURRENT.replace("xchannel.", ""))[0]
+        bias = self.spice.vector(BLOCK_BIAS)[0]
         low, high = BIAS_WINDOW
         if not low <= bias <= high:
             problems.append(f"bias current is {bias:.3e} A, outside {low:.0e} to {high:.0e} A")
@@ -122,7 +116,7 @@ class Blocks:
         """The injection's parameters at one supply and temperature."""
         self._load(INJECTION_BENCH, header)
         self.spice.command("save i(vactive) i(vblind) i(vx) v(vdd) v(xpixel.xbolo.y) v(xblind.xbolo.y) "
-                           + BIAS_CURRENT.replace("xchannel.", ""))
+                           + BLOCK_BIAS)
         base = dict(code=16, r0_active=r0, r0_blind=r0, rfactor_active=1.0, rfactor_blind=1.0)
         return injection_from_points(vdd, temp, r0, lambda **changed: self._injection_point(
             vdd, temp, **{**base, **changed}))
@@ -135,7 +129,7 @@ class Blocks:
         """
         self._load(LINES_BENCH)
         self.spice.command("save i(vx) v(vdd) v(xpixel.xbolo.y) v(xblind.xbolo.y) "
-                           + BIAS_CURRENT.replace("xchannel.", ""))
+                           + BLOCK_BIAS)
         self._begin(vdd, temp, dict(code=16, r0_active=r0, r0_blind=r0, rfactor_active=1.0,
                                     rfactor_blind=1.0))
         where = f"injection lines at {vdd} V, {temp} C"
@@ -179,7 +173,7 @@ class Blocks:
         """
         self._load(READOUT_BENCH)
         self.spice.command("save v(vc) v(x) v(out) v(vdd) v(xsh.hold) "
-                           + BIAS_CURRENT.replace("xchannel.", ""))
+                           + BLOCK_BIAS)
         unit = TEST_CURRENT[range_code]
         runs = {}
         for multiple in currents:

@@ -207,6 +207,7 @@ class Channel:
         rise_blind = blind.idle_rise(ambient, ambient, blind_idle)
         scene_power = pixel.scene_power(ambient, scene)
 
+        fraction = self.injection.blind_fraction(code)
         charge = 0.0
         for step in range(self.steps):
             middle = (step + 0.5) * STEP
@@ -214,7 +215,8 @@ class Channel:
             blind_ohm = blind.resistance(ambient + KELVIN + rise_blind)
             active, blind_current = self.injection.currents(active_ohm, blind_ohm)
             if RESET_OPEN <= middle < SAMPLE_FALL:
-                charge = charge + STEP * self.injection.into_x(active_ohm, blind_ohm, code)
+                into_x = fraction * blind_current - self.injection.active_fraction * active
+                charge = charge + STEP * into_x
 
             # thermal nodes
             heat_active = active ** 2 * active_ohm + scene_power - pixel.g * rise_active
@@ -281,10 +283,9 @@ def to_dict(channel):
 def from_dict(record):
     """The channel that to_dict wrote; a missing field fails."""
     try:
-        injection = Injection(**{name: record["injection"][name]
-                                 for name in Injection.__dataclass_fields__})
-        injection = Injection(**{**injection.__dict__,
-                                 "slice_weights": tuple(injection.slice_weights)})
+        saved = dict(record["injection"])
+        saved["slice_weights"] = tuple(saved["slice_weights"])
+        injection = Injection(**{name: saved[name] for name in Injection.__dataclass_fields__})
         saved = record["readout"]
         readout = Readout(cint={int(code): float(value) for code, value in saved["cint"].items()},
                           open_loop_gain=float(saved["open_loop_gain"]),

@@ -16,7 +16,8 @@ from . import figures, model, netd, noise, population, trim
 from .blocks import Blocks, mismatch_header
 from .command import run
 from .pedestal import GAIN_CODE, range_for
-from .tester import OSDI, ROOT, STDCELL, TesterError, environment
+from .tester import (BIAS_WINDOW, OSDI, ROOT, STDCELL, SUPPLY_TOLERANCE, TesterError, environment,
+                     read_file)
 
 CHANNEL_BENCH = "benches/lib/model_channel.spice"
 NOISE_BENCH = "benches/netd.sp"
@@ -45,13 +46,13 @@ def line_start(line):
 def channel_deck(env, range_code):
     """The whole-channel deck: corner, cells, levels above them, then the lines."""
     parts = ["model bench: whole channel, sequencer in the loop",
-             _read(env["header"]), _read(env["netlist"]), f".include {STDCELL}"]
+             read_file(env["header"]), read_file(env["netlist"]), f".include {STDCELL}"]
     for relative in CHANNEL_LIBRARIES:
-        parts.append(_read(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
+        parts.append(read_file(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
     scenes = " ".join(f"scene{line}={scene}" for line, (scene, _) in LINES.items())
     parts.append(f".param range_code={range_code} {scenes}")
     parts.extend(trim_sources())
-    parts.append(_read(os.path.join(ROOT, CHANNEL_BENCH)))
+    parts.append(read_file(os.path.join(ROOT, CHANNEL_BENCH)))
     parts.append(".end")
     return "\n".join(parts)
 
@@ -74,40 +75,38 @@ def trim_sources():
     return sources
 
 
-def start_channel(env, range_code):
-    folder = os.path.join(env["dir"], "channel")
+def start_batch(folder, name, deck_text, log_name):
+    """Start ngspice in batch on one deck in its own folder, one thread."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "channel.sp"), "w") as handle:
-        handle.write(channel_deck(env, range_code))
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(deck_text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         handle.writelines(f"osdi {path}\n" for path in OSDI)
-    log = open(os.path.join(folder, "channel.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", "channel.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT), os.path.join(folder, "channel.log")
+    log = open(os.path.join(folder, log_name), "w")
+    return subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT)
+
+
+def start_channel(env, range_code):
+    folder = os.path.join(env["dir"], "channel")
+    process = start_batch(folder, "channel.sp", channel_deck(env, range_code), "channel.log")
+    return process, os.path.join(folder, "channel.log")
 
 
 def start_noise(env):
     """The netd deck at the corner, for the .noise terms of the model."""
     folder = os.path.join(env["dir"], "noise")
-    os.makedirs(folder, exist_ok=True)
-    deck = _read(os.path.join(ROOT, NOISE_BENCH)).replace("$ROOT", ROOT).splitlines()
-    with open(os.path.join(folder, "netd.sp"), "w") as handle:
-        handle.write("\n".join([deck[0], _read(env["header"]), _read(env["netlist"])] + deck[1:]))
-        handle.write("\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-        handle.writelines(f"osdi {path}\n" for path in OSDI)
-    log = open(os.path.join(folder, "run.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", "netd.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT), folder
+    deck = read_file(os.path.join(ROOT, NOISE_BENCH)).replace("$ROOT", ROOT).splitlines()
+    text = "\n".join([deck[0], read_file(env["header"]), read_file(env["netlist"])] + deck[1:])
+    return start_batch(folder, "netd.sp", text + "\n", "run.log"), folder
 
 
 def model_netd(channel, process, folder):
     """The model's NETD from the .noise terms, and the deck's own NETD."""
     if process.wait() != 0:
         raise TesterError(f"netd deck: ngspice exited {process.returncode}")
-    deck = netd.evaluate(_read(os.path.join(folder, "run.log")), folder, channel.temp)
+    deck = netd.evaluate(read_file(os.path.join(folder, "run.log")), folder, channel.temp)
     frequency, current = netd.spectrum(os.path.join(folder, "netd_current.txt"))
     charge = noise.integrated_charge(frequency, current, netd.INTEGRATION)
     frequency, output = netd.spectrum(os.path.join(folder, "netd_output.txt"))
@@ -127,9 +126,9 @@ def read_channel(text, vdd, vlogic):
         raise TesterError(f"channel run: {error}") from None
     problems = []
     for name, expected in (("start_vdd", vdd), ("start_vlogic", vlogic)):
-        if abs(values[name] - expected) > 1e-3:
+        if abs(values[name] - expected) > SUPPLY_TOLERANCE:
             problems.append(f"{name} is {values[name]:.4f} V, set to {expected} V")
-    if not 50e-9 <= values["start_bias_a"] <= 2e-6:
+    if not BIAS_WINDOW[0] <= values["start_bias_a"] <= BIAS_WINDOW[1]:
         problems.append(f"bias current is {values['start_bias_a']:.3e} A")
     for name, (expected, tolerance) in START_TOLERANCES.items():
         if abs(values[name] - expected) > tolerance:
@@ -141,13 +140,6 @@ def read_channel(text, vdd, vlogic):
         raise TesterError("channel run: a code changed outside the code_next window ("
                           + ", ".join(closed) + ")")
     return {line: values[f"out{line}_v"] for line in (1, *LINES)}
-
-
-def _read(path):
-    if not os.path.isfile(path):
-        raise TesterError(f"missing file {path}")
-    with open(path) as handle:
-        return handle.read()
 
 
 # MODEL OF THE SAME LINES
@@ -211,7 +203,7 @@ def main(argv=None):
 
         if process is not None:
             status = process.wait()
-            text = _read(log_path)
+            text = read_file(log_path)
             if status != 0:
                 raise TesterError(f"channel run: ngspice exited {status}")
             channel_outputs = read_channel(text, vdd, env["vlogic"])

@@ -55,7 +55,7 @@ def environment():
     }
 
 
-def _read(path):
+def read_file(path):
     if not os.path.isfile(path):
         raise TesterError(f"missing file {path}")
     with open(path) as handle:
@@ -64,11 +64,11 @@ def _read(path):
 
 def deck(header, netlist, bench="benches/lib/tester.spice"):
     """The tester deck: the corner's header and cells, then the project's levels above them."""
-    parts = ["* tester line of the channel", _read(header), _read(netlist),
+    parts = ["* tester line of the channel", read_file(header), read_file(netlist),
              f".include {STDCELL}"]
     for relative in ("spice/channel.spice", "benches/lib/bolometer.spice",
                      "benches/lib/sequencer_drive.spice", bench):
-        parts.append(_read(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
+        parts.append(read_file(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
     parts.append(".options method=gear reltol=1e-4")
     parts.append(".end")
     return "\n".join(parts)
