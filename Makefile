@@ -29,7 +29,7 @@ schematic-plots:
 	    --command "xschem print svg $(CURDIR)/build/plots/$$cell.svg 4000 3000" xschem/$$cell.sch > /dev/null && \
 	  $(PYTHON) xschem/inline_styles.py build/plots/$$cell.svg build/plots/$$cell.inline.svg && \
 	  convert -background white build/plots/$$cell.inline.svg -flatten -trim +repage \
-	    -bordercolor white -border 30 -resize 1400x -depth 8 doc/schematic_$$cell.png || exit 1; \
+	    -bordercolor white -border 30 -resize 1400x -colors 64 PNG8:doc/schematic_$$cell.png || exit 1; \
 	done
 
 # SEQUENCER
