@@ -49,12 +49,15 @@ flow:
 
 # LAYOUT
 # KLayout's Python places the kit's PCells; the GDS is never committed.
+# The kit's PCell library writes and removes a fixed file in the temporary
+# folder when it loads, so each copy of the project gets its own.
 layout:
-	$(PYTHON_EXE) layout/core.py build/layout $(DRAWN)
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py build/layout $(DRAWN)
 
 # The plots doc/layout_*.png are made here from the built layout.
 layout-plots: layout
-	for cell in $(DRAWN); do $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds doc/layout_$$cell.png; done
+	for cell in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds doc/layout_$$cell.png; done
 
 # EXTRACTION
 # Magic's netlist of each drawn cell, written by signoff, with its parallel

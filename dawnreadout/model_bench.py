@@ -23,6 +23,8 @@ CHANNEL_BENCH = "benches/lib/model_channel.spice"
 NOISE_BENCH = "benches/netd.sp"
 CHANNEL_LIBRARIES = ("spice/channel.spice", "benches/lib/bolometer.spice",
                      "benches/lib/sequencer_drive.spice")
+SEQUENCER_IMAGE = "build/rtl/sequencer.vvp"
+LINKED_IMAGE = "./sequencer.vvp"
 
 # LINES OF THE CHANNEL RUN
 # line: (scene above ambient in K, trim code); line 1 is the ref_read line.
@@ -48,7 +50,8 @@ def channel_deck(env, range_code):
     parts = ["model bench: whole channel, sequencer in the loop",
              read_file(env["header"]), read_file(env["netlist"]), f".include {STDCELL}"]
     for relative in CHANNEL_LIBRARIES:
-        parts.append(read_file(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
+        text = read_file(os.path.join(ROOT, relative))
+        parts.append(text.replace("$ROOT/" + SEQUENCER_IMAGE, LINKED_IMAGE).replace("$ROOT", ROOT))
     scenes = " ".join(f"scene{line}={scene}" for line, (scene, _) in LINES.items())
     parts.append(f".param range_code={range_code} {scenes}")
     parts.extend(trim_sources())
@@ -89,7 +92,17 @@ def start_batch(folder, name, deck_text, log_name):
 
 
 def start_channel(env, range_code):
+    # ngspice lowercases the deck, sim_args too, so the sequencer's image is
+    # linked into the run folder under a lowercase name.
     folder = os.path.join(env["dir"], "channel")
+    image = os.path.join(ROOT, SEQUENCER_IMAGE)
+    if not os.path.isfile(image):
+        raise TesterError(f"missing {image}: make rtl builds it")
+    os.makedirs(folder, exist_ok=True)
+    link = os.path.join(folder, LINKED_IMAGE)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(image, link)
     process = start_batch(folder, "channel.sp", channel_deck(env, range_code), "channel.log")
     return process, os.path.join(folder, "channel.log")
 

@@ -271,3 +271,13 @@ def test_netd_led_by_current_noise():
 def test_negative_noise_term_fails():
     with pytest.raises(model.ModelError):
         channel().netd(-1e-15, 1e-6, 3, 2e-12)
+
+
+def test_channel_deck_reaches_the_sequencer_through_a_lowercase_link(tmp_path):
+    # ngspice lowercases sim_args, so no path of the project may reach it
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    deck = model_bench.channel_deck({"header": str(header), "netlist": str(netlist)}, 0)
+    models = [line for line in deck.splitlines() if "sim_args" in line]
+    assert models == ['.model sequencer_model d_cosim simulation="ivlng" sim_args=["./sequencer.vvp"]']
