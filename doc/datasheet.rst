@@ -237,11 +237,11 @@ copies of the trimmed Cint array.
 The output window is 1 V wide and centred on mid-scale, the output held on a
 ref_read line. The model bench puts mid-scale at 1.667 V at typical, 1.855 V
 at slow_cold and 1.434 V at fast_hot (block runs of the CI run at commit
-c4cdf15, injection_core and ctia extracted).
+868c850, injection_core and ctia extracted).
 
 At 25 C ambient in high gain, 30, 35 and 40 C skin scenes all land above
 mid-scale, the warmer scene higher. In the scene bench of the CI run at
-commit c4cdf15 (``.ci/run``, typical, injection_core and ctia extracted)
+commit 868c850 (``.ci/run``, typical, injection_core and ctia extracted)
 the 40 C scene lay 152.8 mV above the 30 C scene, and the largest of the
 three outputs lay 174.7 mV from mid-scale (325.3 mV of headroom to the edge
 of the 1 V window). The scene_span and scene_headroom rows of the table below
@@ -268,7 +268,7 @@ Transistor samples. The pedestal bench (``python3 -m dawnreadout.pedestal``)
 trims a pair at +3 % and a pair at -3 % bolometer mismatch in each of six
 device mismatch samples at 25 C and 3.3 V, then reads each at 2.7 and 3.6 V,
 0 and 50 C, every line from its own checked DC start. In the CI run at
-commit c4cdf15 (typical, injection_core and ctia extracted) the trim codes
+commit 868c850 (typical, injection_core and ctia extracted) the trim codes
 were 6 to 8 for +3 % and 23 to 26 for -3 %. The pedestal before trim was
 -267 to +248 mV and after trim -19.57 to +7.64 mV, the worst being sample 1
 at -3 %, 3.6 V, 50 C. The pedestal row of the table gives the current run,
@@ -283,7 +283,7 @@ injection device spreads drawn with the covariance of six mismatch samples of
 the injection block. The pairs are trimmed at 25 C and 3.3 V with the shutter
 closed and then read at 2.7 and 3.6 V, 0 and 50 C.
 
-The model bench at typical in the CI run at commit c4cdf15 (injection_core
+The model bench at typical in the CI run at commit 868c850 (injection_core
 and ctia extracted in its block runs) gave the figures below. The search took
 five frames for every pair, and the trim codes spread from 3 to 25. In 5 of
 the 1000 pairs a trim slice weighs less than the slices below it, and the
@@ -395,7 +395,7 @@ and ff at 2.7 and 3.6 V, 0 and 50 C, and tt with mismatch seeds 1 to 4) the
 release came 0.56 to 1.27 ms after the ramp, every
 time after vcm had settled. A line read before vcm has settled is not valid.
 The first line to be used must therefore start at least 1.27 ms after the
-supply ramp, the latest release seen. The CI run at commit c4cdf15 gave
+supply ramp, the latest release seen. The CI run at commit 868c850 gave
 47.7 us for the bias at fast_hot, with injection_core and ctia extracted.
 
 Area
@@ -530,7 +530,7 @@ Known limits
 - The start of every line kicks the gate of MB through its overlap
   capacitance, and the gate filter returns it within the integration. Lines
   in continuous operation therefore read lower than a line from a DC start
-  (-35.8 mV at fast_hot in the pairs bench of the CI run at commit c4cdf15). The model
+  (-35.8 mV at fast_hot in the pairs bench of the CI run at commit 868c850). The model
   carries it as a measured line-start charge, and the pairs row covers it.
 - bias_gen, injection_bias, sample_hold and the level shifters are not drawn
   yet. Every channel bench simulates them as schematics.

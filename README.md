@@ -42,8 +42,8 @@ with row_en, like the pixel's row switch.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone with an
-empty HOME at commit c4cdf15 (`signoff run` whole on every configuration,
-25 min 5 s on 8 cores). Its verdict was SIGNOFF OPEN: the only row that
+empty HOME at commit 868c850 (`signoff run` whole on every configuration,
+32 min 55 s on 8 cores). Its verdict was SIGNOFF OPEN: the only row that
 failed, current_noise_ratio, stands in `signoff/pending` and is held out of
 reach after three recorded attempts. The two drawn cells, injection_core and
 ctia, each passed DRC, LVS and their own row (SIGNOFF PASS in
