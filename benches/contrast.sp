@@ -1,5 +1,6 @@
 contrast: scenes 2 K below, at and 2 K above ambient, sequencer in the loop
 .include $ROOT/benches/lib/bolometer.spice
+.include $ROOT/benches/lib/array_loads.spice
 .include $ROOT/benches/lib/sequencer_drive.spice
 .include $ROOT/spice/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -103,7 +104,7 @@ xpixel1 col 0 row_select1 pixel relative=1 tscene=0
 xpixel2 col 0 row_select2 pixel relative=1 tscene=-2
 xpixel3 col 0 row_select3 pixel relative=1 tscene=0
 xpixel4 col 0 row_select4 pixel relative=1 tscene=2
-cbus col 0 2p
+xcolumn col 0 column_bus driven=5
 
 * BLIND BANK
 xblind0 vdd blind row_select0_b blind_element
@@ -111,6 +112,7 @@ xblind1 vdd blind row_select1_b blind_element
 xblind2 vdd blind row_select2_b blind_element
 xblind3 vdd blind row_select3_b blind_element
 xblind4 vdd blind row_select4_b blind_element
+xbank vdd blind 0 blind_bank driven=5
 
 * STARTING VALUES
 * Thermal nodes start at their mean heating. At the operating point row_en

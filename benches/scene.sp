@@ -1,5 +1,6 @@
 scene: 30, 35 and 40 C skin scenes at the typical corner, sequencer in the loop
 .include $ROOT/benches/lib/bolometer.spice
+.include $ROOT/benches/lib/array_loads.spice
 .include $ROOT/benches/lib/sequencer_drive.spice
 .include $ROOT/spice/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -107,7 +108,7 @@ xpixel1 col 0 row_select1 pixel tscene=25
 xpixel2 col 0 row_select2 pixel tscene=30
 xpixel3 col 0 row_select3 pixel tscene=35
 xpixel4 col 0 row_select4 pixel tscene=40
-cbus col 0 2p
+xcolumn col 0 column_bus driven=5
 
 * BLIND BANK
 xblind0 vdd blind bank_select0_b blind_element
@@ -115,6 +116,7 @@ xblind1 vdd blind bank_select1_b blind_element
 xblind2 vdd blind bank_select2_b blind_element
 xblind3 vdd blind bank_select3_b blind_element
 xblind4 vdd blind bank_select4_b blind_element
+xbank vdd blind 0 blind_bank driven=5
 
 * STARTING VALUES
 * Thermal nodes start at their mean heating. At the operating point row_en

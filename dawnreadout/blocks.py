@@ -52,7 +52,7 @@ def mismatch_header(text, seed):
 
 def block_deck(header_text, netlist, bench):
     parts = ["* block run of the channel", header_text, read_file(netlist)]
-    for relative in ("benches/lib/bolometer.spice", *bench):
+    for relative in ("benches/lib/bolometer.spice", "benches/lib/array_loads.spice", *bench):
         parts.append(read_file(os.path.join(ROOT, relative)))
     parts.append(".options method=gear reltol=1e-4")
     parts.append(".end")

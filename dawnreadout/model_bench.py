@@ -22,7 +22,7 @@ from .tester import (BIAS_WINDOW, OSDI, ROOT, STDCELL, SUPPLY_TOLERANCE, TesterE
 CHANNEL_BENCH = "benches/lib/model_channel.spice"
 NOISE_BENCH = "benches/netd.sp"
 CHANNEL_LIBRARIES = ("spice/channel.spice", "benches/lib/bolometer.spice",
-                     "benches/lib/sequencer_drive.spice")
+                     "benches/lib/array_loads.spice", "benches/lib/sequencer_drive.spice")
 SEQUENCER_IMAGE = "build/rtl/sequencer.vvp"
 LINKED_IMAGE = "./sequencer.vvp"
 

@@ -96,7 +96,7 @@ xpixel1 col 0 row_select1 pixel relative=1 tscene=0
 xpixel2 col 0 row_select2 pixel relative=1 tscene={scene2}
 xpixel3 col 0 row_select3 pixel relative=1 tscene={scene3}
 xpixel4 col 0 row_select4 pixel relative=1 tscene={scene4}
-cbus col 0 2p
+xcolumn col 0 column_bus driven=5
 
 * BLIND BANK
 xblind0 vdd blind bank_select0_b blind_element
@@ -104,6 +104,7 @@ xblind1 vdd blind bank_select1_b blind_element
 xblind2 vdd blind bank_select2_b blind_element
 xblind3 vdd blind bank_select3_b blind_element
 xblind4 vdd blind bank_select4_b blind_element
+xbank vdd blind 0 blind_bank driven=5
 
 * STARTING VALUES
 .ic v(xpixel0.xbolo.y)=0 v(xpixel1.xbolo.y)=0 v(xpixel2.xbolo.y)=0 v(xpixel3.xbolo.y)=0
