@@ -121,8 +121,8 @@ class Blocks:
         return injection_from_points(vdd, temp, r0, lambda **changed: self._injection_point(
             vdd, temp, **{**base, **changed}))
 
-    def line_start(self, vdd, temp, injection, r0=8e6):
-        """The injection with its line-start charge, from two lines at code 16.
+    def line_start(self, vdd, temp, injection, r0=8e6, code=16):
+        """The injection with its line-start charge, from two lines at one code.
 
         The charge that the second line's integration puts on x, less what
         the operating-point current of the same bolometers would give.
@@ -130,9 +130,9 @@ class Blocks:
         self._load(LINES_BENCH)
         self.spice.command("save i(vx) v(vdd) v(xpixel.xbolo.y) v(xblind.xbolo.y) "
                            + BLOCK_BIAS)
-        self._begin(vdd, temp, dict(code=16, r0_active=r0, r0_blind=r0, rfactor_active=1.0,
+        self._begin(vdd, temp, dict(code=code, r0_active=r0, r0_blind=r0, rfactor_active=1.0,
                                     rfactor_blind=1.0))
-        where = f"injection lines at {vdd} V, {temp} C"
+        where = f"injection lines at {vdd} V, {temp} C, code {code}, R0 {r0:.3g} ohm"
         try:
             self.spice.command(f"tran 0.1u {LINES_STOP!r} 0 0.5u")
             self._check_start(vdd, where, ("v(xpixel.xbolo.y)", "v(xblind.xbolo.y)"))
@@ -141,7 +141,7 @@ class Blocks:
         except SpiceError as error:
             raise TesterError(f"{where}: {error}") from None
         pixel, blind = elements(r0)
-        steady = injection.into_x(ohms(pixel, temp, 1.0), ohms(blind, temp, 1.0), 16)
+        steady = injection.into_x(ohms(pixel, temp, 1.0), ohms(blind, temp, 1.0), code)
         return dataclasses.replace(injection, line_start_charge=float(
             charge - steady * (SECOND_FALL - SECOND_OPEN)))
 

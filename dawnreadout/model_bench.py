@@ -36,6 +36,11 @@ START_TOLERANCES = {"start_hold_v": (1.05, 1e-3), "start_pixel_k": (0.0, 1e-6),
 
 MISMATCH_SEEDS = tuple(range(1, 7))
 CORNER_R0 = 8e6                    # ohm, the channel run's bolometers
+
+# The corner's line-start charge is taken at a code and an R0 that no
+# compared line uses, so that every compared line tests it.
+LINE_START_CODE = 24
+LINE_START_R0 = 1.2 * CORNER_R0
 CORNER_CURRENTS = (-3, -2, -1, 0, 1, 2, 3)   # test currents over the output span
 
 
@@ -116,16 +121,20 @@ def start_noise(env):
 
 
 def model_netd(channel, process, folder):
-    """The model's NETD from the .noise terms, and the deck's own NETD."""
+    """NETD from the netd deck's current and amplifier spectra, with the model's gain and responsivity.
+
+    The noise itself is the deck's, so this is a derived figure, not a
+    check of the model against the transistors.
+    """
     if process.wait() != 0:
         raise TesterError(f"netd deck: ngspice exited {process.returncode}")
-    deck = netd.evaluate(read_file(os.path.join(folder, "run.log")), folder, channel.temp)
+    # the deck's own start check
+    netd.evaluate(read_file(os.path.join(folder, "run.log")), folder, channel.temp)
     frequency, current = netd.spectrum(os.path.join(folder, "netd_current.txt"))
     charge = noise.integrated_charge(frequency, current, netd.INTEGRATION)
     frequency, output = netd.spectrum(os.path.join(folder, "netd_output.txt"))
     amplifier = noise.integrated_voltage(frequency, output, netd.FRAME_RATE, netd.TOP)
-    value, terms = channel.netd(charge, amplifier, GAIN_CODE, netd.HOLD_CAPACITANCE)
-    return value, terms, deck["netd"]
+    return channel.netd(charge, amplifier, GAIN_CODE, netd.HOLD_CAPACITANCE)
 
 
 def read_channel(text, vdd, vlogic):
@@ -208,11 +217,10 @@ def main(argv=None):
         population.report(result)
         population.save(os.path.join(env["dir"], "population.csv"), result)
 
-        value, terms, deck_netd = model_netd(corner, noise_process, noise_folder)
+        value, terms = model_netd(corner, noise_process, noise_folder)
         for name, term in terms.items():
             print(f"noise_{name}_uv = {1e6 * term:.3f}")
-        print(f"netd_deck_mk = {1e3 * deck_netd:.2f}")
-        print(f"netd_mk = {1e3 * value:.2f}", flush=True)
+        print(f"netd_from_deck_terms_mk = {1e3 * value:.2f}", flush=True)
 
         if process is not None:
             status = process.wait()
@@ -245,7 +253,11 @@ def characterise(blocks, vdd, temp, range_code):
         if point == points[0]:
             injections[point].check_trim()
     for point in points:
-        injections[point] = blocks.line_start(point[0], point[1], injections[point], r0=point[2])
+        if point == points[0]:
+            injections[point] = blocks.line_start(point[0], point[1], injections[point],
+                                                  r0=LINE_START_R0, code=LINE_START_CODE)
+        else:
+            injections[point] = blocks.line_start(point[0], point[1], injections[point], r0=point[2])
 
     corner = model.Channel(vdd, temp, injections[points[0]],
                            blocks.readout(vdd, temp, range_code, gain_codes=tuple(range(8)),
