@@ -27,6 +27,7 @@ module sequencer (
 
   logic [7:0] cycle;
   logic       ref_line;
+  logic       from_reset;      // the coming line start is the first since reset
 
   logic [7:0] next_cycle;
   logic       line_start;
@@ -40,27 +41,33 @@ module sequencer (
   assign next_ref = line_start ? ref_read : ref_line;
 
   // COUNTER AND LINE STATE
+  // Reset holds the last read cycle, so both bolometers are off however long
+  // it lasts, and the first edge after release starts a whole line at cycle 0.
+  // That first line meets blind element 0 with or without frame_start.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle     <= 8'd0;
-      ref_line  <= 1'b0;
-      blind_sel <= 6'd0;
+      cycle      <= 8'(LAST_CYCLE);
+      ref_line   <= 1'b0;
+      blind_sel  <= 6'd0;
+      from_reset <= 1'b1;
     end else begin
-      cycle    <= next_cycle;
-      ref_line <= next_ref;
-      if (line_start) blind_sel <= frame_start ? 6'd0 : blind_sel + 6'd1;
+      cycle      <= next_cycle;
+      ref_line   <= next_ref;
+      from_reset <= 1'b0;
+      if (line_start) blind_sel <= (frame_start || from_reset) ? 6'd0 : blind_sel + 6'd1;
     end
   end
 
   // REGISTERED OUTPUTS
   // Each output is decoded from the next cycle number and registered, so it
-  // changes on the clock edge that starts its cycle and never glitches.
+  // changes on the clock edge that starts its cycle and never glitches. The
+  // reset values are those of the last read cycle.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      row_en    <= 1'b1;
+      row_en    <= 1'b0;
       ctia_rst  <= 1'b1;
       sample    <= 1'b0;
-      line_done <= 1'b0;
+      line_done <= 1'b1;
       code_next <= 1'b0;
     end else begin
       row_en    <= (next_cycle <= 8'(HOLD_CYCLE));

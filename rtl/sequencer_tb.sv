@@ -8,6 +8,8 @@ module sequencer_tb;
   localparam int BLIND_COUNT = 64;
   localparam int LINES = 150;
   localparam realtime HALF_PERIOD = 1000.0;   // 500 kHz
+  localparam int SETTLE_CYCLES = 5;           // row_en high, ctia_rst still high
+  localparam int LONG_RESET_CYCLES = 400;
   localparam int REPORT_LIMIT = 20;
 
   // LINE TABLE
@@ -64,10 +66,13 @@ module sequencer_tb;
   always #(HALF_PERIOD) clk = ~clk;
 
   // REFERENCE MODEL
-  int       elapsed = 0;      // clock edges since reset release
+  // Reset stands for the last cycle of a line, so the first edge after its
+  // release starts cycle 0.
+  int       elapsed = 0;      // cycles since reset, counted from cycle 129
   int       blind_lines = 0;  // line starts since frame_start or reset
   logic     model_ref = 1'b0;
   logic     model_reset = 1'b0;
+  logic     model_first = 1'b0;
   logic     was_reset = 1'b0;
   int       lines_started = 0;
   int       blind_wraps = 0;
@@ -82,8 +87,9 @@ module sequencer_tb;
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       model_reset = 1'b1;
+      model_first = 1'b1;
       was_reset = 1'b1;
-      elapsed = 0;
+      elapsed = LINE_CYCLES - 1;
       blind_lines = 0;
       model_ref = 1'b0;
       line_clean = 1'b0;
@@ -95,21 +101,17 @@ module sequencer_tb;
         if (frame_start) begin
           blind_lines = 0;
           frame_restarts = frame_restarts + 1;
-        end else begin
+        end else if (!model_first) begin
           blind_lines = blind_lines + 1;
           if (blind_lines % BLIND_COUNT == 0) blind_wraps = blind_wraps + 1;
         end
+        model_first = 1'b0;
         if (ref_read) ref_lines = ref_lines + 1;
         lines_started = lines_started + 1;
         line_start = $realtime;
         line_clean = 1'b1;
       end
     end
-  end
-
-  always @(posedge rst_n) begin
-    line_start = $realtime;
-    line_clean = was_reset;
   end
 
   // COMPARISON
@@ -149,10 +151,10 @@ module sequencer_tb;
     checks = checks + 1;
     blind = model_reset ? 6'd0 : 6'(blind_lines % BLIND_COUNT);
     if (model_reset) begin
-      compare("row_en", 6'(row_en), 6'd1);
+      compare("row_en", 6'(row_en), 6'd0);
       compare("ctia_rst", 6'(ctia_rst), 6'd1);
       compare("sample", 6'(sample), 6'd0);
-      compare("line_done", 6'(line_done), 6'd0);
+      compare("line_done", 6'(line_done), 6'd1);
       compare("code_next", 6'(code_next), 6'd0);
     end else begin
       compare("row_en", 6'(row_en), 6'(want_row_en(cycle)));
@@ -191,6 +193,48 @@ module sequencer_tb;
     check_known("", 6'(row_en), 6'(ctia_rst), 6'(sample), blind_sel, 6'(line_done), 6'(code_next));
   end
 
+  // LONG RESET
+  // While a long reset is held, the outputs are compared 1 ns after every
+  // clock edge, and any output event after the first nanosecond is a
+  // mismatch of its own, so a glitch between edges is counted too.
+  logic long_reset = 1'b0;
+  logic long_reset_settled = 1'b0;
+  int long_reset_checks = 0;
+
+  always @(negedge rst_n) begin
+    if (long_reset) begin
+      #1 long_reset_settled = 1'b1;
+    end
+  end
+
+  always @(posedge rst_n) long_reset_settled = 1'b0;
+
+  always @(clk) begin
+    if (long_reset && !rst_n) begin
+      #1;
+      if (!rst_n) begin
+        long_reset_checks = long_reset_checks + 1;
+        compare("row_en", 6'(row_en), 6'd0);
+        compare("ctia_rst", 6'(ctia_rst), 6'd1);
+        compare("sample", 6'(sample), 6'd0);
+        compare("line_done", 6'(line_done), 6'd1);
+        compare("code_next", 6'(code_next), 6'd0);
+        compare("blind_sel", blind_sel, 6'd0);
+        check_known("", 6'(row_en), 6'(ctia_rst), 6'(sample), blind_sel, 6'(line_done), 6'(code_next));
+      end
+    end
+  end
+
+  always @(row_en or ctia_rst or sample or blind_sel or line_done or code_next) begin
+    if (long_reset_settled && !rst_n) begin
+      mismatches = mismatches + 1;
+      if (reports < REPORT_LIMIT) begin
+        reports = reports + 1;
+        $display("mismatch at %0.0f ns: an output moved while reset was held", $realtime);
+      end
+    end
+  end
+
   // COLD START
   // Icarus applies the reset of a copy held low from time zero at its first
   // clock edge, so the copy is judged from the middle of its first cycle.
@@ -204,7 +248,7 @@ module sequencer_tb;
 
   // EDGE ORDER
   // Each line's edges are judged in the cycle after the last of them, on their times.
-  realtime sample_fall = -1, reset_rise = -1, reset_fall = -1, row_fall = -1;
+  realtime sample_fall = -1, reset_rise = -1, reset_fall = -1, row_fall = -1, row_rise = -1;
   int order_errors = 0;
   int order_checks_ordinary = 0;
   int order_checks_ref = 0;
@@ -213,9 +257,16 @@ module sequencer_tb;
   always @(posedge ctia_rst) reset_rise = $realtime;
   always @(negedge ctia_rst) reset_fall = $realtime;
   always @(negedge row_en) row_fall = $realtime;
+  always @(posedge row_en) row_rise = $realtime;
 
   function automatic logic in_line(realtime moment);
     return moment >= line_start;
+  endfunction
+
+  // row_en rises on the edge that starts the line, and the integrator's
+  // reset opens exactly five cycles later, on the first line after reset too.
+  function automatic logic settled_line();
+    return row_rise == line_start && reset_fall == row_rise + SETTLE_CYCLES * 2 * HALF_PERIOD;
   endfunction
 
   always @(negedge clk) begin
@@ -223,27 +274,27 @@ module sequencer_tb;
       if (!model_ref && cycle == 72) begin
         order_checks_ordinary = order_checks_ordinary + 1;
         if (!(in_line(sample_fall) && in_line(reset_rise) && in_line(row_fall)
-              && sample_fall < reset_rise && sample_fall < row_fall)) begin
+              && sample_fall < reset_rise && sample_fall < row_fall && settled_line())) begin
           order_errors = order_errors + 1;
-          $display("edge order at %0.0f ns, line %0d: sample fell %0.0f, ctia_rst rose %0.0f, row_en fell %0.0f",
-                   $realtime, lines_started, sample_fall, reset_rise, row_fall);
+          $display("edge order at %0.0f ns, line %0d: row_en rose %0.0f, ctia_rst fell %0.0f, sample fell %0.0f, ctia_rst rose %0.0f, row_en fell %0.0f",
+                   $realtime, lines_started, row_rise, reset_fall, sample_fall, reset_rise, row_fall);
         end
       end
       if (model_ref && cycle == 6) begin
         order_checks_ref = order_checks_ref + 1;
-        if (!(in_line(sample_fall) && in_line(reset_fall) && sample_fall < reset_fall)) begin
+        if (!(in_line(sample_fall) && in_line(reset_fall) && sample_fall < reset_fall && settled_line())) begin
           order_errors = order_errors + 1;
-          $display("edge order at %0.0f ns, ref_read line %0d: sample fell %0.0f, ctia_rst fell %0.0f",
-                   $realtime, lines_started, sample_fall, reset_fall);
+          $display("edge order at %0.0f ns, ref_read line %0d: row_en rose %0.0f, sample fell %0.0f, ctia_rst fell %0.0f",
+                   $realtime, lines_started, row_rise, sample_fall, reset_fall);
         end
       end
     end
   end
 
   // STIMULUS
-  // Between line starts ref_read and frame_start take values from a fixed
-  // LFSR, which the sequencer must ignore. Each line's own values are set up
-  // in cycle 129.
+  // Between line starts and during reset ref_read and frame_start take values
+  // from a fixed LFSR, which the sequencer must ignore. Each line's own values
+  // are set up in cycle 129, or at the release of reset for the first line.
   logic [15:0] lfsr = 16'hace1;
   int resets_in_line = 0;
 
@@ -254,6 +305,11 @@ module sequencer_tb;
   function automatic logic plan_frame(int line);
     return line == 3 || line == 120 || line == 133;
   endfunction
+
+  always @(posedge rst_n) begin
+    ref_read <= plan_ref(lines_started + 1);
+    frame_start <= plan_frame(lines_started + 1);
+  end
 
   always @(negedge clk) begin
     lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
@@ -276,10 +332,16 @@ module sequencer_tb;
     #(release_delay) rst_n = 1'b1;
   endtask
 
+  task automatic hold_reset(realtime assert_delay, int edges, realtime release_delay);
+    long_reset = 1'b1;
+    pulse_reset(assert_delay, edges, release_delay);
+    long_reset = 1'b0;
+  endtask
+
   initial begin
-    // power-up with the outputs unknown, then a reset between edges
+    // power-up with the outputs unknown, then a long reset between edges
     repeat (2) @(negedge clk);
-    pulse_reset(300, 3, 450);
+    hold_reset(300, LONG_RESET_CYCLES, 450);
 
     // the cold copy leaves reset in the middle of a cycle
     #(170) cold_rst_n = 1'b1;
@@ -301,6 +363,10 @@ module sequencer_tb;
     pulse_reset(250, 0, 400);     // shorter than a cycle
     resets_in_line = resets_in_line + 1;
 
+    wait_for(119, 1'b0, 37);
+    hold_reset(420, LONG_RESET_CYCLES, 380);   // integrating
+    resets_in_line = resets_in_line + 1;
+
     wait_for(LINES, 1'b0, 10);
 
     $display("lines = %0d", lines_started);
@@ -308,6 +374,7 @@ module sequencer_tb;
     $display("reset_checks = %0d", reset_checks);
     $display("cold_checks = %0d", cold_checks);
     $display("resets_in_line = %0d", resets_in_line);
+    $display("long_reset_checks = %0d", long_reset_checks);
     $display("ref_lines = %0d", ref_lines);
     $display("frame_restarts = %0d", frame_restarts);
     $display("blind_wraps = %0d", blind_wraps);
