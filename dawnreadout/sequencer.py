@@ -16,8 +16,8 @@ TIMEOUT = 600            # s, for a run that takes a few seconds
 
 # COUNTS THE TESTBENCH PRINTS
 FAILURE_COUNTS = ("mismatches", "order_errors")
-COVERAGE_COUNTS = ("cycles_checked", "reset_checks", "cold_checks", "resets_in_line", "ref_lines",
-                   "frame_restarts", "blind_wraps", "order_checks_ordinary", "order_checks_ref")
+COVERAGE_COUNTS = ("cycles_checked", "reset_checks", "cold_checks", "resets_in_line", "long_reset_checks",
+                   "ref_lines", "frame_restarts", "blind_wraps", "order_checks_ordinary", "order_checks_ref")
 MIN_LINES = 70           # blind_sel must wrap at 64
 COUNT = re.compile(r"^(\w+) = (.*)$")
 

@@ -42,6 +42,18 @@ def test_repeated_count_fails():
         sequencer.parse(text)
 
 
+def test_missing_long_reset_count_fails():
+    text = case("sequencer_failing.log").replace("long_reset_checks = 1600\n", "")
+    with pytest.raises(SequencerError, match="no count of long_reset_checks"):
+        sequencer.parse(text)
+
+
+def test_uncovered_long_reset_fails():
+    text = case("sequencer_failing.log").replace("long_reset_checks = 1600", "long_reset_checks = 0")
+    with pytest.raises(SequencerError, match="long_reset_checks"):
+        sequencer.figures(sequencer.parse(text))
+
+
 def test_uncovered_wrap_fails():
     with pytest.raises(SequencerError, match="blind_wraps"):
         sequencer.figures(sequencer.parse(case("sequencer_no_wrap.log")))
