@@ -6,19 +6,17 @@ contrast: scenes 2 K below, at and 2 K above ambient, sequencer in the loop
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 
-* Five lines after reset, in the gain mode of the corner's ambient (low gain
-* above 35 C). Scenes are given relative to the ambient. The first line is
-* not read: it starts from the operating point, not from a read phase, so
-* the gate of MB has not yet settled from the kick that every line's start
-* gives it, and the line reads a few millivolts apart from those that
-* follow (see the design notes).
-*   line 0: pixel 0, ambient - 2 K, not read
-*   line 1: ref_read, mid-scale
-*   line 2: pixel 2, ambient - 2 K
-*   line 3: pixel 3, ambient
-*   line 4: pixel 4, ambient + 2 K
-* Line k starts at 1 us + k * 260 us. Each pixel and blind element is
-* addressed from cycle 100 of the line before, while row_en is low.
+* Four lines after reset, in the gain mode of the corner's ambient (low gain
+* above 35 C). Scenes are given relative to the ambient. The sequencer's
+* reset state is the read phase, so the first line sees the rise of row_en
+* like every other.
+*   line 0: ref_read, mid-scale
+*   line 1: pixel 1, ambient - 2 K
+*   line 2: pixel 2, ambient
+*   line 3: pixel 3, ambient + 2 K
+* Line k starts at 3 us + k * 260 us, on the first clock edge after reset.
+* Each pixel and blind element is addressed from cycle 100 of the line
+* before, while row_en is low.
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -32,7 +30,7 @@ rclk clk_src clk 1k
 cclk clk 0 10f
 vrst rst_src 0 pwl(0 0 1.5u 0 1.505u {vlogic})
 rrst rst_src rst_n 1k
-vref ref_src 0 pwl(0 0 250u 0 250.005u {vlogic} 510u {vlogic} 510.005u 0)
+vref ref_src 0 pwl(0 {vlogic} 250u {vlogic} 250.005u 0)
 rref ref_src ref_read 1k
 vframe frame_src 0 0
 rframe frame_src frame_start 1k
@@ -73,16 +71,14 @@ ctest test 0 30f
 cload out 0 2p
 
 * ROW ADDRESSES
-vaddress0 address0_src 0 pwl(0 {vlogic} 201u {vlogic} 201.005u 0)
-vaddress1 address1_src 0 pwl(0 0 201u 0 201.005u {vlogic} 461u {vlogic} 461.005u 0)
-vaddress2 address2_src 0 pwl(0 0 461u 0 461.005u {vlogic} 721u {vlogic} 721.005u 0)
-vaddress3 address3_src 0 pwl(0 0 721u 0 721.005u {vlogic} 981u {vlogic} 981.005u 0)
-vaddress4 address4_src 0 pwl(0 0 981u 0 981.005u {vlogic})
+vaddress0 address0_src 0 pwl(0 {vlogic} 203u {vlogic} 203.005u 0)
+vaddress1 address1_src 0 pwl(0 0 203u 0 203.005u {vlogic} 463u {vlogic} 463.005u 0)
+vaddress2 address2_src 0 pwl(0 0 463u 0 463.005u {vlogic} 723u {vlogic} 723.005u 0)
+vaddress3 address3_src 0 pwl(0 0 723u 0 723.005u {vlogic})
 xaddress0 address0 address0_src vlogic_bench 0 sg13g2_buf_1
 xaddress1 address1 address1_src vlogic_bench 0 sg13g2_buf_1
 xaddress2 address2 address2_src vlogic_bench 0 sg13g2_buf_1
 xaddress3 address3 address3_src vlogic_bench 0 sg13g2_buf_1
-xaddress4 address4 address4_src vlogic_bench 0 sg13g2_buf_1
 
 * ROW AND BANK DRIVERS
 * The array gates both the pixel's row switch and the blind bank's select
@@ -91,28 +87,24 @@ xgate0 row0 row_en address0 vlogic_bench 0 sg13g2_and2_1
 xgate1 row1 row_en address1 vlogic_bench 0 sg13g2_and2_1
 xgate2 row2 row_en address2 vlogic_bench 0 sg13g2_and2_1
 xgate3 row3 row_en address3 vlogic_bench 0 sg13g2_and2_1
-xgate4 row4 row_en address4 vlogic_bench 0 sg13g2_and2_1
 xrow0 vdd_bench 0 vlogic_bench row0 row_select0 row_select0_b level_shifter
 xrow1 vdd_bench 0 vlogic_bench row1 row_select1 row_select1_b level_shifter
 xrow2 vdd_bench 0 vlogic_bench row2 row_select2 row_select2_b level_shifter
 xrow3 vdd_bench 0 vlogic_bench row3 row_select3 row_select3_b level_shifter
-xrow4 vdd_bench 0 vlogic_bench row4 row_select4 row_select4_b level_shifter
 
 * COLUMN
-xpixel0 col 0 row_select0 pixel relative=1 tscene=-2
-xpixel1 col 0 row_select1 pixel relative=1 tscene=0
-xpixel2 col 0 row_select2 pixel relative=1 tscene=-2
-xpixel3 col 0 row_select3 pixel relative=1 tscene=0
-xpixel4 col 0 row_select4 pixel relative=1 tscene=2
-xcolumn col 0 column_bus driven=5
+xpixel0 col 0 row_select0 pixel relative=1 tscene=0
+xpixel1 col 0 row_select1 pixel relative=1 tscene=-2
+xpixel2 col 0 row_select2 pixel relative=1 tscene=0
+xpixel3 col 0 row_select3 pixel relative=1 tscene=2
+xcolumn_load col 0 column_bus driven=4
 
 * BLIND BANK
 xblind0 vdd blind row_select0_b blind_element
 xblind1 vdd blind row_select1_b blind_element
 xblind2 vdd blind row_select2_b blind_element
 xblind3 vdd blind row_select3_b blind_element
-xblind4 vdd blind row_select4_b blind_element
-xbank vdd blind 0 blind_bank driven=5
+xbank_load vdd blind 0 blind_bank driven=4
 
 * STARTING VALUES
 * Thermal nodes start at their mean heating. At the operating point row_en
@@ -121,8 +113,7 @@ xbank vdd blind 0 blind_bank driven=5
 * and the CTIA output, and the replicas precharge the column and the blind
 * node.
 .ic v(xpixel0.xbolo.y)=0 v(xpixel1.xbolo.y)=0 v(xpixel2.xbolo.y)=0 v(xpixel3.xbolo.y)=0
-+ v(xpixel4.xbolo.y)=0 v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0
-+ v(xblind3.xbolo.y)=0 v(xblind4.xbolo.y)=0
++ v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0 v(xblind3.xbolo.y)=0
 + v(xchannel.xsample_hold.hold)=1.05
 
 .control
@@ -132,7 +123,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 save v(out) v(range) v(vdd) v(vlogic) @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids]
 + v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
-tran 0.5u 1245u 0 0.5u
+tran 0.5u 985u 0 0.5u
 
 * START
 * The run counts only if supplies, bias current, thermal nodes and the hold
@@ -152,10 +143,10 @@ let range_mode = range_level gt 0.5 * logic_start
 echo "range_mode = $&range_mode"
 
 * read each held output at cycle 100 of its line
-meas tran mid find v(out) at=461u
-meas tran below find v(out) at=721u
-meas tran at_ambient find v(out) at=981u
-meas tran above find v(out) at=1241u
+meas tran mid find v(out) at=203u
+meas tran below find v(out) at=463u
+meas tran at_ambient find v(out) at=723u
+meas tran above find v(out) at=983u
 
 let scene_below = 1e3 * (below - mid)
 let scene_ambient = 1e3 * (at_ambient - mid)

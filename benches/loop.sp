@@ -17,8 +17,8 @@ Xsh vdd vss ib_sh vc out sample sample_b sample_hold
 * BOLOMETERS AND LOADS
 Ractive col vss 8meg
 Rblind vdd blind 8meg
-Xcolumn col vss column_bus driven=0
-Xbank vdd blind vss blind_bank driven=0
+Xcolumn_load col vss column_bus driven=0
+Xbank_load vdd blind vss blind_bank driven=0
 Cwire_x x vss 0.15p
 Cwire_vc vc vss 0.1p
 Cmux out vss 2p

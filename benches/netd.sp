@@ -31,9 +31,9 @@ xinjection_core_a vdd 0 x_a col_a blind_a dump_a vgar_a vga_a na_a vgbr_a vgb_a 
 vx_a x_a 0 1.05 ac 1
 hx_a ix_a 0 vx_a 1
 xpixel_a col_a 0 high pixel r0={r0} gpin={gpin} dtstep={dtstep} kscene={kscene} tscene={tscene}
-xcolumn_a col_a 0 column_bus driven=1
+xcolumn_load_a col_a 0 column_bus driven=1
 xblind_a vdd blind_a low blind_element r0={r0} gpin={gpin}
-xbank_a vdd blind_a 0 blind_bank driven=1
+xbank_load_a vdd blind_a 0 blind_bank driven=1
 
 * CTIA, S/H AND VCM NOISE AT THE OUTPUT
 * x carries the injection core's drains (0.49 pF by .ac on the extracted

@@ -27,9 +27,9 @@ SEQUENCER_IMAGE = "build/rtl/sequencer.vvp"
 LINKED_IMAGE = "./sequencer.vvp"
 
 # LINES OF THE CHANNEL RUN
-# line: (scene above ambient in K, trim code); line 1 is the ref_read line.
-LINES = {2: (0.0, 16), 3: (10.0, 10), 4: (20.0, 20)}
-FIRST_LINE = 1e-6                  # s, start of line 0
+# line: (scene above ambient in K, trim code); line 0 is the ref_read line.
+LINES = {1: (0.0, 16), 2: (10.0, 10), 3: (20.0, 20)}
+FIRST_LINE = 3e-6                  # s, start of line 0, the first clock edge after reset
 CODE_LEAD = 30 * model.CYCLE       # a line's code is presented from cycle 100 of the line before
 START_TOLERANCES = {"start_hold_v": (1.05, 1e-3), "start_pixel_k": (0.0, 1e-6),
                     "start_blind_k": (0.0, 1e-6)}
@@ -138,10 +138,10 @@ def model_netd(channel, process, folder):
 
 
 def read_channel(text, vdd, vlogic):
-    """Held outputs of lines 1 to 4 from the channel run's log, refused unless its start was set."""
-    windows = [f"code_window{line}_v" for line in LINES if line > 2]
+    """Held outputs of lines 0 to 3 from the channel run's log, refused unless its start was set."""
+    windows = [f"code_window{line}_v" for line in LINES if line > 1]
     needed = ["start_vdd", "start_vlogic", "start_bias_a", *START_TOLERANCES, *windows,
-              "out1_v", *(f"out{line}_v" for line in LINES)]
+              "out0_v", *(f"out{line}_v" for line in LINES)]
     try:
         values = figures.read(text, needed)
     except figures.FigureError as error:
@@ -161,14 +161,14 @@ def read_channel(text, vdd, vlogic):
     if closed:
         raise TesterError("channel run: a code changed outside the code_next window ("
                           + ", ".join(closed) + ")")
-    return {line: values[f"out{line}_v"] for line in (1, *LINES)}
+    return {line: values[f"out{line}_v"] for line in (0, *LINES)}
 
 
 # MODEL OF THE SAME LINES
 
 def predicted(channel):
-    """The model's held outputs of lines 1 to 4 of the channel run."""
-    outputs = {1: channel.readout.mid_scale}
+    """The model's held outputs of lines 0 to 3 of the channel run."""
+    outputs = {0: channel.readout.mid_scale}
     for line, (scene, code) in LINES.items():
         idle = line_start(line)
         outputs[line] = float(channel.out(code, GAIN_CODE, channel.temp + scene,

@@ -178,27 +178,27 @@ start_bias_a = 2.5e-07
 start_hold_v = 1.05
 start_pixel_k = 0
 start_blind_k = 0
+code_window2_v = 1.2
 code_window3_v = 1.2
-code_window4_v = 1.2
-out1_v = 1.667
-out2_v = 1.650
-out3_v = 1.80
-out4_v = 1.90
+out0_v = 1.667
+out1_v = 1.650
+out2_v = 1.80
+out3_v = 1.90
 """
 
 
 def test_channel_log_read():
-    assert model_bench.read_channel(LOG, 3.3, 1.2) == {1: 1.667, 2: 1.65, 3: 1.8, 4: 1.9}
+    assert model_bench.read_channel(LOG, 3.3, 1.2) == {0: 1.667, 1: 1.65, 2: 1.8, 3: 1.9}
 
 
 def test_channel_log_missing_line_fails():
-    with pytest.raises(blocks.TesterError, match="out3_v"):
-        model_bench.read_channel(LOG.replace("out3_v = 1.80\n", ""), 3.3, 1.2)
+    with pytest.raises(blocks.TesterError, match="out2_v"):
+        model_bench.read_channel(LOG.replace("out2_v = 1.80\n", ""), 3.3, 1.2)
 
 
 def test_channel_log_garbled_value_fails():
     with pytest.raises(blocks.TesterError):
-        model_bench.read_channel(LOG.replace("out2_v = 1.650", "out2_v = 1.6.5"), 3.3, 1.2)
+        model_bench.read_channel(LOG.replace("out1_v = 1.650", "out1_v = 1.6.5"), 3.3, 1.2)
 
 
 def test_channel_bad_start_is_refused():
@@ -208,7 +208,7 @@ def test_channel_bad_start_is_refused():
 
 def test_channel_code_outside_its_window_is_refused():
     with pytest.raises(blocks.TesterError, match="code_next"):
-        model_bench.read_channel(LOG.replace("code_window4_v = 1.2", "code_window4_v = 0.01"), 3.3, 1.2)
+        model_bench.read_channel(LOG.replace("code_window3_v = 1.2", "code_window3_v = 0.01"), 3.3, 1.2)
 
 
 @pytest.mark.parametrize("first,second", [(0.010, 0.004), (0.004, 0.010)])
@@ -221,9 +221,9 @@ def test_error_picks_the_worst_line_both_orders(first, second):
 def test_trim_sources_present_each_code_in_the_read_before():
     sources = model_bench.trim_sources()
     assert len(sources) == model.TRIM_BITS
-    # line 3 takes code 10 (bits 1 and 3) from cycle 100 of line 2
-    change = model_bench.line_start(3) - model_bench.CODE_LEAD
-    assert change == pytest.approx(721e-6)
+    # line 2 takes code 10 (bits 1 and 3) from cycle 100 of line 1
+    change = model_bench.line_start(2) - model_bench.CODE_LEAD
+    assert change == pytest.approx(463e-6)
     assert f"{change:.9g} {{vlogic}}" in sources[1] and f"{change:.9g} 0" in sources[4]
 
 

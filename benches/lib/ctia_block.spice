@@ -33,8 +33,8 @@ xbias vdd 0 vcm ib_ctia ib_sh ib_inj bias_gen
 xinjection_bias vdd 0 ib_inj vcm vgar vga na vgbr vgb nb dump injection_bias
 xinjection_core vdd 0 x col blind dump vgar vga na vgbr vgb nb 0 vdd
 + 0 0 0 0 vdd vdd vdd vdd vdd 0 injection_core
-xcolumn col 0 column_bus driven=0
-xbank vdd blind 0 blind_bank driven=0
+xcolumn_load col 0 column_bus driven=0
+xbank_load vdd blind 0 blind_bank driven=0
 xctia vdd 0 ib_ctia vcm x x vc test 0 vdd rst rst_b gain0 gain1 gain2 gain0_b gain1_b gain2_b
 + range range_b ctia
 ctest test 0 30f

@@ -42,5 +42,5 @@ vactive col col_meter 0
 xpixel col_meter 0 row_select pixel r0={r0_active} rfactor={rfactor_active} relative=1 tscene={tscene} gpin=1e3
 vblind blind_meter blind 0
 xblind vdd blind_meter row_select_b blind_element r0={r0_blind} rfactor={rfactor_blind} gpin=1e3
-xcolumn col 0 column_bus driven=1
-xbank vdd blind 0 blind_bank driven=1
+xcolumn_load col 0 column_bus driven=1
+xbank_load vdd blind 0 blind_bank driven=1

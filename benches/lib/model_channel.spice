@@ -1,16 +1,17 @@
 * MODEL COMPARISON RUN
-* Five lines of the whole channel after reset, sequencer in the loop, in the
+* Four lines of the whole channel after reset, sequencer in the loop, in the
 * gain mode of the ambient. The model bench puts the parameters, the trim
 * sources (trim0_src to trim4_src) and the control block in front of this.
-*   line 0: pixel 0 at ambient, code 16, not read
-*   line 1: ref_read, mid-scale
+* The sequencer's reset state is the read phase, so the first line sees the
+* rise of row_en like every other.
+*   line 0: ref_read, mid-scale
+*   line 1: pixel 1 at ambient + scene1 K, code code1
 *   line 2: pixel 2 at ambient + scene2 K, code code2
 *   line 3: pixel 3 at ambient + scene3 K, code code3
-*   line 4: pixel 4 at ambient + scene4 K, code code4
-* Line k starts at 1 us + k * 260 us. Each pixel and blind element is
-* addressed from cycle 100 of the line before, and each line's code is
-* presented from cycle 100 of the line before, inside the sequencer's
-* code_next window.
+* Line k starts at 3 us + k * 260 us, on the first clock edge after reset.
+* Each pixel and blind element is addressed from cycle 100 of the line
+* before, and each line's code is presented from cycle 100 of the line
+* before, inside the sequencer's code_next window.
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -24,7 +25,7 @@ rclk clk_src clk 1k
 cclk clk 0 10f
 vrst rst_src 0 pwl(0 0 1.5u 0 1.505u {vlogic})
 rrst rst_src rst_n 1k
-vref ref_src 0 pwl(0 0 250u 0 250.005u {vlogic} 510u {vlogic} 510.005u 0)
+vref ref_src 0 pwl(0 {vlogic} 250u {vlogic} 250.005u 0)
 rref ref_src ref_read 1k
 vframe frame_src 0 0
 rframe frame_src frame_start 1k
@@ -62,54 +63,46 @@ ctest test 0 30f
 cload out 0 2p
 
 * ROW ADDRESSES
-vaddress0 address0_src 0 pwl(0 {vlogic} 201u {vlogic} 201.005u 0)
-vaddress1 address1_src 0 pwl(0 0 201u 0 201.005u {vlogic} 461u {vlogic} 461.005u 0)
-vaddress2 address2_src 0 pwl(0 0 461u 0 461.005u {vlogic} 721u {vlogic} 721.005u 0)
-vaddress3 address3_src 0 pwl(0 0 721u 0 721.005u {vlogic} 981u {vlogic} 981.005u 0)
-vaddress4 address4_src 0 pwl(0 0 981u 0 981.005u {vlogic})
+vaddress0 address0_src 0 pwl(0 {vlogic} 203u {vlogic} 203.005u 0)
+vaddress1 address1_src 0 pwl(0 0 203u 0 203.005u {vlogic} 463u {vlogic} 463.005u 0)
+vaddress2 address2_src 0 pwl(0 0 463u 0 463.005u {vlogic} 723u {vlogic} 723.005u 0)
+vaddress3 address3_src 0 pwl(0 0 723u 0 723.005u {vlogic})
 xaddress0 address0 address0_src vlogic_bench 0 sg13g2_buf_1
 xaddress1 address1 address1_src vlogic_bench 0 sg13g2_buf_1
 xaddress2 address2 address2_src vlogic_bench 0 sg13g2_buf_1
 xaddress3 address3 address3_src vlogic_bench 0 sg13g2_buf_1
-xaddress4 address4 address4_src vlogic_bench 0 sg13g2_buf_1
 
 * ROW DRIVERS
 xgate0 row0 row_en address0 vlogic_bench 0 sg13g2_and2_1
 xgate1 row1 row_en address1 vlogic_bench 0 sg13g2_and2_1
 xgate2 row2 row_en address2 vlogic_bench 0 sg13g2_and2_1
 xgate3 row3 row_en address3 vlogic_bench 0 sg13g2_and2_1
-xgate4 row4 row_en address4 vlogic_bench 0 sg13g2_and2_1
 xrow0 vdd_bench 0 vlogic_bench row0 row_select0 row_select0_b level_shifter
 xrow1 vdd_bench 0 vlogic_bench row1 row_select1 row_select1_b level_shifter
 xrow2 vdd_bench 0 vlogic_bench row2 row_select2 row_select2_b level_shifter
 xrow3 vdd_bench 0 vlogic_bench row3 row_select3 row_select3_b level_shifter
-xrow4 vdd_bench 0 vlogic_bench row4 row_select4 row_select4_b level_shifter
 xbank0 vdd_bench 0 vlogic_bench row0 bank_select0 bank_select0_b level_shifter
 xbank1 vdd_bench 0 vlogic_bench row1 bank_select1 bank_select1_b level_shifter
 xbank2 vdd_bench 0 vlogic_bench row2 bank_select2 bank_select2_b level_shifter
 xbank3 vdd_bench 0 vlogic_bench row3 bank_select3 bank_select3_b level_shifter
-xbank4 vdd_bench 0 vlogic_bench row4 bank_select4 bank_select4_b level_shifter
 
 * COLUMN
 xpixel0 col 0 row_select0 pixel relative=1 tscene=0
-xpixel1 col 0 row_select1 pixel relative=1 tscene=0
+xpixel1 col 0 row_select1 pixel relative=1 tscene={scene1}
 xpixel2 col 0 row_select2 pixel relative=1 tscene={scene2}
 xpixel3 col 0 row_select3 pixel relative=1 tscene={scene3}
-xpixel4 col 0 row_select4 pixel relative=1 tscene={scene4}
-xcolumn col 0 column_bus driven=5
+xcolumn_load col 0 column_bus driven=4
 
 * BLIND BANK
 xblind0 vdd blind bank_select0_b blind_element
 xblind1 vdd blind bank_select1_b blind_element
 xblind2 vdd blind bank_select2_b blind_element
 xblind3 vdd blind bank_select3_b blind_element
-xblind4 vdd blind bank_select4_b blind_element
-xbank vdd blind 0 blind_bank driven=5
+xbank_load vdd blind 0 blind_bank driven=4
 
 * STARTING VALUES
 .ic v(xpixel0.xbolo.y)=0 v(xpixel1.xbolo.y)=0 v(xpixel2.xbolo.y)=0 v(xpixel3.xbolo.y)=0
-+ v(xpixel4.xbolo.y)=0 v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0
-+ v(xblind3.xbolo.y)=0 v(xblind4.xbolo.y)=0
++ v(xblind0.xbolo.y)=0 v(xblind1.xbolo.y)=0 v(xblind2.xbolo.y)=0 v(xblind3.xbolo.y)=0
 + v(xchannel.xsample_hold.hold)=1.05
 
 .control
@@ -119,7 +112,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 save v(out) v(vdd) v(vlogic) v(xchannel.vc) v(xchannel.x) v(col) v(blind) v(row_en) v(sample) v(ctia_rst) v(code_next)
 + @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids] v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
-tran 0.5u 1245u 0 0.5u
+tran 0.5u 985u 0 0.5u
 
 * START
 meas tran supply_start find v(vdd) at=0
@@ -136,18 +129,18 @@ echo "start_pixel_k = $&pixel_start"
 echo "start_blind_k = $&blind_start"
 
 * the code changes must fall in the code_next window
-meas tran window3 find v(code_next) at=721u
-meas tran window4 find v(code_next) at=981u
+meas tran window2 find v(code_next) at=463u
+meas tran window3 find v(code_next) at=723u
+echo "code_window2_v = $&window2"
 echo "code_window3_v = $&window3"
-echo "code_window4_v = $&window4"
 
-* held output at cycle 100 of lines 1 to 4
-meas tran out1 find v(out) at=461u
-meas tran out2 find v(out) at=721u
-meas tran out3 find v(out) at=981u
-meas tran out4 find v(out) at=1241u
+* held output at cycle 100 of lines 0 to 3
+meas tran out0 find v(out) at=203u
+meas tran out1 find v(out) at=463u
+meas tran out2 find v(out) at=723u
+meas tran out3 find v(out) at=983u
+echo "out0_v = $&out0"
 echo "out1_v = $&out1"
 echo "out2_v = $&out2"
 echo "out3_v = $&out3"
-echo "out4_v = $&out4"
 .endc

@@ -85,10 +85,10 @@ xrow_b vdd_bench 0 vlogic row_b select_b select_b_b level_shifter
 xpixel_a col 0 select_a pixel r0={r0} rfactor={rfactor_a} kscene=0
 xpixel_b col 0 select_b pixel r0={r0} rfactor={rfactor_b} kscene=0
 .include $ROOT/benches/lib/array_loads.spice
-xcolumn col 0 column_bus driven=2
+xcolumn_load col 0 column_bus driven=2
 xblind_a vdd blind select_a_b blind_element r0={r0}
 xblind_b vdd blind select_b_b blind_element r0={r0}
-xbank vdd blind 0 blind_bank driven=2
+xbank_load vdd blind 0 blind_bank driven=2
 
 * LOADS
 ctest test 0 30f

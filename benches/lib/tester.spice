@@ -56,9 +56,9 @@ xchannel vdd 0 vlogic col blind test out row_en ctia_rst sample test_en
 xrow_driver vdd_bench 0 vlogic row_en row_select row_select_b level_shifter
 xpixel col 0 row_select pixel r0={r0_active} rfactor={rfactor_active} kscene={kscene} tscene={tscene}
 .include $ROOT/benches/lib/array_loads.spice
-xcolumn col 0 column_bus driven=1
+xcolumn_load col 0 column_bus driven=1
 xblind vdd blind row_select_b blind_element r0={r0_blind} rfactor={rfactor_blind}
-xbank vdd blind 0 blind_bank driven=1
+xbank_load vdd blind 0 blind_bank driven=1
 
 * TEST CHARGE
 * A bench capacitor ramped over 2 us during integration puts exactly
