@@ -73,9 +73,20 @@ extract: netlist layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn cells' own configurations take a few minutes each, so they run
+# beside the channel's and their logs are printed after it.
+CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; jobs=""; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; cat build/logs/$${job#*:}.log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 	@echo "Pending items (signoff/pending):"
