@@ -186,7 +186,11 @@ def main(argv=None):
     env = environment()
     vdd, temp = env["vdd"], env["temp"]
     if arguments.slices:
-        report_slices(Blocks(env).injection(vdd, temp, r0=CORNER_R0))
+        blocks = Blocks(env)
+        report_slices(blocks.injection(vdd, temp, r0=CORNER_R0))
+        report_slice_mismatch({seed: blocks.injection(vdd, temp, r0=CORNER_R0,
+                                                      header=mismatch_header(blocks.header, seed))
+                               for seed in MISMATCH_SEEDS})
         return
     range_code = range_for(temp)
     print(f"range_mode = {range_code}")
@@ -279,7 +283,41 @@ def report_slices(injection):
     steps = injection.steps()
     print(f"step_min_code = {int(steps.argmin()) + 1}")
     print(f"step_min_units = {steps.min():.4f}")
-    print(f"step_max_units = {steps.max():.4f}")
+    print(f"step_max_units = {steps.max():.4f}", flush=True)
+
+
+def smallest_step(steps_by_seed):
+    """The smallest step over the seeds: (units, code it steps to, seed).
+
+    steps_by_seed maps each seed to its steps between adjacent codes, in
+    units, from code 0 to 1 first.
+    """
+    if not steps_by_seed:
+        raise TesterError("no mismatch seed gave slice steps")
+    worst = None
+    for seed, steps in steps_by_seed.items():
+        steps = np.asarray(steps, dtype=float)
+        if steps.shape != ((1 << model.TRIM_BITS) - 1,) or not np.all(np.isfinite(steps)):
+            raise TesterError(f"seed {seed}: slice steps garbled: {steps!r}")
+        index = int(steps.argmin())
+        if worst is None or steps[index] < worst[0]:
+            worst = (float(steps[index]), index + 1, seed)
+    return worst
+
+
+def report_slice_mismatch(samples):
+    """Slice weights and smallest step of each mismatch seed, then the smallest of all."""
+    steps_by_seed = {}
+    for seed, injection in samples.items():
+        injection.check_trim()
+        steps_by_seed[seed] = steps = injection.steps()
+        print(f"seed{seed}_step{trim.CENTRE}_units = {steps[trim.CENTRE - 1]:.4f}")
+        print(f"seed{seed}_step_min_code = {int(steps.argmin()) + 1}")
+        print(f"seed{seed}_step_min_units = {steps.min():.4f}")
+    units, code, seed = smallest_step(steps_by_seed)
+    print(f"step_min_mismatch_code = {code}")
+    print(f"step_min_mismatch_seed = {seed}")
+    print(f"step_min_mismatch_units = {units:.4f}", flush=True)
 
 
 def report_parameters(channel, range_code):

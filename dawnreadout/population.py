@@ -111,9 +111,50 @@ def run(conditions, spread, pairs=PAIRS, seed=SEED):
         lambda trial: 1e3 * pedestals(trim_channel, injections[trim_condition], trial, active), pairs)
     after = {condition: 1e3 * pedestals(conditions[condition], injections[condition], codes, active)
              for condition in conditions}
+
+    # every code at the trim condition, against the code the search found
+    every_code = np.array([1e3 * pedestals(trim_channel, injections[trim_condition],
+                                           np.full(pairs, code), active)
+                           for code in range(1 << model.TRIM_BITS)])
+    step = code_step_mv(trim_channel)
+    errors, best = trim_errors(every_code, codes, step)
     return {"pairs": pairs, "active": active, "codes": codes, "frames": frames,
             "before_mv": before, "after_mv": after,
-            "non_monotonic": non_monotonic(injections[trim_condition])}
+            "non_monotonic": non_monotonic(injections[trim_condition]),
+            "code_step_mv": step, "best_codes": best, "trim_errors": errors}
+
+
+def code_step_mv(channel):
+    """Mean pedestal step of one code of the nominal pair at a condition (mV)."""
+    top = (1 << model.TRIM_BITS) - 1
+    ends = 1e3 * pedestals(channel, channel.injection, np.array([0, top]), np.ones(2))
+    return float(ends[0] - ends[1]) / top
+
+
+def trim_errors(every_code, codes, step):
+    """Each pair's trim error in code steps, and its best code.
+
+    every_code holds the pedestal of every code (rows) of every pair
+    (columns). The error is the pedestal's magnitude at the code that the
+    search found, less the smallest magnitude over all codes, over step.
+    """
+    table = np.asarray(every_code, dtype=float)
+    codes = np.asarray(codes)
+    if table.ndim != 2 or table.shape[0] != 1 << model.TRIM_BITS or table.shape[1] < 1:
+        raise model.ModelError(f"pedestals of {1 << model.TRIM_BITS} codes by pairs needed, "
+                               f"got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise model.ModelError("a pedestal of the code table is not a number")
+    if codes.shape != (table.shape[1],) or not np.issubdtype(codes.dtype, np.integer):
+        raise model.ModelError(f"one trimmed code a pair needed, got {codes!r}")
+    if np.any((codes < 0) | (codes >= table.shape[0])):
+        raise model.ModelError("a trimmed code lies outside the table")
+    if not (np.isfinite(step) and step > 0):
+        raise model.ModelError(f"code step {step!r} mV is not a positive number")
+    magnitude = np.abs(table)
+    best = magnitude.argmin(axis=0)
+    found = magnitude[codes, np.arange(codes.size)]
+    return (found - magnitude.min(axis=0)) / step, best
 
 
 def non_monotonic(injection):
@@ -128,6 +169,14 @@ def report(result):
     print(f"population_pairs = {result['pairs']}")
     print(f"population_trim_frames = {result['frames']}")
     print(f"population_non_monotonic_pairs = {result['non_monotonic']}")
+    errors = result["trim_errors"]
+    worst = int(errors.argmax())
+    print(f"population_code_step_mv = {result['code_step_mv']:.3f}")
+    print(f"population_off_best_pairs = {int(np.count_nonzero(errors > 0))}")
+    print(f"population_trim_error_pair = {worst}")
+    print(f"population_trim_error_code = {result['codes'][worst]}")
+    print(f"population_trim_error_best_code = {result['best_codes'][worst]}")
+    print(f"population_trim_error_codes = {errors[worst]:.4f}")
     print(f"population_codes_min = {result['codes'].min()}")
     print(f"population_codes_max = {result['codes'].max()}")
     print(f"population_before_mean_mv = {before.mean():.2f}")

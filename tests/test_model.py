@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from dawnreadout import blocks, model, model_bench, population, trim
+from dawnreadout import blocks, figures, model, model_bench, population, trim
 
 UNIT = 1 / model.TRIM_UNITS
 
@@ -281,3 +281,103 @@ def test_channel_deck_reaches_the_sequencer_through_a_lowercase_link(tmp_path):
     deck = model_bench.channel_deck({"header": str(header), "netlist": str(netlist)}, 0)
     models = [line for line in deck.splitlines() if "sim_args" in line]
     assert models == ['.model sequencer_model d_cosim simulation="ivlng" sim_args=["./sequencer.vvp"]']
+
+
+# SLICE STEPS UNDER MISMATCH
+
+def test_smallest_step_finds_a_backward_step():
+    # slice 16 at 14.5 units: code 16 drives half a unit less than code 15
+    steps = injection(slice_weights=tuple(UNIT * w for w in (1, 2, 4, 8, 14.5))).steps()
+    assert model_bench.smallest_step({3: injection().steps(), 5: steps}) == (
+        pytest.approx(-0.5), 16, 5)
+
+
+@pytest.mark.parametrize("first,second,seed", [(0.7, 0.4, 2), (0.4, 0.7, 1)])
+def test_smallest_step_picks_the_worst_seed_both_orders(first, second, seed):
+    one, two = np.ones(31), np.ones(31)
+    one[7], two[15] = first, second
+    units, code, found = model_bench.smallest_step({1: one, 2: two})
+    assert (units, code, found) == (pytest.approx(min(first, second)), 8 if seed == 1 else 16, seed)
+
+
+@pytest.mark.parametrize("steps", [{}, {1: np.ones(30)}, {1: np.r_[np.ones(30), np.nan]},
+                                   {1: np.ones(31), 2: None}])
+def test_smallest_step_of_missing_or_garbled_steps_fails(steps):
+    with pytest.raises(blocks.TesterError):
+        model_bench.smallest_step(steps)
+
+
+def test_slice_mismatch_report(capsys):
+    backward = injection(slice_weights=tuple(UNIT * w for w in (1, 2, 4, 8, 14.5)))
+    model_bench.report_slice_mismatch({1: injection(), 2: backward})
+    values = figures.read(capsys.readouterr().out, ["seed1_step_min_units", "seed2_step16_units",
+                                                    "step_min_mismatch_units",
+                                                    "step_min_mismatch_code",
+                                                    "step_min_mismatch_seed"])
+    assert values == {"seed1_step_min_units": 1.0, "seed2_step16_units": -0.5,
+                      "step_min_mismatch_units": -0.5, "step_min_mismatch_code": 16,
+                      "step_min_mismatch_seed": 2}
+
+
+# TRIM ERROR
+
+def test_search_across_a_backward_step_misses_the_best_code_by_a_tenth():
+    # fractions 15, 14.5, 15.5 units at codes 15, 16, 17 and the balance at
+    # 14.8: the search ends on 16 (+0.3 units) and code 15 gives -0.2
+    fractions = injection(slice_weights=tuple(UNIT * w for w in (1, 2, 4, 8, 14.5))).blind_fraction(
+        np.arange(32)) * model.TRIM_UNITS - 289
+    balance = np.array([14.8, 3.4])
+    table = 2.0 * (balance[None, :] - fractions[:, None])
+    codes, _, _ = population.production_trim(lambda trial: table[trial, [0, 1]], 2)
+    errors, best = population.trim_errors(table, codes, 2.0)
+    assert list(codes) == [16, 3] and list(best) == [15, 3]
+    assert errors == pytest.approx([0.1, 0.0])
+
+
+@pytest.mark.parametrize("first,second", [(3.0, -1.0), (-1.0, 3.0)])
+def test_trim_error_takes_the_smaller_magnitude_both_orders(first, second):
+    table = np.full((32, 1), 50.0)
+    table[4, 0], table[9, 0] = first, second
+    errors, best = population.trim_errors(table, np.array([4]), 4.0)
+    assert best[0] == (9 if first == 3.0 else 4)
+    assert errors[0] == pytest.approx(0.5 if first == 3.0 else 0.0)
+
+
+@pytest.mark.parametrize("table,codes,step", [
+    (np.zeros((31, 2)), np.array([1, 2]), 1.0),
+    (np.r_[np.zeros((31, 2)), [[0.0, np.nan]]], np.array([1, 2]), 1.0),
+    (np.zeros((32, 2)), np.array([1]), 1.0),
+    (np.zeros((32, 2)), np.array([1, 32]), 1.0),
+    (np.zeros((32, 2)), np.array([1.0, 2.0]), 1.0),
+    (np.zeros((32, 2)), np.array([1, 2]), 0.0),
+    (np.zeros((32, 2)), np.array([1, 2]), float("nan")),
+])
+def test_trim_error_of_garbled_input_fails(table, codes, step):
+    with pytest.raises(model.ModelError):
+        population.trim_errors(table, codes, step)
+
+
+def population_result(pairs=40):
+    conditions = {condition: channel(temp=condition[1]) for condition in population.CONDITIONS}
+    samples = [injection(source_active=0.8 * (1 + d)) for d in (-1e-4, 0.0, 1e-4)]
+    return population.run(conditions, population.spreads(samples), pairs=pairs)
+
+
+def test_population_code_step_is_one_unit():
+    result = population_result()
+    # one unit of 1/320 of about 95 nA for 130 us on 2 pF is about 19 mV
+    assert 12 < result["code_step_mv"] < 26
+    assert result["trim_errors"] == pytest.approx(np.zeros(40))
+    assert np.array_equal(result["best_codes"], result["codes"])
+
+
+@pytest.mark.parametrize("errors,pair", [((0.2, 0.7), 1), ((0.7, 0.2), 0)])
+def test_population_reports_the_worst_trim_error_both_orders(errors, pair, capsys):
+    result = population_result(pairs=2)
+    result["trim_errors"] = np.array(errors)
+    population.report(result)
+    values = figures.read(capsys.readouterr().out, ["population_trim_error_codes",
+                                                    "population_trim_error_pair",
+                                                    "population_off_best_pairs"])
+    assert values == {"population_trim_error_codes": 0.7, "population_trim_error_pair": pair,
+                      "population_off_best_pairs": 2}
