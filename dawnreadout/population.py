@@ -125,10 +125,15 @@ def run(conditions, spread, pairs=PAIRS, seed=SEED):
 
 
 def code_step_mv(channel):
-    """Mean pedestal step of one code of the nominal pair at a condition (mV)."""
-    top = (1 << model.TRIM_BITS) - 1
-    ends = 1e3 * pedestals(channel, channel.injection, np.array([0, top]), np.ones(2))
-    return float(ends[0] - ends[1]) / top
+    """Pedestal step of the nominal pair for one unit of 1/320 of the blind current (mV).
+
+    It is taken over the whole range against the slices' own sum, so a
+    slice of the wrong weight does not change it.
+    """
+    ends = np.array([0, (1 << model.TRIM_BITS) - 1])
+    pedestal = 1e3 * pedestals(channel, channel.injection, ends, np.ones(2))
+    fraction = channel.injection.blind_fraction(ends)
+    return float(pedestal[0] - pedestal[1]) / (float(fraction[1] - fraction[0]) * model.TRIM_UNITS)
 
 
 def trim_errors(every_code, codes, step):

@@ -371,6 +371,15 @@ def test_population_code_step_is_one_unit():
     assert np.array_equal(result["best_codes"], result["codes"])
 
 
+def test_code_step_is_one_unit_whatever_the_top_slice():
+    half = channel(slice_weights=(UNIT, 2 * UNIT, 4 * UNIT, 8 * UNIT, 8 * UNIT))
+    plant = channel()
+    pedestals = population.pedestals(plant, plant.injection, np.array([16, 17]), np.ones(2))
+    unit = 1e3 * float(pedestals[0] - pedestals[1])
+    assert population.code_step_mv(plant) == pytest.approx(unit, rel=1e-3)
+    assert population.code_step_mv(half) == pytest.approx(unit, rel=1e-3)
+
+
 @pytest.mark.parametrize("errors,pair", [((0.2, 0.7), 1), ((0.7, 0.2), 0)])
 def test_population_reports_the_worst_trim_error_both_orders(errors, pair, capsys):
     result = population_result(pairs=2)
