@@ -181,7 +181,8 @@ def main(argv=None):
     options.add_argument("--no-channel", action="store_true",
                          help="skip the whole-channel run (population only)")
     options.add_argument("--slices", action="store_true",
-                         help="only the trim's slice weights and steps at the corner")
+                         help="only the trim's slice weights and steps at the corner, "
+                              "nominal and with each mismatch seed")
     arguments = options.parse_args(argv)
     env = environment()
     vdd, temp = env["vdd"], env["temp"]
@@ -306,7 +307,7 @@ def smallest_step(steps_by_seed):
 
 
 def report_slice_mismatch(samples):
-    """Slice weights and smallest step of each mismatch seed, then the smallest of all."""
+    """The step to code 16 and the smallest step of each mismatch seed, then the smallest of all."""
     steps_by_seed = {}
     for seed, injection in samples.items():
         injection.check_trim()
