@@ -150,6 +150,12 @@ ordinary or ref_read, and low in reset. The array may change trim[4:0] only
 while code_next is high, and the code that stands when code_next falls is
 the one used on the next line.
 
+While rst_n is low the sequencer holds the read phase of cycle 129: row_en
+and sample low, ctia_rst and line_done high, code_next low. No bolometer is
+biased however long the reset lasts. The first clock edge after the release
+starts cycle 0 of a whole line, takes ref_read and frame_start, and that
+line meets blind element 0.
+
 ## Layout
 
 `layout/core.py` draws the two cells whose matching matters, injection_core
