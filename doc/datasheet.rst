@@ -149,12 +149,14 @@ the channel inputs of the same names.
      - in
      - vlogic
      - 0 / vlogic
-     - restarts blind_sel at 0, taken on the edge that starts cycle 0
+     - restarts blind_sel at 0, taken on the edge that starts cycle 0. The
+       first line after reset meets element 0 without it
    * - row_en, ctia_rst, sample
      - out
      - vlogic
      - 0 / vlogic
-     - to the channel inputs of the same names, 1, 1 and 0 in reset
+     - to the channel inputs of the same names, 0, 1 and 0 in reset, so no
+       bolometer is biased while rst_n is held low
    * - blind_sel[5:0]
      - out
      - vlogic
@@ -165,7 +167,7 @@ the channel inputs of the same names.
      - out
      - vlogic
      - 0 / vlogic
-     - high in cycle 129, the last cycle of the line
+     - high in cycle 129, the last cycle of the line, and in reset
    * - code_next
      - out
      - vlogic
@@ -174,6 +176,35 @@ the channel inputs of the same names.
        it is high, and the code that stands at its fall is used on the next
        line
 
+Array loads
+-----------
+
+Every figure of this datasheet is measured with the loads that the array
+hangs on col and blind (``benches/lib/array_loads.spice``): the row switches
+and select switches of the rows that are not read, as the kit's devices with
+their junctions, and the wire, from the kit's extraction rules for a 0.5 um
+Metal2 line with one neighbour 2 um away and a Metal3 row line crossing it at
+every row. The loads bench prints the totals by .ac at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Array
+     - Wire
+     - Switches
+     - Total, typical / slow_cold / fast_hot
+   * - col
+     - 240 rows at 70 um, row switch 10/0.6 um hv NMOS
+     - 16.8 mm, 1.697 pF
+     - 240 x 4.6 fF
+     - 2.794 / 2.803 / 2.785 pF
+   * - blind
+     - 64 elements at 70 um, select 24/0.5 um hv PMOS
+     - 4.48 mm, 0.452 pF
+     - 64 x 7.6 fF
+     - 0.941 / 0.948 / 0.936 pF
+
 Line timing
 -----------
 
@@ -181,7 +212,9 @@ A line is 130 cycles of 2 us (260 us). The CTIA integrates for 130 us, from
 the start of cycle 5 to the fall of sample at the start of cycle 70. Reset
 closes and row_en falls one cycle later, so the held value is taken before
 anything else moves. Every output is registered and changes on the clock edge
-that starts its cycle.
+that starts its cycle. In reset the sequencer holds the read phase of cycle
+129, and the first rising edge of clk after rst_n rises starts cycle 0 of a
+whole line.
 
 .. list-table::
    :header-rows: 1
