@@ -3,9 +3,10 @@
 The production trim finds each pair's code at 25 C and 3.3 V. One continuous
 transient at the corner's own supply and temperature then reads pair A, pair
 B and pair A again, each code presented during the read phase of the line
-before. Pair B alone, from its own DC operating point, shows what its
-continuous reading should be. Run by signoff as a command bench; prints its
-figures as 'name = value'.
+before. Pair B alone, on a line of its own from the operating point of the
+read phase before it, shows how close a single tester line comes to its
+continuous reading. Run by signoff as a command bench; prints its figures
+as 'name = value'.
 """
 
 from . import trim
@@ -42,6 +43,16 @@ class Pairs(Tester):
         return pedestals
 
 
+def figures(read, alone):
+    """The bench's figures (mV) from the three lines of the continuous run and pair B's own line."""
+    if len(read) != 3:
+        raise TesterError(f"the continuous run gave {len(read)} lines, not 3")
+    values = dict(zip(("pedestal_a_mv", "pedestal_b_mv", "pedestal_a_again_mv"), read))
+    values["line_start_error_mv"] = read[1] - alone
+    values["pedestal_mv"] = worst(read)
+    return values
+
+
 def main():
     env = environment()
     bench = Pairs(env)
@@ -59,10 +70,8 @@ def main():
     alone = bench.lines(vdd, temp, 1, (codes["b"],) * 3, ONE_LINE)[0]
     print(f"pedestal_b_alone_mv = {alone:.2f}", flush=True)
     read = bench.lines(vdd, temp, 0, (codes["a"], codes["b"], codes["a"]), THREE_LINES)
-    for name, value in zip(("a", "b", "a_again"), read):
-        print(f"pedestal_{name}_mv = {value:.2f}")
-    print(f"settle_error_mv = {read[1] - alone:.2f}")
-    print(f"pedestal_mv = {worst(read):.2f}")
+    for name, value in figures(read, alone).items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -33,6 +33,16 @@ THERMAL_TOLERANCE = 1e-6    # K
 HOLD_TOLERANCE = 1e-3       # V
 STARTS = ("v(vdd)", "v(vlogic)", BIAS_CURRENT, HOLD_NODE)
 
+# LINE CONTROLS AT THE START
+# The buffered controls at t = 0, as fractions of vlogic: a line starts in the
+# read phase (row_en low), or with row_en already high when asked for the old
+# start. The reset is closed and sample low in both.
+ROW_EN = "v(row_en)"
+CONTROLS = (ROW_EN, "v(ctia_rst)", "v(sample)")
+READ_PHASE = {ROW_EN: 0.0, "v(ctia_rst)": 1.0, "v(sample)": 0.0}
+ROW_EN_HIGH = {**READ_PHASE, ROW_EN: 1.0}
+CONTROL_TOLERANCE = 0.05    # of vlogic
+
 
 class TesterError(RuntimeError):
     __test__ = False
@@ -85,7 +95,7 @@ class Tester:
         self.thermal_nodes = tuple(thermal_nodes)
         self.spice = Session(os.path.join(env["dir"], "ngspice.log"), OSDI)
         self.spice.load(deck(env["header"], env["netlist"], bench))
-        self.spice.command("save v(out) " + " ".join(STARTS + self.thermal_nodes))
+        self.spice.command("save v(out) " + " ".join(STARTS + CONTROLS + self.thermal_nodes))
         self.params = {}
 
     def set_params(self, **params):
@@ -112,42 +122,49 @@ class Tester:
         self.spice.command(f"alter vdd dc={vdd!r}")
         self.spice.command(f"alter vdd_bench dc={vdd!r}")
 
-    def run(self, vdd, stop, where):
+    def run(self, vdd, stop, where, controls=READ_PHASE):
         """Run the transient from its own DC operating point, refused unless it is the start set."""
         try:
             self.spice.command(f"tran 0.1u {stop!r} 0 {MAX_STEP!r}")
-            start = {name: self.spice.vector(name)[0] for name in STARTS + self.thermal_nodes}
+            start = {name: self.spice.vector(name)[0]
+                     for name in STARTS + CONTROLS + self.thermal_nodes}
         except SpiceError as error:
             raise TesterError(f"{where}: {error}") from None
-        problems = check_start(start, vdd, self.env["vlogic"], self.thermal_nodes)
+        problems = check_start(start, vdd, self.env["vlogic"], self.thermal_nodes, controls)
         if problems:
             raise TesterError(f"{where}: start refused: " + "; ".join(problems))
 
-    def line(self, vdd, temp, trim, gain, range_mode=0):
+    def line(self, vdd, temp, trim, gain, range_mode=0, read_phase=True):
         """Run one tester line; return (mid-scale, integrated level) of out in volts.
 
-        range_mode 1 selects the low-gain mode. The line starts from its own
-        DC operating point, which is refused unless it is the start the
-        tester set.
+        range_mode 1 selects the low-gain mode. The line starts from the DC
+        operating point of the read phase and goes through the rise of
+        row_en; read_phase False starts it with row_en already high, without
+        that edge. The start is refused unless it is the one the tester set.
         """
+        self.set_params(row_en_start=0 if read_phase else 1)
         self.begin(vdd, temp)
         self.set_code("trim", trim, 5)
         self.set_code("gain", gain, 3)
         self.set_code("range", range_mode, 1)
-        self.run(vdd, STOP, f"line at {vdd} V, {temp} C, trim {trim}, gain {gain}, range {range_mode}")
+        self.run(vdd, STOP, f"line at {vdd} V, {temp} C, trim {trim}, gain {gain}, range {range_mode}"
+                 + ("" if read_phase else ", row_en high at the start"),
+                 READ_PHASE if read_phase else ROW_EN_HIGH)
         return (self.spice.value_at("v(out)", MID_SCALE_READ),
                 self.spice.value_at("v(out)", INTEGRATED_READ))
 
 
-def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES):
+def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES, controls=READ_PHASE):
     """Reasons why a line's values at t = 0 are not the start that the tester set.
 
-    start maps the supplies, the bias current, the hold node and each
-    thermal node to its value at t = 0. An empty list means the start is
-    accepted.
+    start maps the supplies, the bias current, the hold node, the buffered
+    line controls and each thermal node to its value at t = 0; controls
+    gives each control's expected level as a fraction of vlogic. An empty
+    list means the start is accepted.
     """
     problems = []
-    missing = [name for name in STARTS + tuple(thermal_nodes) if name not in start]
+    missing = [name for name in STARTS + tuple(controls) + tuple(thermal_nodes)
+               if name not in start]
     if missing:
         return ["no value for " + ", ".join(missing)]
     for name, value in start.items():
@@ -168,6 +185,10 @@ def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES):
             problems.append(f"{name} starts {start[name]:.3e} K from its set heating")
     if abs(start[HOLD_NODE] - HOLD_START) > HOLD_TOLERANCE:
         problems.append(f"hold node is {start[HOLD_NODE]:.4f} V, set to {HOLD_START} V")
+    for name, level in controls.items():
+        if abs(start[name] - level * vlogic) > CONTROL_TOLERANCE * vlogic:
+            state = "high" if level else "low"
+            problems.append(f"{name} is {start[name]:.3f} V at the start, set {state}")
     return problems
 
 

@@ -36,7 +36,8 @@ def bench(start):
 
 def good_start():
     start = {name: 0.0 for name in pairs.THERMAL_NODES}
-    start.update({"v(vdd)": 3.3, "v(vlogic)": 1.2, tester.BIAS_CURRENT: 2e-7, tester.HOLD_NODE: 1.05})
+    start.update({"v(vdd)": 3.3, "v(vlogic)": 1.2, tester.BIAS_CURRENT: 2e-7, tester.HOLD_NODE: 1.05,
+                  "v(row_en)": 0.0, "v(ctia_rst)": 1.2, "v(sample)": 0.0})
     return start
 
 
@@ -63,3 +64,29 @@ def test_thermal_node_of_the_second_pair_is_checked():
     start["v(xblind_b.xbolo.y)"] = 0.01
     with pytest.raises(tester.TesterError, match="xblind_b"):
         bench(start).lines(3.3, 25.0, 0, (16, 16, 16), pairs.ONE_LINE)
+
+
+def test_run_that_starts_with_row_en_high_is_refused():
+    start = good_start()
+    start["v(row_en)"] = 1.2
+    with pytest.raises(tester.TesterError, match="row_en"):
+        bench(start).lines(3.3, 25.0, 1, (16, 16, 16), pairs.ONE_LINE)
+
+
+def test_line_start_error_is_pair_b_in_the_run_less_its_own_line():
+    values = pairs.figures([-10.0, -40.0, 5.0], -4.0)
+    assert values["line_start_error_mv"] == pytest.approx(-36.0)
+    assert values["pedestal_b_mv"] == -40.0
+    assert pairs.figures([-10.0, 4.0, 5.0], 40.0)["line_start_error_mv"] == pytest.approx(-36.0)
+
+
+def test_worst_of_the_run_both_orders():
+    assert pairs.figures([-10.0, 60.0, -70.0], 0.0)["pedestal_mv"] == -70.0
+    assert pairs.figures([-70.0, 60.0, -10.0], 0.0)["pedestal_mv"] == -70.0
+    assert pairs.figures([10.0, -60.0, 70.0], 0.0)["pedestal_mv"] == 70.0
+
+
+def test_run_without_three_lines_fails():
+    for read in ([], [1.0, 2.0], [1.0, 2.0, 3.0, 4.0]):
+        with pytest.raises(tester.TesterError, match="not 3"):
+            pairs.figures(read, 0.0)

@@ -42,7 +42,8 @@ def test_deck_orders_header_before_project_files(tmp_path):
 def good_start():
     start = {name: 0.0 for name in tester.THERMAL_NODES}
     start.update({"v(out)": 1.9, "v(vdd)": 2.7, "v(vlogic)": 1.08,
-                  tester.BIAS_CURRENT: 2.0e-7, tester.HOLD_NODE: 1.05})
+                  tester.BIAS_CURRENT: 2.0e-7, tester.HOLD_NODE: 1.05,
+                  "v(row_en)": 0.0, "v(ctia_rst)": 1.08, "v(sample)": 0.0})
     return start
 
 
@@ -107,3 +108,103 @@ def test_garbled_or_missing_vector_is_refused():
     start = good_start()
     del start[tester.BIAS_CURRENT]
     assert "no value" in tester.check_start(start, 2.7, 1.08)[0]
+
+
+# READ PHASE AT THE START
+
+def test_row_en_high_at_the_start_is_refused():
+    start = good_start()
+    start["v(row_en)"] = 1.08
+    problems = tester.check_start(start, 2.7, 1.08)
+    assert len(problems) == 1 and "v(row_en)" in problems[0] and "low" in problems[0]
+
+
+def test_row_en_halfway_is_refused():
+    start = good_start()
+    start["v(row_en)"] = 0.54
+    assert tester.check_start(start, 2.7, 1.08)
+
+
+def test_reset_open_or_sample_high_at_the_start_is_refused():
+    start = good_start()
+    start["v(ctia_rst)"] = 0.0
+    problems = tester.check_start(start, 2.7, 1.08)
+    assert len(problems) == 1 and "v(ctia_rst)" in problems[0]
+    start = good_start()
+    start["v(sample)"] = 1.08
+    problems = tester.check_start(start, 2.7, 1.08)
+    assert len(problems) == 1 and "v(sample)" in problems[0]
+
+
+def test_row_en_start_asked_for_high():
+    start = good_start()
+    start["v(row_en)"] = 1.08
+    assert tester.check_start(start, 2.7, 1.08, controls=tester.ROW_EN_HIGH) == []
+    problems = tester.check_start(good_start(), 2.7, 1.08, controls=tester.ROW_EN_HIGH)
+    assert len(problems) == 1 and "v(row_en)" in problems[0] and "high" in problems[0]
+
+
+def test_missing_or_garbled_control_is_refused():
+    start = good_start()
+    del start["v(row_en)"]
+    assert "no value for v(row_en)" in tester.check_start(start, 2.7, 1.08)[0]
+    start = good_start()
+    start["v(row_en)"] = float("nan")
+    assert "not a number" in tester.check_start(start, 2.7, 1.08)[0]
+
+
+class FakeSpice:
+    def __init__(self, start):
+        self.start = start
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def vector(self, name):
+        return [self.start[name]]
+
+    def value_at(self, name, time):
+        return {tester.MID_SCALE_READ: 1.0, tester.INTEGRATED_READ: 1.25}[time]
+
+
+def fake_tester(start):
+    fake = object.__new__(tester.Tester)
+    fake.env = {"vlogic": 1.08}
+    fake.thermal_nodes = tester.THERMAL_NODES
+    fake.params = {}
+    fake.spice = FakeSpice(start)
+    return fake
+
+
+def test_line_starts_in_the_read_phase():
+    fake = fake_tester(good_start())
+    assert fake.line(2.7, 0.0, 16, 3) == (1.0, 1.25)
+    commands = fake.spice.commands
+    assert "alterparam row_en_start=0" in commands
+    assert commands.index("alterparam row_en_start=0") < commands.index("reset")
+
+
+def test_line_from_row_en_high_is_asked_for_and_checked():
+    start = good_start()
+    start["v(row_en)"] = 1.08
+    fake = fake_tester(start)
+    fake.line(2.7, 0.0, 16, 3, read_phase=False)
+    assert "alterparam row_en_start=1" in fake.spice.commands
+    with pytest.raises(tester.TesterError, match="v\\(row_en\\)"):
+        fake.line(2.7, 0.0, 16, 3)
+
+
+def test_line_whose_row_en_starts_high_is_refused():
+    start = good_start()
+    start["v(row_en)"] = 1.08
+    with pytest.raises(tester.TesterError, match="start refused.*v\\(row_en\\)"):
+        fake_tester(start).line(2.7, 0.0, 16, 3)
+
+
+def test_decks_start_row_en_low_and_raise_it_at_zero():
+    for bench in ("benches/lib/tester.spice", "benches/lib/pairs.spice"):
+        with open(f"{tester.ROOT}/{bench}") as handle:
+            source = [line for line in handle if line.startswith("vrow_en ")]
+        assert len(source) == 1
+        assert source[0].split("pwl(")[1].startswith(("0 0 5n {vlogic}", "0 {vlogic*row_en_start} 5n {vlogic}"))

@@ -1,11 +1,14 @@
 * TESTER LINE
 * One shortened line driven from bench sources through kit buffers, with no
-* free-running clock: mid-scale is sampled during the first reset (4 to 8 us),
-* the reset opens at 10 us, the S/H samples the integrated level from 134 to
+* free-running clock. It starts from the operating point of the read phase
+* before it (row_en low, reset closed, sample low), and row_en rises at 0 as
+* at cycle 0: mid-scale is sampled during the first reset (4 to 8 us), the
+* reset opens at 10 us, the S/H samples the integrated level from 134 to
 * 140 us, and the reset closes again at 142 us. The edges follow the
-* sequencer's cycle boundaries.
+* sequencer's cycle boundaries. row_en_start=1 holds row_en high from the
+* operating point instead, which leaves out the kick of the line's start.
 .param trim_code=16 gain_code=3 range_code=0 r0_active=8e6 r0_blind=8e6 rfactor_active=1 rfactor_blind=1
-+ tscene=25 kscene=0 test_step=0 test_cap=0 test_on=0
++ tscene=25 kscene=0 test_step=0 test_cap=0 test_on=0 row_en_start=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -13,7 +16,7 @@ vlogic vlogic 0 {vlogic}
 vdd_bench vdd_bench 0 {vdd}
 
 * LINE CONTROLS
-vrow_en row_en_src 0 pwl(0 {vlogic} 142u {vlogic} 142.005u 0)
+vrow_en row_en_src 0 pwl(0 {vlogic*row_en_start} 5n {vlogic} 142u {vlogic} 142.005u 0)
 vctia_rst ctia_rst_src 0 pwl(0 {vlogic} 10u {vlogic} 10.005u 0 142u 0 142.005u {vlogic})
 vsample sample_src 0 pwl(0 0 4u 0 4.005u {vlogic} 8u {vlogic} 8.005u 0 134u 0 134.005u {vlogic}
 + 140u {vlogic} 140.005u 0)
