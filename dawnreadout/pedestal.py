@@ -3,16 +3,24 @@
 Run by signoff as a command bench; prints its figures as 'name = value'.
 With --corner it reads the pedestal at the corner's own supply and
 temperature only (the trim bench); without, at 2.7 and 3.6 V and 0 and 50 C.
+Every line goes through the rise of row_en from the read phase. At 25 C and
+3.3 V and at each condition the +3 % case's trimmed line is also run once
+with row_en high from the start, and the difference is printed as the
+line-start pedestal (mV) and as the charge into x that gives it (fC, at the
+design gain of the line's mode).
 """
 import argparse
+import math
 
 from . import trim
 from .command import run
+from .gain import DESIGN_GAIN
 from .tester import Tester, TesterError, environment, worst
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 25.0
 CONDITIONS = [(2.7, 0.0), (2.7, 50.0), (3.6, 0.0), (3.6, 50.0)]
+LINE_START_CASE = +0.03  # mismatch whose trimmed lines are also run with row_en high
 R0_LOW = 0.8 * 8e6       # R0 at -20%
 MISMATCH = (+0.03, -0.03)
 GAIN_CODE = 3
@@ -24,9 +32,34 @@ def range_for(temp):
     return 1 if temp > HIGH_GAIN_TOP else 0
 
 
-def pedestal_mv(tester, vdd, temp, code):
-    mid, level = tester.line(vdd, temp, code, GAIN_CODE, range_for(temp))
+def pedestal_mv(tester, vdd, temp, code, read_phase=True):
+    mid, level = tester.line(vdd, temp, code, GAIN_CODE, range_for(temp), read_phase)
     return 1e3 * (level - mid)
+
+
+def line_start_fc(kick_mv, range_mode):
+    """Charge into x (fC) that moves the pedestal by kick_mv at the design gain of the mode.
+
+    Charge into x lowers the output, so a negative kick is a positive charge.
+    """
+    if range_mode not in DESIGN_GAIN:
+        raise TesterError(f"no gain mode {range_mode!r}")
+    if not isinstance(kick_mv, (int, float)) or not math.isfinite(kick_mv):
+        raise TesterError(f"line-start pedestal is not a number: {kick_mv!r}")
+    return -kick_mv / DESIGN_GAIN[range_mode]    # mV over V/pC is fC
+
+
+def condition_tag(vdd, temp):
+    return f"{int(round(vdd * 10))}dv_{int(temp)}c"
+
+
+def line_start(tester, vdd, temp, code, through_mv):
+    """Print and return the pedestal of a line through row_en's rise less the same line without it."""
+    kick = through_mv - pedestal_mv(tester, vdd, temp, code, read_phase=False)
+    charge = line_start_fc(kick, range_for(temp))
+    print(f"line_start_{condition_tag(vdd, temp)}_mv = {kick:.2f}")
+    print(f"line_start_{condition_tag(vdd, temp)}_fc = {charge:.1f}", flush=True)
+    return kick
 
 
 def run_case(tester, mismatch, tag, conditions):
@@ -43,11 +76,18 @@ def run_case(tester, mismatch, tag, conditions):
     print(f"trim_code_{tag} = {code}")
     print(f"pedestal_before_{tag}_mv = {measured[trim.CENTRE]:.2f}")
     print(f"pedestal_trimmed_{tag}_mv = {measured[code]:.2f}", flush=True)
+    kicked = set()
+    if mismatch == LINE_START_CASE:
+        line_start(tester, TRIM_VDD, TRIM_TEMP, code, measured[code])
+        kicked.add((TRIM_VDD, TRIM_TEMP))
     after = {}
     for vdd, temp in conditions:
         after[(vdd, temp)] = pedestal_mv(tester, vdd, temp, code)
-        print(f"pedestal_{tag}_{int(round(vdd * 10))}dv_{int(temp)}c_mv = {after[(vdd, temp)]:.2f}",
+        print(f"pedestal_{tag}_{condition_tag(vdd, temp)}_mv = {after[(vdd, temp)]:.2f}",
               flush=True)
+        if mismatch == LINE_START_CASE and (vdd, temp) not in kicked:
+            line_start(tester, vdd, temp, code, after[(vdd, temp)])
+            kicked.add((vdd, temp))
     return measured[trim.CENTRE], after
 
 
