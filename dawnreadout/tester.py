@@ -34,14 +34,22 @@ HOLD_TOLERANCE = 1e-3       # V
 STARTS = ("v(vdd)", "v(vlogic)", BIAS_CURRENT, HOLD_NODE)
 
 # LINE CONTROLS AT THE START
-# The buffered controls at t = 0, as fractions of vlogic: a line starts in the
-# read phase (row_en low), or with row_en already high when asked for the old
-# start. The reset is closed and sample low in both.
+# Levels of the buffered controls at t = 0 as fractions of vlogic. A line
+# starts in the read phase (row_en low), or with row_en already high when a
+# line without its rise is asked for. The reset is closed and sample low in
+# both.
 ROW_EN = "v(row_en)"
 CONTROLS = (ROW_EN, "v(ctia_rst)", "v(sample)")
 READ_PHASE = {ROW_EN: 0.0, "v(ctia_rst)": 1.0, "v(sample)": 0.0}
 ROW_EN_HIGH = {**READ_PHASE, ROW_EN: 1.0}
 CONTROL_TOLERANCE = 0.05    # of vlogic
+
+# GATE FILTERS
+# At a true operating point no current flows through the gate filters of MA
+# and MB, so each filtered gate sits on its replica.
+GATE_FILTERS = (("v(xchannel.vga)", "v(xchannel.vgar)"), ("v(xchannel.vgb)", "v(xchannel.vgbr)"))
+FILTER_NODES = tuple(name for pair in GATE_FILTERS for name in pair)
+FILTER_TOLERANCE = 0.2e-3   # V
 
 
 class TesterError(RuntimeError):
@@ -95,7 +103,7 @@ class Tester:
         self.thermal_nodes = tuple(thermal_nodes)
         self.spice = Session(os.path.join(env["dir"], "ngspice.log"), OSDI)
         self.spice.load(deck(env["header"], env["netlist"], bench))
-        self.spice.command("save v(out) " + " ".join(STARTS + CONTROLS + self.thermal_nodes))
+        self.spice.command("save v(out) " + " ".join(STARTS + CONTROLS + FILTER_NODES + self.thermal_nodes))
         self.params = {}
 
     def set_params(self, **params):
@@ -127,7 +135,7 @@ class Tester:
         try:
             self.spice.command(f"tran 0.1u {stop!r} 0 {MAX_STEP!r}")
             start = {name: self.spice.vector(name)[0]
-                     for name in STARTS + CONTROLS + self.thermal_nodes}
+                     for name in STARTS + CONTROLS + FILTER_NODES + self.thermal_nodes}
         except SpiceError as error:
             raise TesterError(f"{where}: {error}") from None
         problems = check_start(start, vdd, self.env["vlogic"], self.thermal_nodes, controls)
@@ -139,8 +147,9 @@ class Tester:
 
         range_mode 1 selects the low-gain mode. The line starts from the DC
         operating point of the read phase and goes through the rise of
-        row_en; read_phase False starts it with row_en already high, without
-        that edge. The start is refused unless it is the one the tester set.
+        row_en. With read_phase False it starts with row_en already high and
+        has no such edge. The start is refused unless it is the one the
+        tester set.
         """
         self.set_params(row_en_start=0 if read_phase else 1)
         self.begin(vdd, temp)
@@ -163,7 +172,7 @@ def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES, controls=READ_P
     list means the start is accepted.
     """
     problems = []
-    missing = [name for name in STARTS + tuple(controls) + tuple(thermal_nodes)
+    missing = [name for name in STARTS + tuple(controls) + FILTER_NODES + tuple(thermal_nodes)
                if name not in start]
     if missing:
         return ["no value for " + ", ".join(missing)]
@@ -185,6 +194,10 @@ def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES, controls=READ_P
             problems.append(f"{name} starts {start[name]:.3e} K from its set heating")
     if abs(start[HOLD_NODE] - HOLD_START) > HOLD_TOLERANCE:
         problems.append(f"hold node is {start[HOLD_NODE]:.4f} V, set to {HOLD_START} V")
+    for gate, replica in GATE_FILTERS:
+        if abs(start[gate] - start[replica]) > FILTER_TOLERANCE:
+            problems.append(f"{gate} is {1e3 * (start[gate] - start[replica]):+.2f} mV "
+                            f"from {replica}, so the operating point has not settled")
     for name, level in controls.items():
         if abs(start[name] - level * vlogic) > CONTROL_TOLERANCE * vlogic:
             state = "high" if level else "low"

@@ -43,7 +43,9 @@ def good_start():
     start = {name: 0.0 for name in tester.THERMAL_NODES}
     start.update({"v(out)": 1.9, "v(vdd)": 2.7, "v(vlogic)": 1.08,
                   tester.BIAS_CURRENT: 2.0e-7, tester.HOLD_NODE: 1.05,
-                  "v(row_en)": 0.0, "v(ctia_rst)": 1.08, "v(sample)": 0.0})
+                  "v(row_en)": 0.0, "v(ctia_rst)": 1.08, "v(sample)": 0.0,
+                  "v(xchannel.vga)": 1.6205, "v(xchannel.vgar)": 1.6205,
+                  "v(xchannel.vgb)": 0.8723, "v(xchannel.vgbr)": 0.8723})
     return start
 
 
@@ -208,3 +210,29 @@ def test_decks_start_row_en_low_and_raise_it_at_zero():
             source = [line for line in handle if line.startswith("vrow_en ")]
         assert len(source) == 1
         assert source[0].split("pwl(")[1].startswith(("0 0 5n {vlogic}", "0 {vlogic*row_en_start} 5n {vlogic}"))
+
+
+# GATE FILTERS AT THE START
+
+def test_gate_off_its_replica_is_refused_either_way():
+    for gate, replica in tester.GATE_FILTERS:
+        for offset in (2.3e-3, -2.3e-3, 0.3e-3):
+            start = good_start()
+            start[gate] = start[replica] + offset
+            problems = tester.check_start(start, 2.7, 1.08)
+            assert len(problems) == 1 and gate in problems[0] and "not settled" in problems[0]
+        start = good_start()
+        start[replica] += 2.3e-3
+        assert tester.check_start(start, 2.7, 1.08)
+
+
+def test_gate_within_a_tenth_of_a_millivolt_is_accepted():
+    start = good_start()
+    start["v(xchannel.vgb)"] += 0.1e-3
+    assert tester.check_start(start, 2.7, 1.08) == []
+
+
+def test_missing_gate_filter_node_is_refused():
+    start = good_start()
+    del start["v(xchannel.vgbr)"]
+    assert "v(xchannel.vgbr)" in tester.check_start(start, 2.7, 1.08)[0]

@@ -72,3 +72,12 @@ cload out 0 2p
 
 * The hold node floats while sample is low, so it gets a starting value too.
 .ic v(xpixel.xbolo.y)=0 v(xblind.xbolo.y)=0 v(xchannel.xsample_hold.hold)=1.05
+
+* READ-PHASE GUESS
+* With row_en low the drains of MA and MB and of their slices have no path
+* but the device's own channel. Without a guess near the column and the blind
+* node, the operating point failed at slow_cold, or settled on a point that
+* left 2 mV across MA's gate filter and drifted away in the transient.
+.nodeset v(xchannel.xinjection_core.ad)=0.9 v(xchannel.xinjection_core.as)=0.9
++ v(xchannel.xinjection_core.bx)=1.8 v(xchannel.xinjection_core.s0)=1.8 v(xchannel.xinjection_core.s1)=1.8
++ v(xchannel.xinjection_core.s2)=1.8 v(xchannel.xinjection_core.s3)=1.8 v(xchannel.xinjection_core.s4)=1.8
