@@ -1,6 +1,8 @@
 * PAIRS OF ELEMENTS
 * Three tester lines of 260 us in one transient, driven from bench sources
-* through kit buffers with no free-running clock. Each line has the tester's
+* through kit buffers with no free-running clock. The run starts from the
+* operating point of a read phase (row_en low, reset closed, sample low), and
+* row_en rises at the start of each line. Each line has the tester's
 * edges: mid-scale is sampled during the reset (4 to 8 us), the reset opens at
 * 10 us, the S/H samples the integrated level from 134 to 140 us, and row_en
 * falls and the reset closes at 142 us. Pair 'first' (0 is pair A, 1 is pair
@@ -15,7 +17,7 @@ vlogic vlogic 0 {vlogic}
 vdd_bench vdd_bench 0 {vdd}
 
 * LINE CONTROLS
-vrow_en row_en_src 0 pwl(0 {vlogic} 142u {vlogic} 142.005u 0 260u 0 260.005u {vlogic}
+vrow_en row_en_src 0 pwl(0 0 5n {vlogic} 142u {vlogic} 142.005u 0 260u 0 260.005u {vlogic}
 + 402u {vlogic} 402.005u 0 520u 0 520.005u {vlogic} 662u {vlogic} 662.005u 0)
 vctia_rst ctia_rst_src 0 pwl(0 {vlogic} 10u {vlogic} 10.005u 0 142u 0 142.005u {vlogic}
 + 270u {vlogic} 270.005u 0 402u 0 402.005u {vlogic}
@@ -96,3 +98,12 @@ cload out 0 2p
 
 .ic v(xpixel_a.xbolo.y)=0 v(xpixel_b.xbolo.y)=0 v(xblind_a.xbolo.y)=0 v(xblind_b.xbolo.y)=0
 + v(xchannel.xsample_hold.hold)=1.05
+
+* READ-PHASE GUESS
+* With row_en low the drains of MA and MB and of their slices have no path
+* but the device's own channel. Without a guess near the column and the blind
+* node, the operating point failed at slow_cold, or settled on a point that
+* left 2 mV across MA's gate filter and drifted away in the transient.
+.nodeset v(xchannel.xinjection_core.ad)=0.9 v(xchannel.xinjection_core.as)=0.9
++ v(xchannel.xinjection_core.bx)=1.8 v(xchannel.xinjection_core.s0)=1.8 v(xchannel.xinjection_core.s1)=1.8
++ v(xchannel.xinjection_core.s2)=1.8 v(xchannel.xinjection_core.s3)=1.8 v(xchannel.xinjection_core.s4)=1.8
