@@ -88,10 +88,11 @@ class Injection:
     with its replica) and its series resistance (the source tracking slope
     and the row or bank switch). Of the active current the fraction
     active_fraction reaches x, and of the blind current blind_main plus the
-    weights of the slices that the code steers to x. A line in the
-    sequencer's continuous operation also takes line_start_charge, which
-    the start of the row pulse puts on x through the filtered gate biases
-    and has not settled when the reset opens.
+    weights of the slices that the code steers to x. A line that goes
+    through the rise of row_en, as every line in use and every tester line
+    does, also takes line_start_charge, which the start of the row pulse
+    puts on x through the filtered gate biases and has not settled when the
+    reset opens.
     """
 
     source_active: float         # V
@@ -191,9 +192,9 @@ class Channel:
                continuous=True):
         """Charge integrated on x over one line (C).
 
-        scene is the pixel's scene (C), the ambient if None. A line of a
-        tester that starts from its operating point with row_en high is not
-        continuous and takes no line-start charge. Each element
+        scene is the pixel's scene (C), the ambient if None. Every line
+        through the rise of row_en takes the line-start charge; one that
+        starts with row_en already high (continuous False) does not. Each element
         starts at its own mean heating, less what it has lost over idle
         seconds unbiased before the line. Both thermal nodes are stepped
         through the row pulse, and the current into x is integrated from the
