@@ -286,3 +286,87 @@ table keeps what that reading and the first runs found.
      - The sequencer bench compares every output on every cycle with an
        independent reference model.
      - planted fault ``sequencer_counter_early``
+
+
+Fourth review
+-------------
+
+The channel with its core drawn was read again as built, every bench
+against what the array and the logic would do in silicon, and run again from
+a fresh clone. Its six findings, and the held reset found with the plan for
+standby, are below. The gate filters' pole stays a recorded limit of the
+current-noise goal, not a repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 36 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The blind port carries one element and its select switch, while the
+       array hangs 64 select switches and the bank's wire on it; the
+       column's 2 pF was an estimate.
+     - moderate
+     - ``benches/lib/array_loads.spice``: the switches of the rows not read
+       as the kit's devices, off, and the wire from the kit's extraction
+       rules, with the arithmetic. The column is 2.79 pF and the bank
+       0.94 pF at typical. Every bench that loads the column loads the
+       blind port.
+     - ``loads`` bench; netd at every corner; every channel bench
+   * - Trim and pedestal lines start with row_en high at their operating
+       point, so none sees the kick that row_en's rise puts on MB's gate
+       (-35.8 mV of the pairs bench's -48.5 mV at fast_hot).
+     - serious for the stretch row
+     - Every tester line starts from the checked operating point of the
+       read phase and goes through the rise, so the kick and its supply
+       dependence are in every figure. The pedestal bench prints the
+       line-start charge at each condition. Holding the drains near vcm
+       would load the blind replica with MB's current.
+     - ``pedestal``, ``trim_corners``; ``pairs`` prints
+       line_start_error_mv
+   * - The model's line-start charge is taken at the condition of a
+       compared line, and its NETD reuses the netd deck's spectra, so two
+       of its agreements hold by construction.
+     - moderate
+     - The charge is taken at code 24 and R0 +20 %, which no compared line
+       uses; the design notes say what each compared line tests. The
+       model's NETD is printed as derived from the deck's terms, with no
+       deck figure beside it.
+     - ``model_agreement`` at every corner
+   * - trim_monotonic reads the nominal slices only; at the kit's hv PMOS
+       mismatch the step from code 15 to 16 has a sigma of about 0.45 unit
+       and about one channel in a hundred steps backwards.
+     - moderate
+     - The slice_mismatch bench prints the smallest step over the six
+       mismatch seeds. The search's final comparison bounds the error of a
+       backward step to one code, which the model's population shows
+       against the best of all 32 codes, so segmented upper bits are not
+       needed.
+     - ``slice_mismatch`` bench; project row ``trim_error``; planted
+       fault ``slice16_half_weight`` (trim_monotonic)
+   * - The gate filters' pole sits near 4 kHz, inside the band, not below
+       100 Hz.
+     - minor
+     - None: MA's fixed slice and the ratio trim's partition noise exceed
+       the goal whatever the filters do, so this stays a recorded limit.
+     - ``current_noise_ratio``, out of reach after three recorded attempts
+   * - CI takes more than its 30-minute aim (32 min 55 s); the contrast bench
+       at slow_cold runs beside the model bench's channel run at the end.
+     - moderate
+     - The sequencer's read-phase reset lets the first line after reset be
+       read, so scene, contrast and the model's channel run read four lines
+       instead of five. The longest benches are listed first, the slice
+       mismatch seeds are a bench of their own outside the fault's rerun,
+       and the drawn cells' configurations run beside the channel's.
+     - the clean-clone CI time, recorded in the design notes
+   * - A held reset keeps row_en high, so both bolometers conduct for as
+       long as rst_n is low, and the selected blind element heats by up to
+       3.6 K at 50 C (about -0.23 V on the pair that next meets it).
+     - serious
+     - The reset state is the read phase of cycle 129 (row_en low,
+       ctia_rst high, sample low); the first edge after release starts a
+       whole line.
+     - ``sequencer`` bench (two resets held for 400 cycles),
+       ``sequencer_reset``
