@@ -1,20 +1,11 @@
+import conftest
 import pytest
 
 from dawnreadout import pairs, tester
 
 
-class FakeSpice:
+class FakeSpice(conftest.FakeSpice):
     """Held output of 1 V at each mid-scale read and 1 V + 10 mV x (line + 1) at each integrated read."""
-
-    def __init__(self, start):
-        self.start = start
-        self.commands = []
-
-    def command(self, text):
-        self.commands.append(text)
-
-    def vector(self, name):
-        return [self.start[name]]
 
     def value_at(self, name, time):
         line, offset = divmod(time, pairs.LINE)

@@ -1,3 +1,4 @@
+import conftest
 import pytest
 
 from dawnreadout import tester
@@ -155,16 +156,7 @@ def test_missing_or_garbled_control_is_refused():
     assert "not a number" in tester.check_start(start, 2.7, 1.08)[0]
 
 
-class FakeSpice:
-    def __init__(self, start):
-        self.start = start
-        self.commands = []
-
-    def command(self, text):
-        self.commands.append(text)
-
-    def vector(self, name):
-        return [self.start[name]]
+class FakeSpice(conftest.FakeSpice):
 
     def value_at(self, name, time):
         return {tester.MID_SCALE_READ: 1.0, tester.INTEGRATED_READ: 1.25}[time]
