@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := injection_core ctia
 CONFIG := signoff/dawnreadout.toml
 
-.PHONY: all netlist schematic-plots rtl sequencer-bench flow layout layout-plots extract build test unit signoff scenes tracking crossings model datasheet-plots datasheet-table clean
+.PHONY: loads all netlist schematic-plots rtl sequencer-bench flow layout layout-plots extract build test unit signoff scenes tracking crossings model datasheet-plots datasheet-table clean
 
 all: build
 
@@ -69,12 +69,18 @@ extract: netlist layout
 	  $(PYTHON) -m dawnreadout.extraction build/extracted/$$cell.spice > build/extracted/merged/$$cell.spice || exit 1; \
 	done
 
+# ARRAY LOADS
+# The capacitance of the column bus and the blind bank at each corner.
+loads:
+	signoff sim $(CONFIG) loads --out build/signoff/loads
+
 # CHECKS
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn cells' own configurations take a few minutes each, so they run
-# beside the channel's and their logs are printed after it.
+# beside the channel's and their logs are printed after it. So does the loads
+# bench, which no row reads and signoff run therefore leaves out.
 CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
 	@mkdir -p build/logs; status=0; jobs=""; \
@@ -82,6 +88,7 @@ signoff: build
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
+	signoff sim $(CONFIG) loads --out build/signoff/loads > build/logs/loads.log 2>&1 & jobs="$$jobs $$!:loads"; \
 	signoff run $(CONFIG) || status=1; \
 	for job in $$jobs; do \
 	  wait $${job%%:*} || status=1; cat build/logs/$${job#*:}.log; \

@@ -190,17 +190,14 @@ def main(argv=None):
     options.add_argument("--no-channel", action="store_true",
                          help="skip the whole-channel run (population only)")
     options.add_argument("--slices", action="store_true",
-                         help="only the trim's nominal slice weights and steps at the corner")
-    options.add_argument("--slice-mismatch", action="store_true",
-                         help="only the trim's steps at the corner with each mismatch seed")
+                         help="only the trim's slice weights and steps at the corner, "
+                              "nominal and with each mismatch seed")
     arguments = options.parse_args(argv)
     env = environment()
     vdd, temp = env["vdd"], env["temp"]
     if arguments.slices:
-        report_slices(Blocks(env).injection(vdd, temp, r0=CORNER_R0))
-        return
-    if arguments.slice_mismatch:
         blocks = Blocks(env)
+        report_slices(blocks.injection(vdd, temp, r0=CORNER_R0))
         report_slice_mismatch({seed: blocks.injection(vdd, temp, r0=CORNER_R0,
                                                       header=mismatch_header(blocks.header, seed))
                                for seed in MISMATCH_SEEDS})

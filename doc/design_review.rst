@@ -314,7 +314,8 @@ current-noise goal, not a repair.
        rules, with the arithmetic. The column is 2.79 pF and the bank
        0.94 pF at typical. Every bench that loads the column loads the
        blind port.
-     - ``loads`` bench; netd at every corner; every channel bench
+     - ``loads`` bench (run by ``make signoff``); netd at every corner;
+       every channel bench
    * - Trim and pedestal lines start with row_en high at their operating
        point, so none sees the kick that row_en's rise puts on MB's gate
        (-35.8 mV of the pairs bench's -48.5 mV at fast_hot).
@@ -339,12 +340,12 @@ current-noise goal, not a repair.
        mismatch the step from code 15 to 16 has a sigma of about 0.45 unit
        and about one channel in a hundred steps backwards.
      - moderate
-     - The slice_mismatch bench prints the smallest step over the six
+     - The slices bench also prints the smallest step over the six
        mismatch seeds. The search's final comparison bounds the error of a
        backward step to one code, which the model's population shows
        against the best of all 32 codes, so segmented upper bits are not
        needed.
-     - ``slice_mismatch`` bench; project row ``trim_error``; planted
+     - ``slices`` bench; project row ``trim_error``; planted
        fault ``slice16_half_weight`` (trim_monotonic)
    * - The gate filters' pole sits near 4 kHz, inside the band, not below
        100 Hz.
@@ -357,9 +358,8 @@ current-noise goal, not a repair.
      - moderate
      - The sequencer's read-phase reset lets the first line after reset be
        read, so scene, contrast and the model's channel run read four lines
-       instead of five. The longest benches are listed first, the slice
-       mismatch seeds are a bench of their own outside the fault's rerun,
-       and the drawn cells' configurations run beside the channel's.
+       instead of five. The longest benches are listed first, and the drawn
+       cells' configurations run beside the channel's.
      - the clean-clone CI time, recorded in the design notes
    * - A held reset keeps row_en high, so both bolometers conduct for as
        long as rst_n is low, and the selected blind element heats by up to
