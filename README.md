@@ -210,6 +210,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make build` | netlists, the sequencer, the layout and the merged extraction |
 | `make scenes` | the channel on the 30, 35 and 40 C scenes at typical |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make loads` | the capacitance of the column bus and the blind bank that every bench hangs on col and blind, at each corner |
 | `make layout-plots` | the PNGs of the drawn cells |
 | `make schematic-plots` | the PNGs of the six schematics |
 | `make model CORNER=slow_cold` | the model bench at one corner: block runs, the whole channel against the model, and the trim of 1000 pairs |
