@@ -42,10 +42,12 @@ with row_en, like the pixel's row switch.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone with an
-empty HOME at commit 868c850 (`signoff run` whole on every configuration,
-32 min 55 s on 8 cores). Its verdict was SIGNOFF OPEN: the only row that
-failed, current_noise_ratio, stands in `signoff/pending` and is held out of
-reach after three recorded attempts. The two drawn cells, injection_core and
+empty HOME at commit 8f39a94 (`signoff run` whole on every configuration,
+19 min 57 s on 8 cores; an earlier run of the same benches at commit
+13136de took 27 min 5 s with the machine slower and gave identical
+figures). Its verdict was SIGNOFF OPEN: the only row that failed,
+current_noise_ratio, stands in `signoff/pending` and is held out of reach
+after three recorded attempts. The two drawn cells, injection_core and
 ctia, each passed DRC, LVS and their own row (SIGNOFF PASS in
 `signoff/injection_core.toml` and `signoff/ctia.toml`). The datasheet,
 `doc/datasheet.rst`, gives the same run's figures as a table of limit,
@@ -55,68 +57,90 @@ Every channel bench simulates the extracted netlists of injection_core and
 ctia (Magic's extraction with its capacitors, fingers merged), and the
 schematics of bias_gen, injection_bias, sample_hold and the level shifters,
 which are not drawn yet. signoff therefore labels these rows "on the
-schematic". Corners are typical (tt, 3.3 V, 25 C), slow_cold (ss, 2.7 V,
-0 C) and fast_hot (ff, 3.6 V, 50 C). A corner whose ambient is above 35 C
-runs in the low-gain mode (range high), so fast_hot reads in low gain
-wherever the mode matters.
+schematic". Every bench hangs the array's loads on col and blind
+(`benches/lib/array_loads.spice`: 2.79 pF on the column and 0.94 pF on the
+blind port at typical, switches as the kit's devices and the wire from the
+kit's extraction rules). Corners are typical (tt, 3.3 V, 25 C), slow_cold
+(ss, 2.7 V, 0 C) and fast_hot (ff, 3.6 V, 50 C). A corner whose ambient is
+above 35 C runs in the low-gain mode (range high), so fast_hot reads in low
+gain wherever the mode matters.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.50025 | 0.50532 | 0.49329 | met |
+| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.50024 | 0.50532 | 0.49328 | met |
 | gain_low, range high (V/pC) | 0.1125 to 0.1375 | 0.12601 | 0.12639 | 0.12483 | met |
-| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0085 | 0.0070 | 0.0065 | met |
-| output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.1001 | 1.1000 | 1.1002 | met |
-| netd, estimated from .noise (mK) | at most 100 | 29.01 | 51.17 | 29.8 (low gain) | met |
-| phase_margin, worse of the two modes (deg) | at least 60 | 81.56 | 82.48 | 80.21 | met |
-| trim_corners (mV) | +-250 | +10.19 | +3.59 | -12.42 (low gain) | met |
-| pedestal after trim, six mismatch samples (mV) | +-250 | -19.57 to +7.64 | | | met |
-| pairs, consecutive lines (mV) | +-250 | -29.94 | +3.59 | -48.52 (low gain) | met |
-| contrast_step (mV) | at least 3 | 26.79 | 5.66 | 23.56 (low gain) | met |
-| contrast_headroom (mV) | at least 0 | 425.2 | 487.9 | 421.3 | met |
+| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0091 | 0.0076 | 0.0067 | met |
+| output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.1002 | 1.1000 | 1.1002 | met |
+| netd, estimated from .noise (mK) | at most 100 | 29.16 | 51.93 | 29.91 (low gain) | met |
+| phase_margin, worse of the two modes (deg) | at least 60 | 81.39 | 82.34 | 80.05 | met |
+| trim_corners (mV) | +-250 | +8.96 | +6.09 | -19.68 (low gain) | met |
+| pedestal after trim, six mismatch samples (mV) | +-250 | -21.84 to +16.96 | | | met |
+| pairs, consecutive lines (mV) | +-250 | +8.93 | +5.20 | -24.99 (low gain) | met |
+| contrast_step (mV) | at least 3 | 26.31 | 5.57 | 23.45 (low gain) | met |
+| contrast_headroom (mV) | at least 0 | 425.4 | 488.6 | 412.5 | met |
 | startup, bias within 1 % (us) | at most 100 | 58.6 | 74.4 | 47.7 | met |
 | power at 3.3 V (uW) | at most 60 | 35.59 | | | met |
-| scene_span, 30 to 40 C (mV) | at least 130 | 152.8 | | | met |
-| scene_headroom (mV) | at least 0 | 325.3 | | | met |
-| model_agreement, model against the whole channel (% FS) | at most 2 | 0.159 | 0.037 | 0.142 (low gain) | met |
-| trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 29.61 | 33.85 | 28.34 | met |
-| trim_monotonic, smallest step between codes (units) | at least 0.5 | 0.9996 | 0.9999 | 0.9989 | met |
+| scene_span, 30 to 40 C (mV) | at least 130 | 152.3 | | | met |
+| scene_headroom (mV) | at least 0 | 325.6 | | | met |
+| model_agreement, model against the whole channel (% FS) | at most 2 | 0.474 | 0.113 | 0.135 (low gain) | met |
+| trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 31.01 | 34.17 | 31.38 | met |
+| trim_error, the model's search against the best code (codes) | at most 1 | 0.000 | 0.053 | 0.000 | met |
+| trim_monotonic, smallest step between codes (units) | at least 0.5 | 1.0000 | 0.9999 | 1.0027 | met |
 | sequencer_bench, failures | 0 | 0 | | | met |
 | sequencer_reset, unknown outputs after reset | 0 | 0 | | | met |
-| setup_slack, routed sequencer, slow and fast corners (ns) | at least 0 | 1598.17 | | | met |
-| hold_slack (ns) | at least 0 | 0.09 | | | met |
+| setup_slack, routed sequencer, slow and fast corners (ns) | at least 0 | 1597.84 | | | met |
+| hold_slack (ns) | at least 0 | 0.10 | | | met |
 | route_violations | 0 | 0 | | | met |
-| current_noise_ratio, worst from 100 Hz to 8 kHz | at most 1.5 | 2.096 | 1.659 | 2.749 | out of reach, three recorded attempts |
+| current_noise_ratio, worst from 100 Hz to 8 kHz | at most 1.5 | 2.097 | 1.658 | 2.756 | out of reach, three recorded attempts |
 
-- The pedestal samples trimmed to codes 6 to 8 (+3 %) and 23 to 26 (-3 %)
-  from a pedestal before trim of -267 to +248 mV; the worst after trim is
-  sample 1 at -3 %, 3.6 V, 50 C. Each line starts from its own DC operating
-  point, with no pseudo-transient fallback, and its start is checked.
-- The pairs bench reads two pairs on consecutive lines of one transient.
-  Its worst case at fast_hot includes -35.8 mV from the kick of the line's
-  start on MB's gate, which a line read from the DC operating point does
-  not see (design notes).
+- Every tester line (gain, inl, trim, pedestal, pairs) starts from the
+  checked operating point of the read phase, row_en low, and goes through
+  the rise of row_en as in use, so the kick that the rise puts on MB's gate
+  is in every figure. The pedestal bench prints it at each condition: 49 to
+  51 fC into x at 3.3 V and 25 C, 5.7 to 5.9 fC at 2.7 V and 0 C, 78 to
+  82 fC at 2.7 V and 50 C, 11.5 to 11.7 fC at 3.6 V and 0 C and 198 to
+  203 fC at 3.6 V and 50 C over the six samples. The 25 C trim absorbs its
+  25 C part.
+- The pedestal samples trimmed to codes 5 to 7 (+3 %) and 22 to 25 (-3 %)
+  from a pedestal before trim of -295 to +220 mV; the worst after trim is
+  sample 4 at -21.84 mV. No line falls back on a pseudo-transient.
+- The pairs bench reads two pairs on consecutive lines of one transient and
+  compares pair B with its own tester line: -7.23, -0.89 and -5.12 mV at
+  typical, slow_cold and fast_hot (line_start_error_mv), where it was
+  -35.8 mV at fast_hot while tester lines started with row_en high.
+- The sequencer holds the read phase while rst_n is low (row_en low), so a
+  held reset biases no bolometer; its testbench holds two resets of 400
+  cycles.
 - The current noise at x misses its goal of 1.5 times the two bolometers'
   Johnson noise at 100 Hz. The flicker of MA's fixed slice and the
   partition noise of the ratio trim set the floor; the three attempts on
   injection_bias are recorded in `doc/attempts/` and the design notes.
 - The model (`dawnreadout/model.py`) takes every parameter from block runs
   at its corner, on the extracted injection_core and ctia, and is compared
-  with five lines of the whole channel with the sequencer in the loop. It
-  carries the charge that each line's start puts on x (54.6, 6.3 and
-  204.4 fC at typical, slow_cold and fast_hot), without which it read
-  28 mV high at typical. Its NETD from the .noise terms is 29.04, 51.24
-  and 29.81 mK against the netd bench's 29.01, 51.17 and 29.80 mK.
+  with four lines of the whole channel with the sequencer in the loop: a
+  ref_read line, then no scene at code 16, +10 K at code 10 and +20 K at
+  code 20. Its line-start charge is taken at code 24 and R0 +20 %, a
+  condition that no compared line uses (45.0, 3.3 and 176.1 fC at typical,
+  slow_cold and fast_hot). The compared lines show that the charge grows
+  with the bolometer current, which the model does not carry, and that
+  leaves 3.3 to 4.7 mV at typical (0.474 % FS). The model's NETD (29.19,
+  52.01 and 29.92 mK) is derived from the netd deck's noise terms with the
+  model's gain and responsivity, so it is no check of the model.
 - The population trims 1000 pairs (+-3 % mismatch, R0 at -20 %, device
   spreads from six mismatch runs) one search step a frame: the pedestal
-  before trim has a sigma of 123 to 137 mV, and after trim 8.9 to 9.9 mV
-  over 2.7 and 3.6 V, 0 and 50 C.
+  before trim has a sigma of 123 to 137 mV, and after trim 9.7 to 10.2 mV
+  over 2.7 and 3.6 V, 0 and 50 C. Over the six mismatch seeds the smallest
+  trim step is 0.65, 0.62 and 0.68 units at typical, slow_cold and
+  fast_hot, all from code 15 to 16 (slices bench), and the search's final
+  comparison keeps a backward step within one code (trim_error).
 - The four planted faults are caught: the CTIA's Miller capacitor left out
   of the schematic and the layout script (phase_margin fails), a swapped
   cross-connection in the common-centroid pair of the layout script (LVS
   fails), MB's 16-unit slice drawn at half weight in both (trim_monotonic
-  fails at -7.18 units; the trimmed population stays at 31 to 54 mV, so
-  trim_population cannot see it, design notes), and the sequencer's
-  integration counter ending one cycle early (the sequencer bench fails).
+  fails at -7.18 to -7.20 units; the trimmed population stays at 31 to
+  54 mV, so trim_population cannot see it, design notes), and the
+  sequencer's integration counter ending one cycle early (the sequencer
+  bench fails with 386 mismatches).
 
 ## Ports
 
