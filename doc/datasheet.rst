@@ -270,13 +270,13 @@ copies of the trimmed Cint array.
 The output window is 1 V wide and centred on mid-scale, the output held on a
 ref_read line. The model bench puts mid-scale at 1.667 V at typical, 1.855 V
 at slow_cold and 1.434 V at fast_hot (block runs of the CI run at commit
-868c850, injection_core and ctia extracted).
+8f39a94, injection_core and ctia extracted).
 
 At 25 C ambient in high gain, 30, 35 and 40 C skin scenes all land above
 mid-scale, the warmer scene higher. In the scene bench of the CI run at
-commit 868c850 (``.ci/run``, typical, injection_core and ctia extracted)
-the 40 C scene lay 152.8 mV above the 30 C scene, and the largest of the
-three outputs lay 174.7 mV from mid-scale (325.3 mV of headroom to the edge
+commit 8f39a94 (``.ci/run``, typical, injection_core and ctia extracted)
+the 40 C scene lay 152.3 mV above the 30 C scene, and the largest of the
+three outputs lay 174.4 mV from mid-scale (325.6 mV of headroom to the edge
 of the 1 V window). The scene_span and scene_headroom rows of the table below
 give the figures of the current run.
 
@@ -300,11 +300,12 @@ remains is the drift of the trimmed pair with supply and temperature.
 Transistor samples. The pedestal bench (``python3 -m dawnreadout.pedestal``)
 trims a pair at +3 % and a pair at -3 % bolometer mismatch in each of six
 device mismatch samples at 25 C and 3.3 V, then reads each at 2.7 and 3.6 V,
-0 and 50 C, every line from its own checked DC start. In the CI run at
-commit 868c850 (typical, injection_core and ctia extracted) the trim codes
-were 6 to 8 for +3 % and 23 to 26 for -3 %. The pedestal before trim was
--267 to +248 mV and after trim -19.57 to +7.64 mV, the worst being sample 1
-at -3 %, 3.6 V, 50 C. The pedestal row of the table gives the current run,
+0 and 50 C. Every line starts from its own checked operating point in the
+read phase and goes through the rise of row_en, as a line in use does. In
+the CI run at commit 8f39a94 (typical, injection_core and ctia extracted)
+the trim codes were 5 to 7 for +3 % and 22 to 25 for -3 %. The pedestal
+before trim was -295 to +220 mV and after trim -21.84 to +16.96 mV, the
+worst being sample 4. The pedestal row of the table gives the current run,
 and the trim_corners row the same trim read at each corner's own supply and
 temperature.
 
@@ -316,13 +317,16 @@ injection device spreads drawn with the covariance of six mismatch samples of
 the injection block. The pairs are trimmed at 25 C and 3.3 V with the shutter
 closed and then read at 2.7 and 3.6 V, 0 and 50 C.
 
-The model bench at typical in the CI run at commit 868c850 (injection_core
+The model bench at typical in the CI run at commit 8f39a94 (injection_core
 and ctia extracted in its block runs) gave the figures below. The search took
 five frames for every pair, and the trim codes spread from 3 to 25. In 5 of
-the 1000 pairs a trim slice weighs less than the slices below it, and the
-search still trims them within about one step. Without device mismatch the
-smallest step between adjacent codes is 0.9996, 0.9999 and 0.9989 units at
-typical, slow_cold and fast_hot (the trim_monotonic row). The trim_population row of the table gives the
+the 1000 pairs a trim slice weighs less than the slices below it. The search
+ends on the best of all 32 codes for every pair at typical and fast_hot and
+for all but one at slow_cold, 0.053 code from it (the trim_error row).
+Without device mismatch the smallest step between adjacent codes is 1.0000,
+0.9999 and 1.0027 units at typical, slow_cold and fast_hot (the
+trim_monotonic row); over the six mismatch seeds it is 0.65, 0.62 and
+0.68 units, from code 15 to 16. The trim_population row of the table gives the
 worst trimmed pedestal at each corner.
 
 .. list-table:: Model population of 1000 pairs, typical process (mV)
@@ -333,33 +337,33 @@ worst trimmed pedestal at each corner.
      - Sigma
      - Worst magnitude
    * - before trim, code 16, 3.3 V, 25 C
-     - -59.91
+     - -60.38
      - 132.55
-     - 349.04
+     - 349.52
    * - after trim, 3.3 V, 25 C
      -
-     - 7.73
-     - 22.17
+     - 7.75
+     - 21.69
    * - after trim, 2.7 V, 0 C
-     - +3.82
+     - +4.75
      - 1.76
      -
    * - after trim, 2.7 V, 50 C
-     - +10.32
-     - 6.75
+     - +8.90
+     - 6.76
      -
    * - after trim, 3.6 V, 0 C
-     - -2.05
+     - +0.16
      - 1.76
      -
    * - after trim, 3.6 V, 50 C
-     - -11.89
-     - 6.75
+     - -13.34
+     - 6.77
      -
    * - after trim, the four conditions above together
      -
-     - 9.54
-     - 29.61
+     - 9.71
+     - 31.01
 
 .. figure:: pedestal_histogram.png
    :width: 80 %
@@ -428,7 +432,7 @@ and ff at 2.7 and 3.6 V, 0 and 50 C, and tt with mismatch seeds 1 to 4) the
 release came 0.56 to 1.27 ms after the ramp, every
 time after vcm had settled. A line read before vcm has settled is not valid.
 The first line to be used must therefore start at least 1.27 ms after the
-supply ramp, the latest release seen. The CI run at commit 868c850 gave
+supply ramp, the latest release seen. The CI run at commit 8f39a94 gave
 47.7 us for the bias at fast_hot, with injection_core and ctia extracted.
 
 Area
@@ -561,9 +565,12 @@ Known limits
   reach after three recorded attempts (design notes). NETD meets its limit
   at every corner.
 - The start of every line kicks the gate of MB through its overlap
-  capacitance, and the gate filter returns it within the integration. Lines
-  in continuous operation therefore read lower than a line from a DC start
-  (-35.8 mV at fast_hot in the pairs bench of the CI run at commit 868c850). The model
-  carries it as a measured line-start charge, and the pairs row covers it.
+  capacitance, and the gate filter returns it within the integration. It
+  puts 49 to 51 fC on x at 3.3 V and 25 C and up to 203 fC at 3.6 V and
+  50 C (pedestal bench of the CI run at commit 8f39a94). Every transistor
+  figure includes it, because every line goes through the rise of row_en,
+  and the 25 C trim absorbs its 25 C part. The model carries it as a
+  measured line-start charge taken at one bolometer current, so it reads
+  3 to 5 mV off at typical (model_agreement).
 - bias_gen, injection_bias, sample_hold and the level shifters are not drawn
   yet. Every channel bench simulates them as schematics.
