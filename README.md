@@ -118,8 +118,10 @@ gain wherever the mode matters.
 - The model (`dawnreadout/model.py`) takes every parameter from block runs
   at its corner, on the extracted injection_core and ctia, and is compared
   with four lines of the whole channel with the sequencer in the loop: a
-  ref_read line, then no scene at code 16, +10 K at code 10 and +20 K at
-  code 20. Its line-start charge is taken at code 24 and R0 +20 %, a
+  ref_read line (mid-scale), no scene at code 16 (both sides' fractions and
+  sources, and the line-start charge moved to another current and code),
+  +10 K at code 10 (scene power and the lower slices) and +20 K at code 20
+  (the larger signal through the CTIA and follower). Its line-start charge is taken at code 24 and R0 +20 %, a
   condition that no compared line uses (45.0, 3.3 and 176.1 fC at typical,
   slow_cold and fast_hot). The compared lines show that the charge grows
   with the bolometer current, which the model does not carry, and that
