@@ -12,12 +12,14 @@
 *   sidewall 40.981 / (2 - 0.033) aF/um                 = 20.83 aF/um
 *   line                                                = 99.52 aF/um
 *   crossing 0.25 um2 x 67.225 + 2 x 0.5 x (49.537 + 36.907) aF = 103 aF
-* benches/loads.sp prints the total of each port at the corner.
+* benches/loads.sp prints the total of each port at the corner, and the
+* junctions and counts of the switches as simulated.
 
 * COLUMN BUS
 * 240 rows at the 70 um pitch: 16.8 mm x 99.52 aF/um + 240 x 103 aF = 1.697 pF
-* of wire, and 240 row switches (10/0.6 um, two fingers, 4.6 fF each at tt
-* with col at 0.8 V), about 2.79 pF in all at tt. An off row switch has its
+* of wire, and 240 row switches (10/0.6 um, two fingers, drain 1.9 um2 and
+* 10.76 um as the kit computes them, 4.6 fF each at tt with col at 0.8 V),
+* about 2.79 pF in all at tt. An off row switch has its
 * gate and its pixel's end at vss.
 .subckt column_bus col vss driven=1
 xswitch col vss vss vss sg13_hv_nmos w=10u l=0.6u ng=2 m={240-driven}
@@ -26,8 +28,9 @@ cwire col vss 1.697p
 
 * BLIND BANK
 * 64 shielded elements at the 70 um pitch: 4.48 mm x 99.52 aF/um + 64 x 103 aF
-* = 0.452 pF of wire, and 64 select switches (24/0.5 um, four fingers, 7.6 fF
-* each at tt with blind at vdd - 0.8 V), about 0.94 pF in all at tt. An off
+* = 0.452 pF of wire, and 64 select switches (24/0.5 um, four fingers, drain
+* 4.56 um2 and 25.52 um, 7.6 fF each at tt with blind at vdd - 0.8 V), about
+* 0.94 pF in all at tt. An off
 * select has its gate and its element's end at vdd.
 .subckt blind_bank vdd blind vss driven=1
 xswitch blind vdd vdd vdd sg13_hv_pmos w=24u l=0.5u ng=4 m={64-driven}
