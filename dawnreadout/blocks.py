@@ -141,9 +141,11 @@ class Blocks:
         except SpiceError as error:
             raise TesterError(f"{where}: {error}") from None
         pixel, blind = elements(r0)
-        steady = injection.into_x(ohms(pixel, temp, 1.0), ohms(blind, temp, 1.0), code)
-        return dataclasses.replace(injection, line_start_charge=float(
-            charge - steady * (SECOND_FALL - SECOND_OPEN)))
+        active_ohm, blind_ohm = ohms(pixel, temp, 1.0), ohms(blind, temp, 1.0)
+        steady = injection.into_x(active_ohm, blind_ohm, code)
+        return dataclasses.replace(
+            injection, line_start_charge=float(charge - steady * (SECOND_FALL - SECOND_OPEN)),
+            line_start_current=float(injection.currents(active_ohm, blind_ohm)[1]))
 
     # READOUT
 

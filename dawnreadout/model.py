@@ -92,7 +92,9 @@ class Injection:
     through the rise of row_en, as every line in use and every tester line
     does, also takes line_start_charge, which the start of the row pulse
     puts on x through the filtered gate biases and has not settled when the
-    reset opens.
+    reset opens. The kick on MB's gate reaches x through MB's
+    transconductance, so the charge scales with the blind current, from
+    line_start_current where it was taken.
     """
 
     source_active: float         # V
@@ -103,6 +105,15 @@ class Injection:
     blind_main: float
     slice_weights: tuple         # fractions of the blind current, bit 0 first
     line_start_charge: float = 0.0   # C
+    line_start_current: float = 0.0  # A, blind current where the charge was taken
+
+    def line_start(self, blind_current):
+        """Charge that the start of a line puts on x at this blind current (C)."""
+        if self.line_start_charge == 0:
+            return 0.0
+        if not self.line_start_current > 0:
+            raise ModelError("a line-start charge needs the blind current it was taken at")
+        return self.line_start_charge * blind_current / self.line_start_current
 
     def blind_fraction(self, code):
         code = np.asarray(code)
@@ -210,11 +221,14 @@ class Channel:
 
         fraction = self.injection.blind_fraction(code)
         charge = 0.0
+        start_current = None
         for step in range(self.steps):
             middle = (step + 0.5) * STEP
             active_ohm = pixel.resistance(ambient + KELVIN + rise_active)
             blind_ohm = blind.resistance(ambient + KELVIN + rise_blind)
             active, blind_current = self.injection.currents(active_ohm, blind_ohm)
+            if start_current is None:
+                start_current = blind_current
             if RESET_OPEN <= middle < SAMPLE_FALL:
                 into_x = fraction * blind_current - self.injection.active_fraction * active
                 charge = charge + STEP * into_x
@@ -225,7 +239,7 @@ class Channel:
             rise_active = rise_active + STEP * heat_active / pixel.cth
             rise_blind = rise_blind + STEP * heat_blind / blind.cth
         if continuous:
-            charge = charge + self.injection.line_start_charge
+            charge = charge + self.injection.line_start(start_current)
         return charge
 
     def responsivity(self, code=16, scene=35.0, step=0.1):

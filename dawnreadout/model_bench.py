@@ -342,6 +342,7 @@ def report_parameters(channel, range_code):
     print(f"active_fraction = {injection.active_fraction:.6f}")
     print(f"blind_main = {injection.blind_main:.6f}")
     print(f"line_start_charge_fc = {injection.line_start_charge * 1e15:.2f}")
+    print(f"line_start_current_na = {injection.line_start_current * 1e9:.2f}")
     print(f"trim_step_min_units = {injection.steps().min():.4f}")
     for bit, weight in enumerate(injection.slice_weights):
         print(f"slice{bit}_units = {weight * model.TRIM_UNITS:.4f}")

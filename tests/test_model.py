@@ -65,6 +65,27 @@ def test_warmer_scene_raises_output():
     assert plant.out(16, 3, scene=35.0) > plant.out(16, 3, scene=30.0) > plant.out(16, 3)
 
 
+def test_line_start_charge_scales_with_the_blind_current():
+    found = injection(line_start_charge=50e-15, line_start_current=100e-9)
+    assert found.line_start(200e-9) == pytest.approx(100e-15)
+    assert found.line_start(50e-9) == pytest.approx(25e-15)
+
+
+def test_line_start_charge_reaches_a_continuous_line_only():
+    base = channel()
+    kicked = channel(line_start_charge=50e-15, line_start_current=100e-9)
+    _, blind = base.injection.currents(base.pixel.resistance(25 + model.KELVIN + base.pixel.idle_rise(25, 25, 0.0)),
+                                       base.blind.resistance(25 + model.KELVIN + base.blind.idle_rise(25, 25, 0.0)))
+    added = kicked.charge(16) - base.charge(16)
+    assert added == pytest.approx(50e-15 * blind / 100e-9, rel=1e-9)
+    assert kicked.charge(16, continuous=False) == pytest.approx(base.charge(16), rel=1e-12)
+
+
+def test_line_start_charge_without_its_current_fails():
+    with pytest.raises(model.ModelError, match="blind current"):
+        channel(line_start_charge=50e-15).charge(16)
+
+
 def test_swapped_trim_sign_is_refused():
     swapped = injection(slice_weights=tuple(-UNIT * (1 << bit) for bit in range(5)))
     with pytest.raises(model.ModelError, match="sign"):
