@@ -270,11 +270,11 @@ copies of the trimmed Cint array.
 The output window is 1 V wide and centred on mid-scale, the output held on a
 ref_read line. The model bench puts mid-scale at 1.667 V at typical, 1.855 V
 at slow_cold and 1.434 V at fast_hot (block runs of the CI run at commit
-8f39a94, injection_core and ctia extracted).
+b6021f8, injection_core and ctia extracted).
 
 At 25 C ambient in high gain, 30, 35 and 40 C skin scenes all land above
 mid-scale, the warmer scene higher. In the scene bench of the CI run at
-commit 8f39a94 (``.ci/run``, typical, injection_core and ctia extracted)
+commit b6021f8 (``.ci/run``, typical, injection_core and ctia extracted)
 the 40 C scene lay 152.3 mV above the 30 C scene, and the largest of the
 three outputs lay 174.4 mV from mid-scale (325.6 mV of headroom to the edge
 of the 1 V window). The scene_span and scene_headroom rows of the table below
@@ -302,7 +302,7 @@ trims a pair at +3 % and a pair at -3 % bolometer mismatch in each of six
 device mismatch samples at 25 C and 3.3 V, then reads each at 2.7 and 3.6 V,
 0 and 50 C. Every line starts from its own checked operating point in the
 read phase and goes through the rise of row_en, as a line in use does. In
-the CI run at commit 8f39a94 (typical, injection_core and ctia extracted)
+the CI run at commit b6021f8 (typical, injection_core and ctia extracted)
 the trim codes were 5 to 7 for +3 % and 22 to 25 for -3 %. The pedestal
 before trim was -295 to +220 mV and after trim -21.84 to +16.96 mV, the
 worst being sample 4. The pedestal row of the table gives the current run,
@@ -317,12 +317,12 @@ injection device spreads drawn with the covariance of six mismatch samples of
 the injection block. The pairs are trimmed at 25 C and 3.3 V with the shutter
 closed and then read at 2.7 and 3.6 V, 0 and 50 C.
 
-The model bench at typical in the CI run at commit 8f39a94 (injection_core
+The model bench at typical in the CI run at commit b6021f8 (injection_core
 and ctia extracted in its block runs) gave the figures below. The search took
 five frames for every pair, and the trim codes spread from 3 to 25. In 5 of
 the 1000 pairs a trim slice weighs less than the slices below it. The search
 ends on the best of all 32 codes for every pair at typical and fast_hot and
-for all but one at slow_cold, 0.053 code from it (the trim_error row).
+for all but one at slow_cold, 0.057 code from it (the trim_error row).
 Without device mismatch the smallest step between adjacent codes is 1.0000,
 0.9999 and 1.0027 units at typical, slow_cold and fast_hot (the
 trim_monotonic row); over the six mismatch seeds it is 0.65, 0.62 and
@@ -338,15 +338,15 @@ worst trimmed pedestal at each corner.
      - Worst magnitude
    * - before trim, code 16, 3.3 V, 25 C
      - -60.38
-     - 132.55
-     - 349.52
+     - 132.56
+     - 350.34
    * - after trim, 3.3 V, 25 C
      -
      - 7.75
-     - 21.69
+     - 21.73
    * - after trim, 2.7 V, 0 C
-     - +4.75
-     - 1.76
+     - +4.76
+     - 1.77
      -
    * - after trim, 2.7 V, 50 C
      - +8.90
@@ -354,16 +354,16 @@ worst trimmed pedestal at each corner.
      -
    * - after trim, 3.6 V, 0 C
      - +0.16
-     - 1.76
+     - 1.77
      -
    * - after trim, 3.6 V, 50 C
      - -13.34
-     - 6.77
+     - 6.76
      -
    * - after trim, the four conditions above together
      -
      - 9.71
-     - 31.01
+     - 31.20
 
 .. figure:: pedestal_histogram.png
    :width: 80 %
@@ -432,7 +432,7 @@ and ff at 2.7 and 3.6 V, 0 and 50 C, and tt with mismatch seeds 1 to 4) the
 release came 0.56 to 1.27 ms after the ramp, every
 time after vcm had settled. A line read before vcm has settled is not valid.
 The first line to be used must therefore start at least 1.27 ms after the
-supply ramp, the latest release seen. The CI run at commit 8f39a94 gave
+supply ramp, the latest release seen. The CI run at commit b6021f8 gave
 47.7 us for the bias at fast_hot, with injection_core and ctia extracted.
 
 Area
@@ -567,10 +567,11 @@ Known limits
 - The start of every line kicks the gate of MB through its overlap
   capacitance, and the gate filter returns it within the integration. It
   puts 49 to 51 fC on x at 3.3 V and 25 C and up to 203 fC at 3.6 V and
-  50 C (pedestal bench of the CI run at commit 8f39a94). Every transistor
+  50 C (pedestal bench of the CI run at commit b6021f8). Every transistor
   figure includes it, because every line goes through the rise of row_en,
   and the 25 C trim absorbs its 25 C part. The model carries it as a
-  measured line-start charge taken at one bolometer current, so it reads
-  3 to 5 mV off at typical (model_agreement).
+  measured line-start charge that scales with the blind current, which
+  holds at typical and slow_cold; at fast_hot the charge grows more slowly
+  than the current and the model reads up to 3.9 mV low (model_agreement).
 - bias_gen, injection_bias, sample_hold and the level shifters are not drawn
   yet. Every channel bench simulates them as schematics.

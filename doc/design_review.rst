@@ -332,9 +332,9 @@ current-noise goal, not a repair.
        of its agreements hold by construction.
      - moderate
      - The charge is taken at code 24 and R0 +20 %, which no compared line
-       uses; the design notes say what each compared line tests. The
-       model's NETD is printed as derived from the deck's terms, with no
-       deck figure beside it.
+       uses, and scales with the blind current; the design notes say what
+       each compared line tests. The model's NETD is printed as derived
+       from the deck's terms, with no deck figure beside it.
      - ``model_agreement`` at every corner
    * - trim_monotonic reads the nominal slices only; at the kit's hv PMOS
        mismatch the step from code 15 to 16 has a sigma of about 0.45 unit

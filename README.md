@@ -42,10 +42,10 @@ with row_en, like the pixel's row switch.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone with an
-empty HOME at commit 8f39a94 (`signoff run` whole on every configuration,
-19 min 57 s on 8 cores; an earlier run of the same benches at commit
-13136de took 27 min 5 s with the machine slower and gave identical
-figures). Its verdict was SIGNOFF OPEN: the only row that failed,
+empty HOME at commit b6021f8 (`signoff run` whole on every configuration,
+25 min 5 s on 8 cores). Runs of the same benches at commits 13136de and
+8f39a94 took 27 min 5 s and 19 min 57 s, as the machine's speed varied, and
+gave the same figures except the model's rows, which b6021f8 changed. Its verdict was SIGNOFF OPEN: the only row that failed,
 current_noise_ratio, stands in `signoff/pending` and is held out of reach
 after three recorded attempts. The two drawn cells, injection_core and
 ctia, each passed DRC, LVS and their own row (SIGNOFF PASS in
@@ -82,9 +82,9 @@ gain wherever the mode matters.
 | power at 3.3 V (uW) | at most 60 | 35.59 | | | met |
 | scene_span, 30 to 40 C (mV) | at least 130 | 152.3 | | | met |
 | scene_headroom (mV) | at least 0 | 325.6 | | | met |
-| model_agreement, model against the whole channel (% FS) | at most 2 | 0.474 | 0.113 | 0.135 (low gain) | met |
-| trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 31.01 | 34.17 | 31.38 | met |
-| trim_error, the model's search against the best code (codes) | at most 1 | 0.000 | 0.053 | 0.000 | met |
+| model_agreement, model against the whole channel (% FS) | at most 2 | 0.103 | 0.085 | 0.392 (low gain) | met |
+| trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 31.20 | 34.14 | 30.97 | met |
+| trim_error, the model's search against the best code (codes) | at most 1 | 0.000 | 0.057 | 0.000 | met |
 | trim_monotonic, smallest step between codes (units) | at least 0.5 | 1.0000 | 0.9999 | 1.0027 | met |
 | sequencer_bench, failures | 0 | 0 | | | met |
 | sequencer_reset, unknown outputs after reset | 0 | 0 | | | met |
@@ -121,13 +121,16 @@ gain wherever the mode matters.
   ref_read line (mid-scale), no scene at code 16 (both sides' fractions and
   sources, and the line-start charge moved to another current and code),
   +10 K at code 10 (scene power and the lower slices) and +20 K at code 20
-  (the larger signal through the CTIA and follower). Its line-start charge is taken at code 24 and R0 +20 %, a
-  condition that no compared line uses (45.0, 3.3 and 176.1 fC at typical,
-  slow_cold and fast_hot). The compared lines show that the charge grows
-  with the bolometer current, which the model does not carry, and that
-  leaves 3.3 to 4.7 mV at typical (0.474 % FS). The model's NETD (29.19,
-  52.01 and 29.92 mK) is derived from the netd deck's noise terms with the
-  model's gain and responsivity, so it is no check of the model.
+  (the larger signal through the CTIA and follower). Its line-start charge
+  is taken at code 24 and R0 +20 %, a condition that no compared line uses
+  (45.0, 3.3 and 176.1 fC at typical, slow_cold and fast_hot), and scales
+  with the blind current, as a kick through MB's transconductance does.
+  Held at a constant it read 3.3 to 4.7 mV high at typical (CI run at
+  8f39a94); scaled, the compared lines agree within 1.0 mV at typical and
+  slow_cold, and differ by up to 3.9 mV at fast_hot, where the charge grows more
+  slowly than the current. The model's NETD (29.19, 52.01 and 29.92 mK) is
+  derived from the netd deck's noise terms with the model's gain and
+  responsivity, so it is no check of the model.
 - The population trims 1000 pairs (+-3 % mismatch, R0 at -20 %, device
   spreads from six mismatch runs) one search step a frame: the pedestal
   before trim has a sigma of 123 to 137 mV, and after trim 9.7 to 10.2 mV
