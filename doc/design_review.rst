@@ -358,8 +358,9 @@ current-noise goal, not a repair.
      - moderate
      - The sequencer's read-phase reset lets the first line after reset be
        read, so scene, contrast and the model's channel run read four lines
-       instead of five. The longest benches are listed first, and the drawn
-       cells' configurations run beside the channel's.
+       instead of five, and the drawn cells' configurations run beside the
+       channel's. Per-scene contrast runs were not taken, because the run
+       is bound by CPU time and they would add two lines a corner.
      - the clean-clone CI time, recorded in the design notes
    * - A held reset keeps row_en high, so both bolometers conduct for as
        long as rst_n is low, and the selected blind element heats by up to
