@@ -258,11 +258,8 @@ def characterise(blocks, vdd, temp, range_code):
         if point == points[0]:
             injections[point].check_trim()
     for point in points:
-        if point == points[0]:
-            injections[point] = blocks.line_start(point[0], point[1], injections[point],
-                                                  r0=LINE_START_R0, code=LINE_START_CODE)
-        else:
-            injections[point] = blocks.line_start(point[0], point[1], injections[point], r0=point[2])
+        r0, code = (LINE_START_R0, LINE_START_CODE) if point == points[0] else (point[2], 16)
+        injections[point] = blocks.line_start(point[0], point[1], injections[point], r0=r0, code=code)
 
     corner = model.Channel(vdd, temp, injections[points[0]],
                            blocks.readout(vdd, temp, range_code, gain_codes=tuple(range(8)),

@@ -103,8 +103,12 @@ class Tester:
         self.thermal_nodes = tuple(thermal_nodes)
         self.spice = Session(os.path.join(env["dir"], "ngspice.log"), OSDI)
         self.spice.load(deck(env["header"], env["netlist"], bench))
-        self.spice.command("save v(out) " + " ".join(STARTS + CONTROLS + FILTER_NODES + self.thermal_nodes))
+        self.spice.command("save v(out) " + " ".join(self.start_nodes()))
         self.params = {}
+
+    def start_nodes(self):
+        """Every vector that the start check reads at t = 0."""
+        return STARTS + CONTROLS + FILTER_NODES + self.thermal_nodes
 
     def set_params(self, **params):
         changed = {k: v for k, v in params.items() if self.params.get(k) != v}
@@ -134,8 +138,7 @@ class Tester:
         """Run the transient from its own DC operating point, refused unless it is the start set."""
         try:
             self.spice.command(f"tran 0.1u {stop!r} 0 {MAX_STEP!r}")
-            start = {name: self.spice.vector(name)[0]
-                     for name in STARTS + CONTROLS + FILTER_NODES + self.thermal_nodes}
+            start = {name: self.spice.vector(name)[0] for name in self.start_nodes()}
         except SpiceError as error:
             raise TesterError(f"{where}: {error}") from None
         problems = check_start(start, vdd, self.env["vlogic"], self.thermal_nodes, controls)
