@@ -48,16 +48,16 @@ flow:
 	$(PYTHON) -m dawnreadout.flow
 
 # LAYOUT
-# KLayout's Python places the kit's PCells; the GDS is never committed.
-# The kit's PCell library writes and removes a fixed file in the temporary
-# folder when it loads, so each copy of the project gets its own.
+# One KLayout script a drawn cell places the kit's PCells; the GDS is never
+# committed. The kit's PCell library writes and removes a fixed file in the
+# temporary folder when it loads, so each copy of the project gets its own.
 layout:
 	@mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py build/layout $(DRAWN)
+	for cell in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/$$cell.py build/layout || exit 1; done
 
 # The plots doc/layout_*.png are made here from the built layout.
 layout-plots: layout
-	for cell in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds doc/layout_$$cell.png; done
+	for cell in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # EXTRACTION
 # Magic's netlist of each drawn cell, written by signoff, with its parallel

@@ -485,121 +485,8 @@ def place_array(stack, rows, dummy, tie, net, most):
     stack.after_tie = False
 
 
-# INJECTION CORE
+# PASSIVES
 
-FINGER_A = (3.13, 2.0)      # MA, its slice and MAR
-FINGER_B = (1.375, 2.0)     # MB, its slices and MBR
-
-NETS_A = {
-    'MA': ('col', 'ad', 'vga'),
-    'MAS': ('col', 'as', 'vga'),
-    'MAR': ('na', 'vgar', 'vgar'),
-}
-NETS_B = {
-    'MB': ('blind', 'bx', 'vgb'),
-    'MBR': ('nb', 'vgbr', 'vgbr'),
-}
-NETS_B.update({'MBS%d' % k: ('blind', 's%d' % k, 'vgb') for k in range(5)})
-
-INJECTION_SPINES = ['vss', 'col', 'na', 'vga', 'vgar', 'ad', 'as', 'x', 'dump', 'row_en', 'row_en_b'] \
-    + [name for k in range(5) for name in ('trim%d' % k, 'trim%d_b' % k)] \
-    + ['s%d' % k for k in range(5)] + ['bx', 'blind', 'nb', 'vgb', 'vgbr', 'vdd']
-
-INJECTION_PORTS = ['vdd', 'vss', 'x', 'col', 'blind', 'dump', 'vgar', 'vga', 'na', 'vgbr', 'vgb', 'nb',
-                   'row_en', 'row_en_b'] + ['trim%d' % k for k in range(5)] + ['trim%d_b' % k for k in range(5)]
-
-
-def switch(name, drain, gate, source, kind, width, length):
-    return Finger(name, source, drain, gate, kind, width, length)
-
-
-def injection_core():
-    canvas = Canvas('injection_core')
-    step = (RIGHT - LEFT - 4.0) / (len(INJECTION_SPINES) - 1)
-    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(INJECTION_SPINES)}
-    stack = Stack(canvas, spines, 0.0)
-
-    # MA, ITS SLICE AND MAR
-    # The odd fingers of MA and MAS meet in the middle; every other finger
-    # has a mirrored partner.
-    rows_a = interleaved([(('MA', 'MA'), 15), (('MAS',), 1)], ['MA', 'MAS'], 'MAR', 305, NETS_A, 'n', FINGER_A,
-                         ['na', None, 'col', None, 'ad', None, 'as', 'vss', 'vgar', 'vga'], 'vss')
-    stack.tie('p', 'vss', gap=0.0)
-    place_array(stack, rows_a, dummy_row(rows_a, 'n', FINGER_A, 'vss'), 'p', 'vss', 4)
-    stack.tie('p', 'vss')
-
-    # ENABLES, STEERING AND PRECHARGE, NMOS
-    pairs = []
-    for k in range(0, 5, 2):
-        pairs += [switch('MES%d' % k, 's%d' % k, 'row_en', 'e%d' % k, 'n', 1.0, 0.6),
-                  switch('MSX%d' % k, 'x', 'trim%d' % k, 'e%d' % k, 'n', 1.0, 0.6)]
-        if k < 4:
-            pairs += [switch('MSX%d' % (k + 1), 'x', 'trim%d' % (k + 1), 'e%d' % (k + 1), 'n', 1.0, 0.6),
-                      switch('MES%d' % (k + 1), 's%d' % (k + 1), 'row_en', 'e%d' % (k + 1), 'n', 1.0, 0.6)]
-    dumps = [switch('MSD%d' % k, 'dump', 'trim%d_b' % k, 'e%d' % k, 'n', 1.0, 0.6) for k in range(4)]
-    dumps += [switch('MENS', 'dump', 'row_en', 'as', 'n', 1.0, 0.6),
-              switch('MSD4', 'dump', 'trim4_b', 'e4', 'n', 1.0, 0.6)]
-    wide = [switch('MENA', 'x', 'row_en', 'ad', 'n', 4.0, 0.6),
-            switch('MENB', 'x', 'row_en', 'bx', 'n', 4.0, 0.6),
-            switch('MPRA', 'col', 'row_en_b', 'na', 'n', 4.0, 0.6)]
-    order = ['x', 'dump', 'ad', 'bx', 'as', 'col', 'na'] + ['s%d' % k for k in range(5)] + ['e%d' % k for k in range(5)] \
-        + ['row_en', 'row_en_b'] + ['trim%d' % k for k in range(5)] + ['trim%d_b' % k for k in range(5)]
-    stack.row(Row(wide + pairs + dumps, order=order))
-    ptap = stack.tie('p', 'vss')
-
-    # ENABLES AND PRECHARGE, PMOS
-    # The well starts 0.62 um above the ptap (NW.f1) and holds the PMOS
-    # 0.62 um inside its edge (NW.c1).
-    well = ptap + TIE_WIDTH + 0.62
-    pmos = [switch('MENAP', 'x', 'row_en_b', 'ad', 'p', 4.0, 0.5),
-            switch('MENBP', 'x', 'row_en_b', 'bx', 'p', 4.0, 0.5),
-            switch('MPRB', 'blind', 'row_en', 'nb', 'p', 4.0, 0.5),
-            switch('MENSP', 'dump', 'row_en_b', 'as', 'p', 1.0, 0.5)]
-    row = Row(pmos, order=['x', 'ad', 'bx', 'blind', 'nb', 'as', 'dump', 'row_en_b', 'row_en'])
-    stack.top = max(stack.top, well + 0.62 - 0.45 + row.bottom)
-    stack.row(row)
-    stack.tie('n', 'vdd')
-
-    # MB, ITS SLICES AND MBR
-    # MB's odd finger and MBS0 meet in the middle; every other finger has a
-    # mirrored partner.
-    units = [(('MB', 'MB'), 72), (('MBS4', 'MBS4'), 4), (('MBS3', 'MBS3'), 2), (('MBS2', 'MBS2'), 1), (('MBS1',), 1)]
-    rows_b = interleaved(units, ['MB', 'MBS0'], 'MBR', 1445, NETS_B, 'p', FINGER_B,
-                         ['blind', None, 'bx', 'nb', 'vdd'] + ['s%d' % k for k in range(5)] + ['vgbr', 'vgb'], 'vdd')
-    place_array(stack, rows_b, dummy_row(rows_b, 'p', FINGER_B, 'vdd'), 'n', 'vdd', 6)
-    stack.tie('n', 'vdd')
-
-    # WELL, OXIDE, SPINES, PORTS
-    top = stack.top
-    canvas.box(NWELL, LEFT - 0.8, well, RIGHT + 0.8, top + 0.8)
-    canvas.box(THICKOX, LEFT - 1.0, -1.0, RIGHT + 1.0, top + 1.0)
-    canvas.spines(spines)
-    for net in INJECTION_PORTS:
-        low, high = canvas.spine_reach[net]
-        canvas.label(METAL3, net, spines[net], low)
-
-    report = {'rows_a': len(rows_a), 'rows_b': len(rows_b)}
-    return canvas, report
-
-
-# CTIA
-
-CTIA_SPINES = ['vss', 'ib_ctia', 'pbias', 'tail', 'vcm', 'x_amp', 'd1', 'n1', 'nz', 'test_en', 'test_en_b', 'rst',
-               'seg0', 'rs0', 'seg1', 'rs1', 'vc', 'x', 'rb', 'seg2', 'rs2', 'test', 'rst_b'] \
-    + [name for k in range(3) for name in ('gain%d' % k, 'gain%d_b' % k)] + ['range', 'range_b', 'vdd']
-
-CTIA_PORTS = ['vdd', 'vss', 'ib_ctia', 'vcm', 'x', 'x_amp', 'vc', 'test', 'test_en', 'test_en_b', 'rst', 'rst_b',
-              'gain0', 'gain1', 'gain2', 'gain0_b', 'gain1_b', 'gain2_b', 'range', 'range_b']
-
-# name, side of the MIM square (um), top plate, bottom plate
-CAPACITOR_ROWS = [
-    [('CC', 51.59, 'vc', 'nz'), ('CF', 25.77, 'pbias', 'vdd'), ('CINT0', 34.49, 'x', 'vc')],
-    [('CR1B', 34.49, 'x', 'rb'), ('CR2B', 34.49, 'x', 'rb'), ('CR3B', 34.49, 'x', 'rb'),
-     ('CINT3', 12.60, 'x', 'seg2')],
-    [('CINT2', 8.89, 'x', 'seg1'), ('CINT1', 6.27, 'x', 'seg0')]
-    + [(name % copy, side, 'x', net) for copy in (1, 2, 3)
-       for name, side, net in (('CR%dS2', 12.60, 'rs2'), ('CR%dS1', 8.89, 'rs1'), ('CR%dS0', 6.27, 'rs0'))],
-]
 CAP_GAP = 3.0           # MIM to MIM: both plate margins, Metal5 space and the top plates' own space
 LINE = 1.2              # Metal4 line pitch under the MIMs, wide to keep the switched plates apart
 
@@ -668,98 +555,6 @@ def well_gap(stack, gap):
     stack.top += gap - 0.45
 
 
-def ctia():
-    canvas = Canvas('ctia')
-    step = (RIGHT - LEFT - 4.0) / (len(CTIA_SPINES) - 1)
-    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(CTIA_SPINES)}
-    stack = Stack(canvas, spines, 0.0)
-    stack.tie('p', 'vss', gap=0.0)
-
-    # RESISTORS
-    # RF turned on its side is 108 um long; RZ is straight, so its heads sit
-    # at one height and are moved apart on Metal1.
-    y = snap(stack.top + 2.5)
-    resistor(canvas, 'rppd', {'w': '0.5u', 'l': '60u', 'b': '0'}, (LEFT + RIGHT) / 2 + 30.0, y,
-             ['nz', 'n1'], spines, [-1.2, 1.2])
-    y = snap(y + 4.5)
-    resistor(canvas, 'rhigh', {'w': '1u', 'l': '105u', 'b': '6'}, (LEFT + RIGHT) / 2 + 54.0, y + 0.2,
-             ['pbias', 'ib_ctia'], spines, [0.0, 0.0])
-    stack.top = y + 8.5
-    stack.tie('p', 'vss', gap=1.5)
-
-    # NMOS SWITCHES AND SECOND STAGE
-    narrow = []
-    for k in range(3):
-        narrow.append(Finger('MGX%d' % k, 'x', 'seg%d' % k, 'gain%d_b' % k, 'n', 0.5, 0.6))
-    narrow.append(Finger('MRX', 'x', 'rb', 'range_b', 'n', 0.5, 0.6))
-    for k in range(3):
-        narrow.append(Finger('MRGX%d' % k, 'x', 'rs%d' % k, 'gain%d_b' % k, 'n', 0.5, 0.6))
-    narrow.append(Finger('MTN', 'x', 'test', 'test_en', 'n', 0.5, 0.6))
-    pass_gates = [Finger('MGN%d' % k, 'vc', 'seg%d' % k, 'gain%d' % k, 'n', 1.0, 0.6) for k in range(3)]
-    pass_gates += [Finger('MRGN%d' % k, 'rb', 'rs%d' % k, 'gain%d' % k, 'n', 1.0, 0.6) for k in range(3)]
-    others = [Finger('MRN', 'vc', 'rb', 'range', 'n', 2.0, 0.6),
-              Finger('MRST', 'vc', 'x', 'rst', 'n', 0.6, 0.6),
-              Finger('MDUM', 'x', 'x', 'rst_b', 'n', 0.3, 0.6)]
-    # The switched plates move between x and vc with the codes, so any
-    # coupling among their tracks adds to Cint; each keeps a free track to
-    # its neighbours.
-    plates = ['x', 'vc', 'rb', 'seg0', 'seg1', 'seg2', 'rs0', 'rs1', 'rs2', 'test']
-    order = [net for plate in plates for net in (plate, None)]
-    stack.row(Row(narrow + pass_gates + others, order=order))
-    stack.row(Row([Finger('MOUT', 'vss', 'vc', 'n1', 'n', 4.0, 2.0) for _ in range(4)], order=['vss', 'vc']))
-
-    # MIRROR LOAD
-    # MM2, MM1, MM1, MM2 in one row, dummies on vss at the row ends.
-    mirror = [Finger('MM1', 'vss', 'd1', 'd1', 'n', 2.0, 16.0) if name == 'A'
-              else Finger('MM2', 'vss', 'n1', 'd1', 'n', 2.0, 16.0) for name in 'BAAB']
-    stack.row(Row(mirror, dummies='vss', order=['vss', 'n1']))
-    stack.tie('p', 'vss')
-
-    # INPUT PAIR, IN ITS OWN WELL AT TAIL
-    # MIN1 and MIN2 cross-coupled over two rows, dummies at the row ends.
-    def pair(order):
-        return [Finger('MIN1', 'tail', 'd1', 'x_amp', 'p', 10.0, 2.0) if name == 'A'
-                else Finger('MIN2', 'tail', 'n1', 'vcm', 'p', 10.0, 2.0) for name in order]
-    first = Row(pair('AABBBBAA'), dummies=True, order=['tail', None, 'd1', None, 'n1', 'x_amp', 'vcm'])
-    second = Row(pair('BBAAAABB'), dummies=True, order=['tail', None, 'd1', None, 'n1', 'x_amp', 'vcm'])
-    left = snap(LEFT + (RIGHT - LEFT - first.width) / 2 - 1.5)
-    right = snap(RIGHT - (RIGHT - LEFT - first.width) / 2 + 1.5)
-    well_gap(stack, 1.24)
-    bottom = stack.tie('n', 'tail', left=left, right=right) - 0.62
-    stack.row(first)
-    stack.row(second)
-    top = stack.tie('n', 'tail', left=left, right=right) + TIE_WIDTH + 0.62
-    canvas.box(NWELL, left - 0.62, bottom, right + 0.62, top)
-    well_gap(stack, 1.24)
-    stack.tie('p', 'vss')
-
-    # BIAS AND PMOS SWITCHES, IN THE WELL AT VDD
-    well_gap(stack, 1.24)
-    bottom = stack.tie('n', 'vdd') - 0.62
-    bias = [Finger('MTAIL', 'vdd', 'tail', 'pbias', 'p', 4.0, 4.0) for _ in range(2)]
-    bias += [Finger('MLOAD2', 'vdd', 'vc', 'pbias', 'p', 4.0, 4.0) for _ in range(8)]
-    bias += [Finger('MREF', 'vdd', 'ib_ctia', 'ib_ctia', 'p', 4.0, 4.0)]
-    stack.row(Row(bias, order=['vdd', None, 'tail', None, 'vc']))
-    switches = [Finger('MGP%d' % k, 'vc', 'seg%d' % k, 'gain%d_b' % k, 'p', 2.0, 0.5) for k in range(3)]
-    switches += [Finger('MRGP%d' % k, 'rb', 'rs%d' % k, 'gain%d_b' % k, 'p', 2.0, 0.5) for k in range(3)]
-    switches += [Finger('MRP', 'vc', 'rb', 'range_b', 'p', 4.0, 0.5),
-                 Finger('MTP', 'x', 'test', 'test_en_b', 'p', 1.0, 0.5)]
-    stack.row(Row(switches, order=order))
-    top = stack.tie('n', 'vdd') + TIE_WIDTH + 0.62
-    canvas.box(NWELL, LEFT - 0.8, bottom, RIGHT + 0.8, top)
-    canvas.box(THICKOX, LEFT - 1.0, -1.0, RIGHT + 1.0, top + 0.4)
-
-    # CAPACITORS
-    capacitors(canvas, CAPACITOR_ROWS, top + 0.4, spines)
-
-    # SPINES AND PORTS
-    canvas.spines(spines)
-    for net in CTIA_PORTS:
-        low, high = canvas.spine_reach[net]
-        canvas.label(METAL3, net, spines[net], low)
-    return canvas, {'capacitors': sum(len(row) for row in CAPACITOR_ROWS)}
-
-
 def report_centroids(canvas, groups):
     table = centroids([f for f in canvas.fingers if f.device != 'dummy'])
     for group in groups:
@@ -788,19 +583,20 @@ def plot(gds, png, width=520):
     view.save_image(png, width, int(width * box.height() / box.width()))
 
 
-CELLS = {'injection_core': injection_core, 'ctia': ctia}
+# SCRIPTS
+
+def main(name, draw, groups=()):
+    """Write the cell into the folder given as the first argument."""
+    folder = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
+    canvas, report = draw()
+    canvas.save(os.path.join(folder, name + '.gds'))
+    box = canvas.top.dbbox()
+    print('%s: %.2f x %.2f um, %s' % (name, box.width(), box.height(), report))
+    if groups:
+        report_centroids(canvas, groups)
+
 
 if __name__ == '__main__':
-    if sys.argv[1:2] == ['--plot']:
-        plot(sys.argv[2], sys.argv[3])
-        sys.exit()
-    folder = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
-    for name in sys.argv[2:] or CELLS:
-        canvas, report = CELLS[name]()
-        canvas.save(os.path.join(folder, name + '.gds'))
-        box = canvas.top.dbbox()
-        print('%s: %.2f x %.2f um, %s' % (name, box.width(), box.height(), report))
-        if name == 'injection_core':
-            report_centroids(canvas, [['MA', 'MAS', 'MAR'], ['MB', 'MBR'] + ['MBS%d' % k for k in range(5)]])
-        if name == 'ctia':
-            report_centroids(canvas, [['MIN1', 'MIN2'], ['MM1', 'MM2']])
+    if sys.argv[1:2] != ['--plot'] or len(sys.argv) != 4:
+        sys.exit('usage: core.py --plot CELL.gds CELL.png')
+    plot(sys.argv[2], sys.argv[3])

@@ -187,7 +187,7 @@ line meets blind element 0.
 
 ## Layout
 
-`layout/core.py` draws the two cells whose matching matters, injection_core
+`layout/injection_core.py` and `layout/ctia.py` draw the two cells whose matching matters, injection_core
 and ctia, from the kit's PCells with KLayout's Python module (`make
 layout`). MA and MB with their replicas and slices are equal unit fingers,
 interleaved about a common centroid with dummy rows at the ends, the CTIA's
@@ -218,7 +218,7 @@ the channel's benches simulate these netlists. The GDS is never committed.
 | `spice/channel.spice` | the channel subcircuit above them |
 | `rtl/sequencer.sv` | the integrate-reset-sample sequencer; `rtl/sequencer_tb.sv` its self-checking testbench |
 | `flow/` | the sequencer through the kit's OpenROAD flow (configuration, SDC, post-CTS repair, tracks) |
-| `layout/core.py` | the layout script of injection_core and ctia |
+| `layout/` | one KLayout script a drawn cell, and `core.py` with the rows, ties, arrays and plot that they share |
 | `benches/` | ngspice benches and the bench models in `benches/lib/`; `crossings.toml` for the crossing corners |
 | `dawnreadout/` | the tester session and its start check, the production trim, the pedestal, pairs, gain, INL and NETD benches, the model with its block runs, bench and population, the sequencer and flow benches, the datasheet's plots, and the merge of the extracted fingers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
