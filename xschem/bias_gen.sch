@@ -159,13 +159,28 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 300 460 0 0 {name=MSU3 l=20u w=0.5u ng=1 m=1 mode
 C {sg13g2_pr/rhigh.sym} 640 920 0 0 {name=RDV w=1u l=169.12u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 1040 0 0 {name=MPV l=4u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 640 1240 0 0 {name=RV w=1u l=147.23u model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {sg13g2_pr/cap_cmim.sym} 760 1380 0 0 {name=CV1 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 1370 1 0 {name=CV1 l=20u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 790 1390 760 1390 {lab=}
+N 730 1390 760 1390 {lab=}
+N 760 1390 760 1410 {lab=}
+T {MOS cap, 9.8 pF} 800 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1040 1240 0 0 {name=RF w=1u l=139.79u model=rhigh body=vss spiceprefix=X b=79 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=CV2 model=cap_cmim w=200u l=200u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1390 1 0 {name=CV2 l=20u w=720u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1230 1410 1200 1410 {lab=}
+N 1170 1410 1200 1410 {lab=}
+N 1200 1410 1200 1430 {lab=}
+T {MOS cap in inversion,
+59 pF at vcm} 1240 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 1240 0 0 {name=MTB l=8u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 920 0 1 {name=MTD l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 920 0 0 {name=MTC l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1620 1400 0 0 {name=CT model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1390 1 0 {name=CT l=20u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1650 1410 1620 1410 {lab=}
+N 1590 1410 1620 1410 {lab=}
+N 1620 1410 1620 1430 {lab=}
+T {MOS cap, in depletion
+below 0.6 V: four fingers
+keep the release near 1 ms} 1660 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1080 0 0 {name=MSP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1200 0 0 {name=MSN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 1240 0 0 {name=MFS l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -158,7 +158,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 320 0 0 {name=MPRC l=2u w=100u ng=5 m=1 model
 C {sg13g2_pr/rhigh.sym} 220 440 0 0 {name=RLP w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {sg13g2_pr/rhigh.sym} 720 80 0 0 {name=RQA w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
 C {sg13g2_pr/rhigh.sym} 380 260 0 0 {name=RPF w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=99 m=1}
-C {sg13g2_pr/cap_cmim.sym} 560 130 0 0 {name=CPF model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 140 3 0 {name=CPF l=20u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 590 120 560 120 {lab=}
+N 530 120 560 120 {lab=}
+N 560 120 560 100 {lab=}
+T {MOS cap, 10 pF} 600 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 200 0 0 {name=MPQA l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MPQAC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 940 80 0 0 {name=RQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
@@ -174,16 +178,25 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1360 620 0 0 {name=MNQBC l=2u w=10u ng=1 m=1 mode
 C {sg13g2_pr/rhigh.sym} 1880 800 0 0 {name=RA w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
 C {sg13g2_pr/rhigh.sym} 1880 80 0 0 {name=RB w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
 C {sg13g2_pr/rhigh.sym} 720 450 0 0 {name=RFA w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=9 m=1}
-C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CGA model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 590 1 0 {name=CGA l=20u w=240u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 750 610 720 610 {lab=}
+N 690 610 720 610 {lab=}
+N 720 610 720 630 {lab=}
 C {sg13g2_pr/rhigh.sym} 1520 450 0 0 {name=RFB w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=9 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1640 300 0 0 {name=CGB model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 310 3 0 {name=CGB l=20u w=240u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1670 290 1640 290 {lab=}
+N 1610 290 1640 290 {lab=}
+N 1640 290 1640 270 {lab=}
 C {sg13g2_pr/rhigh.sym} 2280 80 0 0 {name=RPT w=2u l=282u model=rhigh body=vss spiceprefix=X b=24 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MPT l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 340 0 0 {name=MI1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 340 0 1 {name=MI2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 520 0 1 {name=MN1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 520 0 0 {name=MN2 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=CDUMP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 690 1 0 {name=CDUMP l=16u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2630 710 2600 710 {lab=}
+N 2570 710 2600 710 {lab=}
+N 2600 710 2600 730 {lab=}
 T {REPLICA CURRENT PAIR} 0 -80 0 0 0.3 0.3 {layer=4}
 C {lab_pin.sym} 220 140 0 0 {name=n1 sig_type=std_logic lab=spr}
 C {lab_pin.sym} 220 260 0 0 {name=n2 sig_type=std_logic lab=prc}
@@ -200,7 +213,7 @@ T {0.2 V between the gate
 lines keeps the
 cascodes saturated} 250 505 0 0 0.2 0.2 {}
 T {19 Mohm into CPF
-(9.6 pF): bias noise
+(10 pF): bias noise
 common to both
 replicas stops
 near 900 Hz} 400 330 0 0 0.2 0.2 {}
@@ -222,7 +235,7 @@ T {1.9 Mohm: with the
 replica own 1.7 Mohm,
 a pole near 2 kHz
 on 20 pF} 880 405 0 0 0.2 0.2 {}
-T {20 pF to vss} 740 660 0 0 0.2 0.2 {}
+T {20 pF MOS cap to vss} 740 660 0 0 0.2 0.2 {}
 T {BLIND REPLICA SINK} 1180 330 0 0 0.3 0.3 {layer=4}
 C {lab_pin.sym} 1160 680 0 0 {name=n12 sig_type=std_logic lab=mdc}
 C {lab_pin.sym} 1160 790 0 0 {name=n13 sig_type=std_logic lab=snd}
@@ -246,7 +259,7 @@ the blind side} 860 720 0 0 0.2 0.2 {}
 T {0.8 Mohm, 0.4 V of
 degeneration} 860 870 0 0 0.2 0.2 {}
 T {RFB as RFA; CGB: 20 pF
-to vdd, so vgb
+MOS cap to vdd, so vgb
 rides with vdd} 1540 560 0 0 0.2 0.2 {}
 T {REPLICA RESISTORS} 1840 290 0 0 0.3 0.3 {layer=4}
 T {equal to RA} 1900 180 0 0 0.2 0.2 {}
@@ -270,6 +283,6 @@ T {mirror load,
 T {MN2 sinks or sources
 the dumped current, up
 to the 0.1 uA tail} 2410 600 0 0 0.2 0.2 {}
-T {CDUMP, 1 pF: takes the
+T {CDUMP, 1 pF MOS cap: takes the
 slices charge at the
 start of a line} 2620 760 0 0 0.2 0.2 {}
