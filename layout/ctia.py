@@ -16,7 +16,7 @@ CTIA_PORTS = ['vdd', 'vss', 'ib_ctia', 'vcm', 'x', 'x_amp', 'vc', 'test', 'test_
 
 # name, side of the MIM square (um), top plate, bottom plate
 CAPACITOR_ROWS = [
-    [('CC', 51.59, 'vc', 'nz'), ('CF', 25.77, 'pbias', 'vdd'), ('CINT0', 34.49, 'x', 'vc')],
+    [('CC', 51.59, 'vc', 'nz'), ('CINT0', 34.49, 'x', 'vc')],
     [('CR1B', 34.49, 'x', 'rb'), ('CR2B', 34.49, 'x', 'rb'), ('CR3B', 34.49, 'x', 'rb'),
      ('CINT3', 12.60, 'x', 'seg2')],
     [('CINT2', 8.89, 'x', 'seg1'), ('CINT1', 6.27, 'x', 'seg0')]
@@ -96,6 +96,7 @@ def ctia():
     bias += [Finger('MLOAD2', 'vdd', 'vc', 'pbias', 'p', 4.0, 4.0) for _ in range(8)]
     bias += [Finger('MREF', 'vdd', 'ib_ctia', 'ib_ctia', 'p', 4.0, 4.0)]
     stack.row(Row(bias, order=['vdd', None, 'tail', None, 'vc']))
+    stack.row(Row([Finger('CF', 'vdd', 'vdd', 'pbias', 'p', 4.0, 16.0) for _ in range(4)], order=['vdd']))
     switches = [Finger('MGP%d' % k, 'vc', 'seg%d' % k, 'gain%d_b' % k, 'p', 2.0, 0.5) for k in range(3)]
     switches += [Finger('MRGP%d' % k, 'rb', 'rs%d' % k, 'gain%d_b' % k, 'p', 2.0, 0.5) for k in range(3)]
     switches += [Finger('MRP', 'vc', 'rb', 'range_b', 'p', 4.0, 0.5),

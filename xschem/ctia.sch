@@ -288,7 +288,10 @@ N -400 1200 -340 1200 {lab=range_b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 120 0 1 {name=MREF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 300 140 0 0 {name=RF w=1u l=105u model=rhigh body=vss spiceprefix=X b=6 m=1}
 C {lab_pin.sym} 460 200 0 0 {name=l3 sig_type=std_logic lab=pbias}
-C {sg13g2_pr/cap_cmim.sym} 420 290 0 0 {name=CF model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 280 1 0 {name=CF l=16u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 390 300 420 300 {lab=}
+N 450 300 420 300 {lab=}
+N 420 300 420 320 {lab=}
 C {lab_pin.sym} 420 350 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 100 0 0 {name=MTAIL l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 260 0 0 {name=MIN1 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -440,7 +443,8 @@ T {1 Mohm, seven 105 um legs
 with CF a 120 kHz pole
 keeps the reference's
 noise out of MLOAD2} 320 230 0 0 0.2 0.2 {}
-T {1 pF to vdd, so vdd
+T {1 pF MOS cap to vdd,
+in inversion, so vdd
 ripple does not reach
 the gates} 300 380 0 0 0.2 0.2 {}
 T {1 uA tail, two
