@@ -111,7 +111,11 @@ class Canvas:
             self.via('via2', spines[net], y)
             low, high = self.spine_reach.get(net, (y, y))
             self.spine_reach[net] = (min(low, y), max(high, y))
-        self.box(METAL2, min(reach) - 0.2, y - 0.1, max(reach) + 0.2, y + 0.1)
+        # a track that only joins a via to its spine still needs M2.d's area
+        low, high = min(reach) - 0.2, max(reach) + 0.2
+        if high - low < 0.75:
+            low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+        self.box(METAL2, low, y - 0.1, high, y + 0.1)
 
     def spines(self, spines):
         for net, (low, high) in self.spine_reach.items():

@@ -152,13 +152,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 660 340 0 1 {name=MNAC l=1u w=20u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 460 0 1 {name=MNA l=8u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 340 0 0 {name=MNBC l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 460 0 0 {name=MNB l=8u w=960u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 880 560 0 0 {name=RS w=1u l=905u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 560 0 0 {name=RS w=1u l=128.2u model=rppd body=vss spiceprefix=X b=6 m=1}
 C {sg13g2_pr/rhigh.sym} 120 80 0 0 {name=RSU w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=99 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 460 0 0 {name=MSU1 l=8u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 460 0 0 {name=MSU3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 640 920 0 0 {name=RDV w=1u l=169.12u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 640 920 0 0 {name=RDV w=1u l=55.56u model=rhigh body=vss spiceprefix=X b=2 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 1040 0 0 {name=MPV l=4u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 640 1240 0 0 {name=RV w=1u l=147.23u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 640 1240 0 0 {name=RV w=1u l=117.54u model=rhigh body=vss spiceprefix=X b=4 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 1370 1 0 {name=CV1 l=20u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 790 1390 760 1390 {lab=}
 N 730 1390 760 1390 {lab=}
@@ -225,7 +225,8 @@ T {K = 8, bulk at vss,
 so I = UT ln K / RS} 990 440 0 0 0.2 0.2 {}
 T {rppd: nearly flat with
 temperature, sets
-about 240 nA} 990 610 0 0 0.2 0.2 {}
+about 240 nA; folded in
+seven legs of 128 um} 990 610 0 0 0.2 0.2 {}
 T {START-UP} 0 -80 0 0 0.3 0.3 {layer=4}
 C {lab_pin.sym} 120 250 0 0 {name=n15 sig_type=std_logic lab=su}
 C {lab_pin.sym} 80 460 0 0 {name=n16 sig_type=std_logic lab=vn}
