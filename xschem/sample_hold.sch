@@ -55,6 +55,8 @@ N 460 -10 460 -60 {lab=ib_sh}
 N 380 -10 280 -10 {lab=ib_sh}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MSN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 100 2 1 {name=MSP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 420 0 0 {name=MSND l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 420 0 0 {name=MSPD l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 160 0 0 {name=l3 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 240 100 0 0 {name=l4 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} 120 100 2 0 {name=l5 sig_type=std_logic lab=vss}
@@ -72,3 +74,17 @@ at ss, 0 C; n-well on out removes
 body effect} 600 180 0 0 0.2 0.2 {}
 T {6x reference} 600 -50 0 0 0.2 0.2 {}
 T {0.25 uA reference diode} 260 -150 0 0 0.2 0.2 {}
+N 120 390 120 370 {lab=hold}
+N 120 450 120 470 {lab=hold}
+N 280 390 280 370 {lab=hold}
+N 280 450 280 470 {lab=hold}
+C {lab_pin.sym} 120 370 0 0 {name=l8 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 120 470 0 0 {name=l9 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 280 370 0 0 {name=l10 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 280 470 0 0 {name=l11 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 80 420 0 0 {name=l12 sig_type=std_logic lab=sample_b}
+C {lab_pin.sym} 240 420 0 0 {name=l13 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 120 420 2 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 420 2 0 {name=l15 sig_type=std_logic lab=vdd}
+T {half-size dummies on the opposite
+phase take up the switches' charge} 360 400 0 0 0.2 0.2 {}
