@@ -13,7 +13,7 @@ C {iopin.sym} 800 500 0 0 {name=p5 lab=vga}
 C {iopin.sym} 1880 720 0 0 {name=p6 lab=na}
 C {iopin.sym} 1420 340 0 0 {name=p7 lab=vgbr}
 C {iopin.sym} 1720 520 0 0 {name=p8 lab=vgb}
-C {iopin.sym} 1880 160 0 0 {name=p9 lab=nb}
+C {iopin.sym} 2720 1290 0 0 {name=p9 lab=nb}
 C {iopin.sym} 2680 420 0 0 {name=p10 lab=dump}
 N 0 0 220 0 {}
 N 220 0 560 0 {}
@@ -33,7 +33,6 @@ N 2400 900 2600 900 {}
 N 2600 900 2920 900 {}
 N 220 0 220 50 {}
 N 220 170 220 200 {}
-N 220 110 220 140 {}
 N 220 140 220 170 {}
 N 220 290 220 320 {}
 N 220 230 220 260 {}
@@ -58,7 +57,6 @@ N 560 0 560 100 {}
 N 560 160 560 200 {}
 N 720 0 720 50 {}
 N 720 170 720 200 {}
-N 720 110 720 140 {}
 N 720 140 720 170 {}
 N 480 200 560 200 {}
 N 560 200 640 200 {}
@@ -68,7 +66,6 @@ N 720 230 720 260 {}
 N 720 260 720 290 {}
 N 940 0 940 50 {}
 N 940 170 940 200 {}
-N 940 110 940 140 {}
 N 940 140 940 170 {}
 N 940 290 940 320 {}
 N 940 230 940 260 {}
@@ -90,12 +87,10 @@ N 1160 650 1160 680 {}
 N 1160 680 1160 710 {}
 N 1160 770 1160 790 {}
 N 1160 790 1160 810 {}
-N 1160 870 1160 900 {}
 N 1380 650 1380 680 {}
 N 1380 680 1380 710 {}
 N 1380 770 1380 790 {}
 N 1380 790 1380 810 {}
-N 1380 870 1380 900 {}
 N 1200 620 1280 620 {}
 N 1280 620 1340 620 {}
 N 1200 740 1220 740 {}
@@ -116,9 +111,7 @@ N 1520 520 1640 520 {}
 N 1640 520 1720 520 {}
 N 1640 330 1640 520 {}
 N 1880 0 1880 50 {}
-N 1880 110 1880 160 {}
 N 1880 720 1880 770 {}
-N 1880 830 1880 900 {}
 N 2280 0 2280 50 {}
 N 2280 170 2280 200 {}
 N 2280 110 2280 140 {}
@@ -152,12 +145,12 @@ N 2460 420 2600 420 {}
 N 2600 420 2680 420 {}
 N 2600 420 2600 670 {}
 N 2600 730 2600 900 {}
-C {sg13g2_pr/rhigh.sym} 220 80 0 0 {name=RPR w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 220 80 0 0 {name=RPR1 w=2u l=141u model=rhigh body=vss spiceprefix=X b=4 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 1 {name=MPR l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 320 0 0 {name=MPRC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 220 440 0 0 {name=RLP w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
-C {sg13g2_pr/rhigh.sym} 720 80 0 0 {name=RQA w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
-C {sg13g2_pr/rhigh.sym} 380 260 0 0 {name=RPF w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=99 m=1}
+C {sg13g2_pr/rhigh.sym} 720 80 0 0 {name=RQA1 w=2u l=141u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 380 260 0 0 {name=RPF w=0.5u l=141u model=rhigh body=vss spiceprefix=X b=49 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 140 3 0 {name=CPF l=20u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 590 120 560 120 {lab=}
 N 530 120 560 120 {lab=}
@@ -165,18 +158,18 @@ N 560 120 560 100 {lab=}
 T {MOS cap, 10 pF} 600 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 200 0 0 {name=MPQA l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MPQAC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 940 80 0 0 {name=RQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 940 80 0 0 {name=RQB1 w=2u l=141u model=rhigh body=vss spiceprefix=X b=4 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 1 {name=MPQB l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 320 0 1 {name=MPQBC l=2u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1160 450 0 0 {name=RLN w=1u l=141u model=rhigh body=vss spiceprefix=X b=1 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 620 0 1 {name=MNDC l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 740 0 1 {name=MND l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1160 840 0 0 {name=RND w=2u l=282u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 1160 840 0 0 {name=RND1 w=2u l=141u model=rhigh body=vss spiceprefix=X b=3 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 740 0 0 {name=MNQB l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1380 840 0 0 {name=RNQB w=2u l=282u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 1380 840 0 0 {name=RNQB1 w=2u l=141u model=rhigh body=vss spiceprefix=X b=3 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 620 0 0 {name=MNQBC l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1880 800 0 0 {name=RA w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
-C {sg13g2_pr/rhigh.sym} 1880 80 0 0 {name=RB w=1u l=141u model=rhigh body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rhigh.sym} 1880 800 0 0 {name=RA1 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1880 80 0 0 {name=RB1 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 720 450 0 0 {name=RFA w=0.5u l=70.5u model=rhigh body=vss spiceprefix=X b=9 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 590 1 0 {name=CGA l=20u w=240u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 750 610 720 610 {lab=}
@@ -187,7 +180,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1640 310 3 0 {name=CGB l=20u w=240u ng=12 m=1 mod
 N 1670 290 1640 290 {lab=}
 N 1610 290 1640 290 {lab=}
 N 1640 290 1640 270 {lab=}
-C {sg13g2_pr/rhigh.sym} 2280 80 0 0 {name=RPT w=2u l=282u model=rhigh body=vss spiceprefix=X b=24 m=1}
+C {sg13g2_pr/rhigh.sym} 2280 80 0 0 {name=RPT w=2u l=141u model=rhigh body=vss spiceprefix=X b=49 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MPT l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 340 0 0 {name=MI1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 340 0 1 {name=MI2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -286,3 +279,72 @@ to the 0.1 uA tail} 2410 600 0 0 0.2 0.2 {}
 T {CDUMP, 1 pF MOS cap: takes the
 slices charge at the
 start of a line} 2620 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 220 1080 0 0 {name=RPR2 w=2u l=141u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 720 1080 0 0 {name=RQA2 w=2u l=141u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 940 1080 0 0 {name=RQB2 w=2u l=141u model=rhigh body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rhigh.sym} 1160 1080 0 0 {name=RND2 w=2u l=141u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 1380 1080 0 0 {name=RNQB2 w=2u l=141u model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 1880 1080 0 0 {name=RA2 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2020 1080 0 0 {name=RA3 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2160 1080 0 0 {name=RA4 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2300 1080 0 0 {name=RA5 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2440 1080 0 0 {name=RA6 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2580 1080 0 0 {name=RA7 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2720 1080 0 0 {name=RA8 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1880 1230 0 0 {name=RB2 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2020 1230 0 0 {name=RB3 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2160 1230 0 0 {name=RB4 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2300 1230 0 0 {name=RB5 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2440 1230 0 0 {name=RB6 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2580 1230 0 0 {name=RB7 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2720 1230 0 0 {name=RB8 w=1u l=141u model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 2720 1260 2720 1290 {}
+T {SERIES PIECES} 0 960 0 0 0.3 0.3 {layer=4}
+T {second halves of RPR, RQA,
+RQB, RND and RNQB} 20 1000 0 0 0.2 0.2 {}
+T {RA2 to RA8 and RB2 to RB8: RA and RB
+interleaved leg by leg in the layout} 1880 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 110 0 0 {name=n26 sig_type=std_logic lab=rpr}
+C {lab_pin.sym} 720 110 0 0 {name=n27 sig_type=std_logic lab=rqa}
+C {lab_pin.sym} 940 110 0 0 {name=n28 sig_type=std_logic lab=rqb}
+C {lab_pin.sym} 1160 870 0 0 {name=n29 sig_type=std_logic lab=rnd}
+C {lab_pin.sym} 1380 870 0 0 {name=n30 sig_type=std_logic lab=rnqb}
+C {lab_pin.sym} 1880 830 0 0 {name=n31 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 1880 110 0 0 {name=n32 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 220 1050 0 0 {name=n33 sig_type=std_logic lab=rpr}
+C {lab_pin.sym} 220 1110 0 0 {name=n34 sig_type=std_logic lab=spr}
+C {lab_pin.sym} 720 1050 0 0 {name=n35 sig_type=std_logic lab=rqa}
+C {lab_pin.sym} 720 1110 0 0 {name=n36 sig_type=std_logic lab=sqa}
+C {lab_pin.sym} 940 1050 0 0 {name=n37 sig_type=std_logic lab=rqb}
+C {lab_pin.sym} 940 1110 0 0 {name=n38 sig_type=std_logic lab=sqb}
+C {lab_pin.sym} 1160 1050 0 0 {name=n39 sig_type=std_logic lab=rnd}
+C {lab_pin.sym} 1160 1110 0 0 {name=n40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1050 0 0 {name=n41 sig_type=std_logic lab=rnqb}
+C {lab_pin.sym} 1380 1110 0 0 {name=n42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1050 0 0 {name=n43 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 1880 1110 0 0 {name=n44 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 2020 1050 0 0 {name=n45 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 2020 1110 0 0 {name=n46 sig_type=std_logic lab=ra3}
+C {lab_pin.sym} 2160 1050 0 0 {name=n47 sig_type=std_logic lab=ra3}
+C {lab_pin.sym} 2160 1110 0 0 {name=n48 sig_type=std_logic lab=ra4}
+C {lab_pin.sym} 2300 1050 0 0 {name=n49 sig_type=std_logic lab=ra4}
+C {lab_pin.sym} 2300 1110 0 0 {name=n50 sig_type=std_logic lab=ra5}
+C {lab_pin.sym} 2440 1050 0 0 {name=n51 sig_type=std_logic lab=ra5}
+C {lab_pin.sym} 2440 1110 0 0 {name=n52 sig_type=std_logic lab=ra6}
+C {lab_pin.sym} 2580 1050 0 0 {name=n53 sig_type=std_logic lab=ra6}
+C {lab_pin.sym} 2580 1110 0 0 {name=n54 sig_type=std_logic lab=ra7}
+C {lab_pin.sym} 2720 1050 0 0 {name=n55 sig_type=std_logic lab=ra7}
+C {lab_pin.sym} 2720 1110 0 0 {name=n56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1200 0 0 {name=n57 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 1880 1260 0 0 {name=n58 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 2020 1200 0 0 {name=n59 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 2020 1260 0 0 {name=n60 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 2160 1200 0 0 {name=n61 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 2160 1260 0 0 {name=n62 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 2300 1200 0 0 {name=n63 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 2300 1260 0 0 {name=n64 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 2440 1200 0 0 {name=n65 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 2440 1260 0 0 {name=n66 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 2580 1200 0 0 {name=n67 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 2580 1260 0 0 {name=n68 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 2720 1200 0 0 {name=n69 sig_type=std_logic lab=rb7}
