@@ -180,8 +180,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1640 310 3 0 {name=CGB l=20u w=240u ng=12 m=1 mod
 N 1670 290 1640 290 {lab=}
 N 1610 290 1640 290 {lab=}
 N 1640 290 1640 270 {lab=}
-C {sg13g2_pr/rhigh.sym} 2280 80 0 0 {name=RPT w=2u l=141u model=rhigh body=vss spiceprefix=X b=49 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MPT l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2280 80 0 0 {name=RPT w=2u l=141u model=rhigh body=vss spiceprefix=X b=24 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MPT l=2u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 340 0 0 {name=MI1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 340 0 1 {name=MI2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 520 0 1 {name=MN1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -263,10 +263,10 @@ C {lab_pin.sym} 2280 140 0 0 {name=n22 sig_type=std_logic lab=spt}
 C {lab_pin.sym} 2240 200 0 0 {name=n23 sig_type=std_logic lab=vprf}
 C {lab_pin.sym} 2280 255 0 0 {name=n24 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2160 440 0 0 {name=n25 sig_type=std_logic lab=m1}
-T {5 Mohm: a fifth
+T {2.5 Mohm: two fifths
 of RQA current} 2390 40 0 0 0.2 0.2 {}
-T {tail, a fifth of
-MPQA: 0.1 uA} 2390 190 0 0 0.2 0.2 {}
+T {tail, two fifths of
+MPQA: 0.2 uA} 2390 190 0 0 0.2 0.2 {}
 T {input pair, n-well on
 tail, 40 um2 a side:
 offset about 1 mV} 1950 380 0 0 0.2 0.2 {}
@@ -275,7 +275,7 @@ T {mirror load,
 40 um2 for offset} 1950 560 0 0 0.2 0.2 {}
 T {MN2 sinks or sources
 the dumped current, up
-to the 0.1 uA tail} 2410 600 0 0 0.2 0.2 {}
+to the 0.2 uA tail} 2410 600 0 0 0.2 0.2 {}
 T {CDUMP, 1 pF MOS cap: takes the
 slices charge at the
 start of a line} 2620 760 0 0 0.2 0.2 {}
