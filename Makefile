@@ -3,7 +3,7 @@ CELLS := bias_gen injection_core injection_bias ctia sample_hold level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := injection_core ctia
+DRAWN := bias_gen injection_core injection_bias ctia sample_hold level_shifter
 CONFIG := signoff/dawnreadout.toml
 
 .PHONY: loads all netlist schematic-plots rtl sequencer-bench flow layout layout-plots extract build test unit signoff scenes tracking crossings model datasheet-plots datasheet-table clean

@@ -121,23 +121,23 @@ set num_threads=1
 * optran with zero time switches off ngspice's pseudo-transient fallback, so a
 * failed operating point stops the run.
 optran 1 1 1 0 0 0
-save v(out) v(range) v(vdd) v(vlogic) @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids]
+save v(out) v(range) v(vdd) v(vlogic) v(xchannel.xbias.ns)
 + v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
 tran 0.5u 985u 0 0.5u
 
 * START
-* The run counts only if supplies, bias current, thermal nodes and the hold
+* The run counts only if supplies, bias core, thermal nodes and the hold
 * node start as set; otherwise no figure is printed and the bench fails.
 meas tran supply_start find v(vdd) at=0
 meas tran logic_start find v(vlogic) at=0
-meas tran bias_start find @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids] at=0
+meas tran bias_start find v(xchannel.xbias.ns) at=0
 meas tran hold_start find v(xchannel.xsample_hold.hold) at=0
 meas tran pixel_start find v(xpixel0.xbolo.y) at=0
 meas tran blind_start find v(xblind0.xbolo.y) at=0
 let start_ok = supply_start gt 2.69 and supply_start lt 3.61 and logic_start gt 1.07 and logic_start lt 1.33
-let start_ok = start_ok and bias_start gt 50n and bias_start lt 2u
+let start_ok = start_ok and bias_start gt 0.01 and bias_start lt 0.5
 let start_ok = start_ok and abs(hold_start - 1.05) lt 1m and abs(pixel_start) lt 1u and abs(blind_start) lt 1u
-echo "bias_start_a = $&bias_start"
+echo "bias_start_v = $&bias_start"
 meas tran range_level find v(range) at=100u
 let range_mode = range_level gt 0.5 * logic_start
 echo "range_mode = $&range_mode"
@@ -172,7 +172,7 @@ if start_ok
   echo "step_mv = $&step"
   echo "headroom_mv = $&headroom"
 else
-  echo "start refused: supplies, bias current, thermal nodes or hold node not as set"
+  echo "start refused: supplies, bias core, thermal nodes or hold node not as set"
 end
 .endc
 .end

@@ -65,18 +65,19 @@ set wr_singlescale
 set wr_vecnames
 
 * START
-* The run counts only if the supply and both bias currents start as set.
+* The run counts only if the supply and both bias cores start as set, a
+* core read as its current's drop across RS.
 op
 let vcm_op = v(vcm_b)
 set vcm_value = "$&vcm_op"
 echo "vcm_v = $vcm_value"
 let supply = v(vdd)
-let bias_a = @n.xbias_a.xmnb.nsg13_hv_nmos[ids]
-let bias_b = @n.xbias_b.xmnb.nsg13_hv_nmos[ids]
-let start_ok = supply gt 2.69 and supply lt 3.61 and bias_a gt 50n and bias_a lt 2u and bias_b gt 50n and bias_b lt 2u
+let bias_a = v(xbias_a.ns)
+let bias_b = v(xbias_b.ns)
+let start_ok = supply gt 2.69 and supply lt 3.61 and bias_a gt 0.01 and bias_a lt 0.5 and bias_b gt 0.01 and bias_b lt 0.5
 let range_mode = v(range_h) gt 0.5 * supply
-echo "bias_a_a = $&bias_a"
-echo "bias_b_a = $&bias_b"
+echo "bias_a_v = $&bias_a"
+echo "bias_b_v = $&bias_b"
 echo "start_ok = $&start_ok"
 echo "range_mode = $&range_mode"
 

@@ -125,22 +125,22 @@ set num_threads=1
 * failed operating point stops the run.
 optran 1 1 1 0 0 0
 save v(out) v(row_en) v(ctia_rst) v(sample) v(vdd) v(vlogic) i(vdd) i(vlogic) v(xchannel.vc)
-+ @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids] v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
++ v(xchannel.xbias.ns) v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
 tran 0.5u 985u 0 0.5u
 
 * START
-* The run counts only if supplies, bias current, thermal nodes and the hold
+* The run counts only if supplies, bias core, thermal nodes and the hold
 * node start as set; otherwise no figure is printed and the bench fails.
 meas tran supply_start find v(vdd) at=0
 meas tran logic_start find v(vlogic) at=0
-meas tran bias_start find @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids] at=0
+meas tran bias_start find v(xchannel.xbias.ns) at=0
 meas tran hold_start find v(xchannel.xsample_hold.hold) at=0
 meas tran pixel_start find v(xpixel0.xbolo.y) at=0
 meas tran blind_start find v(xblind0.xbolo.y) at=0
 let start_ok = supply_start gt 2.69 and supply_start lt 3.61 and logic_start gt 1.07 and logic_start lt 1.33
-let start_ok = start_ok and bias_start gt 50n and bias_start lt 2u
+let start_ok = start_ok and bias_start gt 0.01 and bias_start lt 0.5
 let start_ok = start_ok and abs(hold_start - 1.05) lt 1m and abs(pixel_start) lt 1u and abs(blind_start) lt 1u
-echo "bias_start_a = $&bias_start"
+echo "bias_start_v = $&bias_start"
 
 * read each held output at cycle 100 of its line
 meas tran mid find v(out) at=203u
@@ -178,7 +178,7 @@ if start_ok
   echo "headroom_mv = $&headroom"
   echo "power_uw = $&power_uw"
 else
-  echo "start refused: supplies, bias current, thermal nodes or hold node not as set"
+  echo "start refused: supplies, bias core, thermal nodes or hold node not as set"
 end
 .endc
 .end

@@ -32,14 +32,10 @@ optran 1 1 1 0 0 0
 op
 let bias = i(vsense)
 let vcm_op = v(vcm)
-let core = @n.xbias.xmnb.nsg13_hv_nmos[ids]
 set bias_final = "$&bias"
 set vcm_final = "$&vcm_op"
-set core_final = "$&core"
 let bias_ua = bias * 1e6
-let core_na = core * 1e9
 set bias_ua = "$&bias_ua"
-set core_na = "$&core_na"
 
 * START FROM REST
 tran 0.1u 2m 0 0.5u uic
@@ -53,9 +49,8 @@ let vcm_settle = vecmax(time * vcm_out) * 1e6
 let release = vecmax(time * (v(xbias.settle) gt (v(vdd) / 2))) * 1e6
 
 * A lost operating point would leave the final state at zero current.
-if $core_final > 1e-8
+if $bias_final > 1e-8
   echo "bias_ua = $bias_ua"
-  echo "core_na = $core_na"
   echo "vcm_v = $vcm_final"
   echo "release_us = $&release"
   echo "settle_us = $&settle"

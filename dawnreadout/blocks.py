@@ -7,7 +7,7 @@ import numpy as np
 
 from . import model
 from .ngspice import Session, SpiceError
-from .tester import (BIAS_CURRENT, BIAS_WINDOW, NO_PSEUDO_TRANSIENT, OSDI, ROOT, SUPPLY_TOLERANCE,
+from .tester import (BIAS_DROP, BIAS_WINDOW, NO_PSEUDO_TRANSIENT, OSDI, ROOT, SUPPLY_TOLERANCE,
                      TesterError, read_file)
 
 INJECTION_BENCH = ("benches/lib/injection_block.spice", "benches/lib/injection_dc.spice")
@@ -20,7 +20,7 @@ READOUT_BENCH = ("benches/lib/ctia_block.spice",)
 STEP_FACTOR = 1.05
 SLICE_CODES = (0, 1, 2, 4, 8, 16)
 PINNED_TOLERANCE = 1e-6          # K
-BLOCK_BIAS = BIAS_CURRENT.replace("xchannel.", "")   # bias_gen sits at the top of a block
+BLOCK_BIAS = BIAS_DROP.replace("xchannel.", "")   # bias_gen sits at the top of a block
 
 # LINE-START RUNS
 # The second of two lines, from the operating point of a read phase.
@@ -91,7 +91,7 @@ class Blocks:
         bias = self.spice.vector(BLOCK_BIAS)[0]
         low, high = BIAS_WINDOW
         if not low <= bias <= high:
-            problems.append(f"bias current is {bias:.3e} A, outside {low:.0e} to {high:.0e} A")
+            problems.append(f"bias core's drop across RS is {bias:.4f} V, outside {low} to {high} V")
         for name in pinned:
             value = self.spice.vector(name)[0]
             if abs(value) > PINNED_TOLERANCE:

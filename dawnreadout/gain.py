@@ -98,6 +98,7 @@ def main():
     if not low > 0:
         raise TesterError(f"the low-gain figure is not positive: {low} V/pC")
     print(f"mode_ratio = {high / low:.4f}")
+    print(f"lines_rerun = {len(tester.reruns)}")
 
 
 if __name__ == "__main__":

@@ -55,6 +55,7 @@ def main():
     print(f"inl_pct = {inl:.4f}")
     print(f"span_v = {span:.4f}")
     print(f"fit_gain_v_per_pc = {fit_gain:.4f}")
+    print(f"lines_rerun = {len(tester.reruns)}")
 
 
 if __name__ == "__main__":

@@ -140,7 +140,7 @@ def model_netd(channel, process, folder):
 def read_channel(text, vdd, vlogic):
     """Held outputs of lines 0 to 3 from the channel run's log, refused unless its start was set."""
     windows = [f"code_window{line}_v" for line in LINES if line > 1]
-    needed = ["start_vdd", "start_vlogic", "start_bias_a", *START_TOLERANCES, *windows,
+    needed = ["start_vdd", "start_vlogic", "start_bias_v", *START_TOLERANCES, *windows,
               "out0_v", *(f"out{line}_v" for line in LINES)]
     try:
         values = figures.read(text, needed)
@@ -150,8 +150,8 @@ def read_channel(text, vdd, vlogic):
     for name, expected in (("start_vdd", vdd), ("start_vlogic", vlogic)):
         if abs(values[name] - expected) > SUPPLY_TOLERANCE:
             problems.append(f"{name} is {values[name]:.4f} V, set to {expected} V")
-    if not BIAS_WINDOW[0] <= values["start_bias_a"] <= BIAS_WINDOW[1]:
-        problems.append(f"bias current is {values['start_bias_a']:.3e} A")
+    if not BIAS_WINDOW[0] <= values["start_bias_v"] <= BIAS_WINDOW[1]:
+        problems.append(f"bias core's drop across RS is {values['start_bias_v']:.4f} V")
     for name, (expected, tolerance) in START_TOLERANCES.items():
         if abs(values[name] - expected) > tolerance:
             problems.append(f"{name} is {values[name]:.4g}, set to {expected}")

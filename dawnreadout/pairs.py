@@ -72,6 +72,7 @@ def main():
     read = bench.lines(vdd, temp, 0, (codes["a"], codes["b"], codes["a"]), THREE_LINES)
     for name, value in figures(read, alone).items():
         print(f"{name} = {value:.2f}")
+    print(f"lines_rerun = {len(bench.reruns)}")
 
 
 if __name__ == "__main__":

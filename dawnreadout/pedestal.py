@@ -109,6 +109,7 @@ def main(argv=None):
         after.extend(case_after.values())
     print(f"pedestal_before_mv = {worst(before):.2f}")
     print(f"pedestal_mv = {worst(after):.2f}")
+    print(f"lines_rerun = {len(tester.reruns)}")
 
 
 if __name__ == "__main__":

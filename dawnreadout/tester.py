@@ -22,16 +22,25 @@ MAX_STEP = 0.5e-6
 # default, so it follows every reset.
 NO_PSEUDO_TRANSIENT = "optran 1 1 1 0 0 0"
 
+# A few lines stop on a step too small in the kit buffer as row_en rises,
+# at ngspice's default truncation error (trtol 7); trtol 1 carries them
+# through and moves a line that passes both ways by under 1 uV.
+STEP_TOO_SMALL = "Timestep too small"
+DEFAULT_TRTOL = 7
+TIGHT_TRTOL = 1
+
 # START CHECK
-BIAS_CURRENT = "@n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids]"
+# bias_gen's core current is read as its drop across RS, a net that the
+# extracted cell keeps, where a device of the schematic is renumbered
+BIAS_DROP = "v(xchannel.xbias.ns)"
 THERMAL_NODES = ("v(xpixel.xbolo.y)", "v(xblind.xbolo.y)")
 HOLD_NODE = "v(xchannel.xsample_hold.hold)"
 HOLD_START = 1.05           # V, the deck's .ic
 SUPPLY_TOLERANCE = 1e-3     # V
-BIAS_WINDOW = (50e-9, 2e-6) # A, bias_gen's core device over corners and mismatch
+BIAS_WINDOW = (0.01, 0.5)   # V, UT ln 8 over corners and mismatch, far from a lost start
 THERMAL_TOLERANCE = 1e-6    # K
 HOLD_TOLERANCE = 1e-3       # V
-STARTS = ("v(vdd)", "v(vlogic)", BIAS_CURRENT, HOLD_NODE)
+STARTS = ("v(vdd)", "v(vlogic)", BIAS_DROP, HOLD_NODE)
 
 # LINE CONTROLS AT THE START
 # Levels of the buffered controls at t = 0 as fractions of vlogic. A line
@@ -105,6 +114,7 @@ class Tester:
         self.spice.load(deck(env["header"], env["netlist"], bench))
         self.spice.command("save v(out) " + " ".join(self.start_nodes()))
         self.params = {}
+        self.reruns = []
 
     def start_nodes(self):
         """Every vector that the start check reads at t = 0."""
@@ -135,9 +145,24 @@ class Tester:
         self.spice.command(f"alter vdd_bench dc={vdd!r}")
 
     def run(self, vdd, stop, where, controls=READ_PHASE):
-        """Run the transient from its own DC operating point, refused unless it is the start set."""
+        """Run the transient from its own DC operating point, refused unless it is the start set.
+
+        A transient that stops on a step too small is run once more from the
+        same operating point with the truncation error held seven times
+        tighter (trtol 1), and counted in reruns.
+        """
         try:
-            self.spice.command(f"tran 0.1u {stop!r} 0 {MAX_STEP!r}")
+            try:
+                self.spice.command(f"tran 0.1u {stop!r} 0 {MAX_STEP!r}")
+            except SpiceError as error:
+                if STEP_TOO_SMALL not in str(error):
+                    raise
+                self.reruns.append(where)
+                self.spice.command(f"option trtol={TIGHT_TRTOL}")
+                try:
+                    self.spice.command(f"tran 0.1u {stop!r} 0 {MAX_STEP!r}")
+                finally:
+                    self.spice.command(f"option trtol={DEFAULT_TRTOL}")
             start = {name: self.spice.vector(name)[0] for name in self.start_nodes()}
         except SpiceError as error:
             raise TesterError(f"{where}: {error}") from None
@@ -169,7 +194,7 @@ class Tester:
 def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES, controls=READ_PHASE):
     """Reasons why a line's values at t = 0 are not the start that the tester set.
 
-    start maps the supplies, the bias current, the hold node, the buffered
+    start maps the supplies, the bias core's drop, the hold node, the buffered
     line controls and each thermal node to its value at t = 0; controls
     gives each control's expected level as a fraction of vlogic. An empty
     list means the start is accepted.
@@ -189,9 +214,9 @@ def check_start(start, vdd, vlogic, thermal_nodes=THERMAL_NODES, controls=READ_P
         if abs(start[name] - expected) > SUPPLY_TOLERANCE:
             problems.append(f"{name} is {start[name]:.4f} V, set to {expected} V")
     low, high = BIAS_WINDOW
-    if not low <= start[BIAS_CURRENT] <= high:
-        problems.append(f"bias current is {start[BIAS_CURRENT]:.3e} A, "
-                        f"outside {low:.0e} to {high:.0e} A")
+    if not low <= start[BIAS_DROP] <= high:
+        problems.append(f"bias core's drop across RS is {start[BIAS_DROP]:.4f} V, "
+                        f"outside {low} to {high} V")
     for name in thermal_nodes:
         if abs(start[name]) > THERMAL_TOLERANCE:
             problems.append(f"{name} starts {start[name]:.3e} K from its set heating")

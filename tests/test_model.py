@@ -195,7 +195,7 @@ def test_mismatch_header():
 
 LOG = """start_vdd = 3.3
 start_vlogic = 1.2
-start_bias_a = 2.5e-07
+start_bias_v = 0.054
 start_hold_v = 1.05
 start_pixel_k = 0
 start_blind_k = 0

@@ -21,13 +21,14 @@ def bench(start):
     fake.env = {"vlogic": 1.2}
     fake.thermal_nodes = pairs.THERMAL_NODES
     fake.params = {}
+    fake.reruns = []
     fake.spice = FakeSpice(start)
     return fake
 
 
 def good_start():
     start = {name: 0.0 for name in pairs.THERMAL_NODES}
-    start.update({"v(vdd)": 3.3, "v(vlogic)": 1.2, tester.BIAS_CURRENT: 2e-7, tester.HOLD_NODE: 1.05,
+    start.update({"v(vdd)": 3.3, "v(vlogic)": 1.2, tester.BIAS_DROP: 0.054, tester.HOLD_NODE: 1.05,
                   "v(row_en)": 0.0, "v(ctia_rst)": 1.2, "v(sample)": 0.0,
                   "v(xchannel.vga)": 1.6, "v(xchannel.vgar)": 1.6,
                   "v(xchannel.vgb)": 0.9, "v(xchannel.vgbr)": 0.9})

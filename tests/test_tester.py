@@ -2,6 +2,7 @@ import conftest
 import pytest
 
 from dawnreadout import tester
+from dawnreadout.ngspice import SpiceError
 
 
 def test_worst_keeps_sign_both_orders():
@@ -43,7 +44,7 @@ def test_deck_orders_header_before_project_files(tmp_path):
 def good_start():
     start = {name: 0.0 for name in tester.THERMAL_NODES}
     start.update({"v(out)": 1.9, "v(vdd)": 2.7, "v(vlogic)": 1.08,
-                  tester.BIAS_CURRENT: 2.0e-7, tester.HOLD_NODE: 1.05,
+                  tester.BIAS_DROP: 0.054, tester.HOLD_NODE: 1.05,
                   "v(row_en)": 0.0, "v(ctia_rst)": 1.08, "v(sample)": 0.0,
                   "v(xchannel.vga)": 1.6205, "v(xchannel.vgar)": 1.6205,
                   "v(xchannel.vgb)": 0.8723, "v(xchannel.vgbr)": 0.8723})
@@ -71,11 +72,11 @@ def test_supply_two_millivolts_off_is_refused():
 
 
 def test_bias_off_or_runaway_is_refused():
-    for current in (1e-12, 0.0, -2e-7, 5e-6):
+    for drop in (1e-4, 0.0, -0.054, 1.2):
         start = good_start()
-        start[tester.BIAS_CURRENT] = current
+        start[tester.BIAS_DROP] = drop
         problems = tester.check_start(start, 2.7, 1.08)
-        assert len(problems) == 1 and "bias current" in problems[0]
+        assert len(problems) == 1 and "bias core" in problems[0]
 
 
 def test_thermal_node_off_its_start_is_refused():
@@ -97,7 +98,7 @@ def test_hold_node_off_its_start_is_refused():
 def test_every_fault_is_reported():
     start = good_start()
     start["v(vdd)"] = 0.0
-    start[tester.BIAS_CURRENT] = 0.0
+    start[tester.BIAS_DROP] = 0.0
     start[tester.HOLD_NODE] = 3.0
     assert len(tester.check_start(start, 2.7, 1.08)) == 3
 
@@ -109,7 +110,7 @@ def test_garbled_or_missing_vector_is_refused():
         problems = tester.check_start(start, 2.7, 1.08)
         assert problems and "not a number" in problems[0]
     start = good_start()
-    del start[tester.BIAS_CURRENT]
+    del start[tester.BIAS_DROP]
     assert "no value" in tester.check_start(start, 2.7, 1.08)[0]
 
 
@@ -167,6 +168,7 @@ def fake_tester(start):
     fake.env = {"vlogic": 1.08}
     fake.thermal_nodes = tester.THERMAL_NODES
     fake.params = {}
+    fake.reruns = []
     fake.spice = FakeSpice(start)
     return fake
 
@@ -196,12 +198,13 @@ def test_line_whose_row_en_starts_high_is_refused():
         fake_tester(start).line(2.7, 0.0, 16, 3)
 
 
-def test_decks_start_row_en_low_and_raise_it_at_zero():
+def test_decks_start_row_en_low_and_raise_it_after_the_first_steps():
     for bench in ("benches/lib/tester.spice", "benches/lib/pairs.spice"):
         with open(f"{tester.ROOT}/{bench}") as handle:
             source = [line for line in handle if line.startswith("vrow_en ")]
         assert len(source) == 1
-        assert source[0].split("pwl(")[1].startswith(("0 0 5n {vlogic}", "0 {vlogic*row_en_start} 5n {vlogic}"))
+        assert source[0].split("pwl(")[1].startswith(("0 0 20n 0 25n {vlogic}",
+                                                       "0 {vlogic*row_en_start} 20n {vlogic*row_en_start} 25n {vlogic}"))
 
 
 # GATE FILTERS AT THE START
@@ -228,3 +231,52 @@ def test_missing_gate_filter_node_is_refused():
     start = good_start()
     del start["v(xchannel.vgbr)"]
     assert "v(xchannel.vgbr)" in tester.check_start(start, 2.7, 1.08)[0]
+
+
+# TRANSIENTS THAT STOP ON A STEP TOO SMALL
+
+class StallingSpice(FakeSpice):
+    """Fails the first count transients with the given message."""
+
+    def __init__(self, start, message, count):
+        super().__init__(start)
+        self.message = message
+        self.count = count
+
+    def command(self, text):
+        super().command(text)
+        if text.startswith("tran") and self.count:
+            self.count -= 1
+            raise SpiceError(self.message)
+
+
+def stalling_tester(message, count):
+    fake = fake_tester(good_start())
+    fake.spice = StallingSpice(good_start(), message, count)
+    return fake
+
+
+def test_step_too_small_is_rerun_once_at_tight_trtol():
+    fake = stalling_tester("doAnalyses: TRAN:  Timestep too small; time = 2.15e-08", 1)
+    assert fake.line(2.7, 0.0, 5, 3) == (1.0, 1.25)
+    assert len(fake.reruns) == 1 and "trim 5" in fake.reruns[0]
+    commands = fake.spice.commands
+    trans = [n for n, text in enumerate(commands) if text.startswith("tran")]
+    assert len(trans) == 2
+    assert commands[trans[0] + 1] == "option trtol=1"
+    assert commands[trans[1] + 1] == "option trtol=7"
+
+
+def test_line_that_stalls_twice_fails():
+    fake = stalling_tester("doAnalyses: TRAN:  Timestep too small; time = 2.15e-08", 2)
+    with pytest.raises(tester.TesterError, match="Timestep too small"):
+        fake.line(2.7, 0.0, 5, 3)
+    assert fake.spice.commands[-1] == "option trtol=7"
+
+
+def test_other_spice_errors_are_not_rerun():
+    fake = stalling_tester("singular matrix", 1)
+    with pytest.raises(tester.TesterError, match="singular matrix"):
+        fake.line(2.7, 0.0, 5, 3)
+    assert fake.reruns == []
+    assert sum(text.startswith("tran") for text in fake.spice.commands) == 1

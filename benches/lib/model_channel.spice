@@ -111,19 +111,19 @@ set num_threads=1
 * failed operating point stops the run.
 optran 1 1 1 0 0 0
 save v(out) v(vdd) v(vlogic) v(xchannel.vc) v(xchannel.x) v(col) v(blind) v(row_en) v(sample) v(ctia_rst) v(code_next)
-+ @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids] v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
++ v(xchannel.xbias.ns) v(xchannel.xsample_hold.hold) v(xpixel0.xbolo.y) v(xblind0.xbolo.y)
 tran 0.5u 985u 0 0.5u
 
 * START
 meas tran supply_start find v(vdd) at=0
 meas tran logic_start find v(vlogic) at=0
-meas tran bias_start find @n.xchannel.xbias.xmnb.nsg13_hv_nmos[ids] at=0
+meas tran bias_start find v(xchannel.xbias.ns) at=0
 meas tran hold_start find v(xchannel.xsample_hold.hold) at=0
 meas tran pixel_start find v(xpixel0.xbolo.y) at=0
 meas tran blind_start find v(xblind0.xbolo.y) at=0
 echo "start_vdd = $&supply_start"
 echo "start_vlogic = $&logic_start"
-echo "start_bias_a = $&bias_start"
+echo "start_bias_v = $&bias_start"
 echo "start_hold_v = $&hold_start"
 echo "start_pixel_k = $&pixel_start"
 echo "start_blind_k = $&blind_start"

@@ -2,7 +2,8 @@
 * Three tester lines of 260 us in one transient, driven from bench sources
 * through kit buffers with no free-running clock. The run starts from the
 * operating point of a read phase (row_en low, reset closed, sample low), and
-* row_en rises at the start of each line. Each line has the tester's
+* row_en rises at the start of each line, the first time 20 ns in, as in the
+* tester, so that the transient's first steps are not taken on an edge. Each line has the tester's
 * edges: mid-scale is sampled during the reset (4 to 8 us), the reset opens at
 * 10 us, the S/H samples the integrated level from 134 to 140 us, and row_en
 * falls and the reset closes at 142 us. Pair 'first' (0 is pair A, 1 is pair
@@ -17,7 +18,7 @@ vlogic vlogic 0 {vlogic}
 vdd_bench vdd_bench 0 {vdd}
 
 * LINE CONTROLS
-vrow_en row_en_src 0 pwl(0 0 5n {vlogic} 142u {vlogic} 142.005u 0 260u 0 260.005u {vlogic}
+vrow_en row_en_src 0 pwl(0 0 20n 0 25n {vlogic} 142u {vlogic} 142.005u 0 260u 0 260.005u {vlogic}
 + 402u {vlogic} 402.005u 0 520u 0 520.005u {vlogic} 662u {vlogic} 662.005u 0)
 vctia_rst ctia_rst_src 0 pwl(0 {vlogic} 10u {vlogic} 10.005u 0 142u 0 142.005u {vlogic}
 + 270u {vlogic} 270.005u 0 402u 0 402.005u {vlogic}

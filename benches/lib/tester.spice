@@ -1,8 +1,10 @@
 * TESTER LINE
 * One shortened line driven from bench sources through kit buffers, with no
 * free-running clock. It starts from the operating point of the read phase
-* before it (row_en low, reset closed, sample low), and row_en rises at 0 as
-* at cycle 0: mid-scale is sampled during the first reset (4 to 8 us), the
+* before it (row_en low, reset closed, sample low), and row_en rises at 20 ns
+* as at cycle 0, late enough that the first steps of the transient are not
+* taken on the edge, which at one fast_hot sample stopped on a step too small
+* in the kit buffer. Mid-scale is sampled during the first reset (4 to 8 us), the
 * reset opens at 10 us, the S/H samples the integrated level from 134 to
 * 140 us, and the reset closes again at 142 us. The edges follow the
 * sequencer's cycle boundaries. row_en_start=1 holds row_en high from the
@@ -16,7 +18,7 @@ vlogic vlogic 0 {vlogic}
 vdd_bench vdd_bench 0 {vdd}
 
 * LINE CONTROLS
-vrow_en row_en_src 0 pwl(0 {vlogic*row_en_start} 5n {vlogic} 142u {vlogic} 142.005u 0)
+vrow_en row_en_src 0 pwl(0 {vlogic*row_en_start} 20n {vlogic*row_en_start} 25n {vlogic} 142u {vlogic} 142.005u 0)
 vctia_rst ctia_rst_src 0 pwl(0 {vlogic} 10u {vlogic} 10.005u 0 142u 0 142.005u {vlogic})
 vsample sample_src 0 pwl(0 0 4u 0 4.005u {vlogic} 8u {vlogic} 8.005u 0 134u 0 134.005u {vlogic}
 + 140u {vlogic} 140.005u 0)
