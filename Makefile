@@ -55,9 +55,14 @@ layout:
 	@mkdir -p build/tmp
 	for cell in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/$$cell.py build/layout || exit 1; done
 
-# The plots doc/layout_*.png are made here from the built layout.
+# The plots doc/layout_*.png are made here from the built layout, in 64
+# colours to keep the tall cells' plots small.
 layout-plots: layout
-	for cell in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+	@mkdir -p build/plots
+	for cell in $(DRAWN); do \
+	  TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/core.py --plot build/layout/$$cell.gds build/plots/layout_$$cell.png && \
+	  convert build/plots/layout_$$cell.png -colors 64 PNG8:doc/layout_$$cell.png || exit 1; \
+	done
 
 # EXTRACTION
 # Magic's netlist of each drawn cell, written by signoff, with its parallel

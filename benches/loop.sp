@@ -1,5 +1,7 @@
 CTIA loop gain while integrating, both gain modes, Cint feedback, S/H tracking
 .include $ROOT/benches/lib/array_loads.spice
+* The operating point of this deck fails under KLU, so it solves with Sparse.
+.options sparse
 .param range_mode=0
 
 * SUPPLIES

@@ -1,7 +1,8 @@
 netd: noise of the channel at the shuttered point, estimated from .noise
 .include $ROOT/benches/lib/bolometer.spice
 .include $ROOT/benches/lib/array_loads.spice
-.options method=gear reltol=1e-4
+* KLU breaks .noise, so this deck solves with Sparse.
+.options method=gear reltol=1e-4 sparse
 
 * Static controls at vdd levels, integrating: row_en high, reset open,
 * sample high, gain code 3, trim code 16, and the gain mode of the ambient

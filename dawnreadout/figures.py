@@ -1,5 +1,6 @@
 """Reading the 'name = value' figures that ngspice decks print."""
 import math
+import os
 import re
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)")
@@ -30,6 +31,19 @@ def read(text, names):
     if missing:
         raise FigureError("missing figures: " + ", ".join(missing))
     return found
+
+
+def run_log():
+    """The folder of the signoff run of a deck and the text of its run.log."""
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise FigureError("not run by signoff: SIGNOFF_DIR unset")
+    path = os.path.join(directory, "run.log")
+    try:
+        with open(path) as handle:
+            return directory, handle.read()
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}") from None
 
 
 def read_table(path, columns):

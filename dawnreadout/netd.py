@@ -82,16 +82,10 @@ def evaluate(log_text, directory, celsius):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
     celsius = os.environ.get("SIGNOFF_TEMP")
-    if not directory or celsius is None:
-        raise figures.FigureError("not run by signoff: SIGNOFF_DIR or SIGNOFF_TEMP unset")
-    log_path = os.path.join(directory, "run.log")
-    try:
-        with open(log_path) as handle:
-            log_text = handle.read()
-    except OSError as error:
-        raise figures.FigureError(f"cannot read {log_path}: {error.strerror}") from None
+    if celsius is None:
+        raise figures.FigureError("not run by signoff: SIGNOFF_TEMP unset")
+    directory, log_text = figures.run_log()
     result = evaluate(log_text, directory, float(celsius))
 
     print(f"range_mode = {result['range_mode']}")

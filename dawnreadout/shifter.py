@@ -58,15 +58,7 @@ def worst(delays):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        raise figures.FigureError("not run by signoff: SIGNOFF_DIR unset")
-    log_path = os.path.join(directory, "run.log")
-    try:
-        with open(log_path) as handle:
-            log_text = handle.read()
-    except OSError as error:
-        raise figures.FigureError(f"cannot read {log_path}: {error.strerror}") from None
+    directory, log_text = figures.run_log()
     delays = evaluate(log_text, figures.read_table(os.path.join(directory, "shifter.txt"), 4))
 
     for edge in EDGES:

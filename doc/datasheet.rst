@@ -22,12 +22,12 @@ shifters run on vlogic = 1.2 V.
     test ─[test_en]─ x                                              └─ Cint (gain[2:0]) ∥ Crange (range), reset
     slices not steered to x ─> dump, held at vcm
 
-    injection_core (drawn)  MA, MB, replicas MAR and MBR, slices, enables, precharges
-    injection_bias          replica current pair, RA = RB, gate filters, dump follower
-    ctia (drawn)            two-stage Miller amplifier, Cint, Crange, reset and test switches
-    bias_gen                beta multiplier with start-up, bias sinks, vcm with fast settle
-    sample_hold             sample switch, 2 pF hold capacitor, PMOS follower
-    level_shifter x13       row_en ctia_rst sample test_en trim[4:0] gain[2:0] range
+    injection_core     MA, MB, replicas MAR and MBR, slices, enables, precharges
+    injection_bias     replica current pair, RA = RB, gate filters, dump follower
+    ctia               two-stage Miller amplifier, Cint, Crange, reset and test switches
+    bias_gen           beta multiplier with start-up, bias sinks, vcm with fast settle
+    sample_hold        sample switch with half-size dummies, 2 pF hold capacitor, PMOS follower
+    level_shifter x13  row_en ctia_rst sample test_en trim[4:0] gain[2:0] range
 
 Ports
 -----
@@ -438,10 +438,9 @@ supply ramp, the latest release seen. The CI run at commit b6021f8 gave
 Area
 ----
 
-The drawn core is injection_core and ctia, one above the other, 139.0 um
-wide within the 140 um pitch of a column pair. The other blocks are not drawn yet. Their figures below are
-device areas from the schematics (the sum of W x L over every MOS, MIM and
-resistor body of the xschem netlist), not layout areas.
+Every leaf cell is drawn, 139.0 um wide at most, within the 140 um pitch of
+a column pair. The areas are those of the drawn cells (signoff's
+CELL.area_um2); the cells are not yet assembled into one macro.
 
 .. list-table::
    :header-rows: 1
@@ -449,37 +448,50 @@ resistor body of the xschem netlist), not layout areas.
    * - Cell
      - Size (um)
      - Area (um2)
-     - Source
    * - injection_core
      - 139.0 x 199.6
      - 27,745
-     - drawn cell
    * - ctia
-     - 139.0 x 218.1
-     - 30,313
-     - drawn cell
+     - 139.0 x 220.7
+     - 30,679
    * - bias_gen
-     -
-     - 66,291, of which MIM 48,900
-     - device area
+     - 139.0 x 653.2
+     - 90,791
    * - injection_bias
-     -
-     - 40,300, of which MIM 33,526
-     - device area
+     - 139.0 x 513.6
+     - 71,386
    * - sample_hold
-     -
-     - 1,427
-     - device area
+     - 95.8 x 37.7
+     - 3,608
    * - level_shifter
+     - 10.0 x 20.1
+     - 201 each, 13 in a channel
+   * - all cells
      -
-     - 11 each, 13 in a channel
-     - device area
+     - 226,800
+
+Filter and decoupling capacitors are hv MOS capacitors. A channel holds
+9,857.5 um2 of MIM (Cint, Crange, Cc and Ch, 18 devices, none larger than
+51.59 um square), so 17 channels fit the 174,800 um2 of MIM that the kit's
+deck recommends for one layout (MIM.gR).
 
 .. image:: layout_injection_core.png
-   :width: 45 %
+   :width: 30 %
 
 .. image:: layout_ctia.png
-   :width: 45 %
+   :width: 30 %
+
+.. image:: layout_sample_hold.png
+   :width: 30 %
+
+.. image:: layout_bias_gen.png
+   :width: 20 %
+
+.. image:: layout_injection_bias.png
+   :width: 20 %
+
+.. image:: layout_level_shifter.png
+   :width: 8 %
 
 Supply above the hv gate rating
 -------------------------------
@@ -518,7 +530,7 @@ model against the whole channel in the model_agreement row.
    INL over and beyond the output span (model, ``make datasheet-plots``).
 
 The pedestal histogram is under `Pedestal before and after trim`_, and the
-plots of the drawn core under Area (``make layout-plots``).
+plots of the drawn cells under Area (``make layout-plots``).
 
 Schematics
 ----------
@@ -573,5 +585,9 @@ Known limits
   measured line-start charge that scales with the blind current, which
   holds at typical and slow_cold; at fast_hot the charge grows more slowly
   than the current and the model reads up to 3.9 mV low (model_agreement).
-- bias_gen, injection_bias, sample_hold and the level shifters are not drawn
-  yet. Every channel bench simulates them as schematics.
+- The six cells are drawn and extracted but not yet assembled into one
+  macro, so the wiring between them (x, vc, vcm, out and test) is an
+  estimate in every channel bench.
+- The S/H droop at fast_hot is gate-induced drain leakage in the PMOS
+  sample switch: 0.352 mV over a line on the extracted cell and 0.955 mV on
+  the schematic, whose model takes a longer gate overlap (design notes).

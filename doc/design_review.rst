@@ -293,8 +293,8 @@ Fourth review
 
 The channel with its core drawn was read again as built, every bench
 against what the array and the logic would do in silicon, and run again from
-a fresh clone. Its six findings, and the held reset found with the plan for
-standby, are below. The gate filters' pole stays a recorded limit of the
+a fresh clone. Its six findings, and the held reset and the MIM area found
+with the plan for the macro and standby, are below. The gate filters' pole stays a recorded limit of the
 current-noise goal, not a repair.
 
 .. list-table::
@@ -371,3 +371,19 @@ current-noise goal, not a repair.
        whole line.
      - ``sequencer`` bench (two resets held for 400 cycles),
        ``sequencer_reset``
+   * - MIM.g allows at most 5,625 um2 in one MIM, and bias_gen's 60 pF
+       (40,000 um2), the gate filters (13,225 um2 each), CV1 and CPF
+       (6,400 um2) exceed it. The channel held about 92,900 um2 of MIM
+       against MIM.gR's recommended 174,800 um2 in a layout, so two
+       abutted macros would fail, and CGB and CPF had their sensitive node
+       on the bottom plate.
+     - serious
+     - Every filter and decoupling capacitor is an hv MOS capacitor in
+       strong inversion over the corners (the timer's in depletion below
+       0.6 V, sized for the same release). Cint, Crange, Cc and Ch stay
+       MIM: 18 devices, 9,857.5 um2 a channel, the largest 51.59 um
+       square, so 17 channels fit the recommended total. Ch has vss on its
+       bottom plate.
+     - DRC of every drawn cell in its own configuration (``signoff run
+       signoff/CELL.toml``, CI run at commit RUNCOMMIT); the abutted pair's
+       DRC comes with the assembled macro

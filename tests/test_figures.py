@@ -37,3 +37,22 @@ def test_garbled_table_fails(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(figures.FigureError):
         figures.read_table(str(tmp_path / "absent.txt"), 2)
+
+
+# RUN LOG
+
+def test_run_log_reads_the_run_folder(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("delay_ns = 2.62\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    directory, text = figures.run_log()
+    assert directory == str(tmp_path)
+    assert figures.read(text, ["delay_ns"]) == {"delay_ns": 2.62}
+
+
+def test_run_log_outside_signoff_or_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(figures.FigureError, match="SIGNOFF_DIR unset"):
+        figures.run_log()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(figures.FigureError, match="cannot read"):
+        figures.run_log()

@@ -21,12 +21,12 @@ sequencer and the low side of the level shifters run on vlogic = 1.2 V.
  test ─[test_en]─ x                                              └─ Cint (gain[2:0]) ∥ Crange (range), reset
  slices not steered to x ─> dump, held at vcm
 
- injection_core (drawn)  MA, MB, replicas MAR and MBR, slices, enables, precharges
- injection_bias          replica current pair, RA = RB, gate filters, dump follower
- ctia (drawn)            two-stage Miller amplifier, Cint, Crange, reset and test switches
- bias_gen                beta multiplier with start-up, bias sinks, vcm with fast settle
- sample_hold             sample switch, 2 pF hold capacitor, PMOS follower
- level_shifter x13       row_en ctia_rst sample test_en trim[4:0] gain[2:0] range
+ injection_core     MA, MB, replicas MAR and MBR, slices, enables, precharges
+ injection_bias     replica current pair, RA = RB, gate filters, dump follower
+ ctia               two-stage Miller amplifier, Cint, Crange, reset and test switches
+ bias_gen           beta multiplier with start-up, bias sinks, vcm with fast settle
+ sample_hold        sample switch with half-size dummies, 2 pF hold capacitor, PMOS follower
+ level_shifter x13  row_en ctia_rst sample test_en trim[4:0] gain[2:0] range
 ```
 
 The trim is a ratio of the blind current, so it tracks temperature. MB is
@@ -187,28 +187,47 @@ line meets blind element 0.
 
 ## Layout
 
-`layout/injection_core.py` and `layout/ctia.py` draw the two cells whose matching matters, injection_core
-and ctia, from the kit's PCells with KLayout's Python module (`make
-layout`). MA and MB with their replicas and slices are equal unit fingers,
-interleaved about a common centroid with dummy rows at the ends, the CTIA's
-input pair is cross-coupled over two rows and its mirror load interdigitated,
-and each MIM of the Cint and Crange arrays is a square sized so that the
-ratios hold at every capacitor corner.
-Each cell passes DRC and LVS in its own configuration
-(`signoff/injection_core.toml`, `signoff/ctia.toml`), and its own row is
-measured on the extracted cell there: the source tracking of the
-common-gate devices against their replicas, and the CTIA's loop with its
-column load. `make extract` takes the Magic extraction of each cell and
-merges its parallel fingers into one device per set, keeping every
-capacitor and resistor of the extraction (`dawnreadout/extraction.py`);
-the channel's benches simulate these netlists. The GDS is never committed.
+Every leaf cell is drawn by a short KLayout script of its own
+(`layout/CELL.py`, `make layout`), which places the kit's PCells one at a
+time and draws every wire by coordinates; `layout/core.py` holds the rows,
+ties, arrays and plot that they share. MA and MB with their replicas and
+slices are equal unit fingers interleaved about a common centroid, the
+CTIA's input pair is cross-coupled over two rows and its mirror load
+interdigitated, bias_gen's sink mirror (MNA, MNB at 1:8, the start-up copy
+and the output sinks) and its PMOS mirror each share one centroid, the
+replica current pair sits in wells of its own about one centroid and RA and
+RB are interleaved leg by leg, and the level shifter is a 10 um tile with its
+rails from edge to edge. Each cell passes DRC and LVS in its own
+configuration (`signoff/CELL.toml`), where its own row is measured on the
+extracted cell with the load of its next stage. `make extract` takes the
+Magic extraction of each cell and merges its parallel fingers into one
+device per set, keeping every capacitor and resistor of the extraction
+(`dawnreadout/extraction.py`); the channel's benches simulate these
+netlists. The GDS is never committed.
 
-| Cell | Size (um) | Area (um2) |
-|---|---|---|
-| injection_core | 139.0 x 199.6 | 27,745 |
-| ctia | 139.0 x 218.1 | 30,313 |
+Capacitors that only filter or decouple a bias (vcm's filter, the gate
+filters, the replica pair's gate line, the timer, the dump node and the
+CTIA's pbias) are hv MOS capacitors. The channel holds 9,857.5 um2 of MIM in
+18 devices (Cint, Crange, Cc and Ch; the sum of w x l of every cap_cmim in
+the netlists), none larger than 51.59 um square, so 17 channels fit the
+174,800 um2 that the kit's deck recommends for a layout (MIM.gR).
 
-![injection_core](doc/layout_injection_core.png) ![ctia](doc/layout_ctia.png)
+| Cell | Size (um) | Area (um2) | Own row, extracted: typical / slow_cold / fast_hot |
+|---|---|---|---|
+| injection_core | 139.0 x 199.6 | 27,745 | source tracking 0.0080 / 0.0055 / 0.0097 % (at most 0.14) |
+| ctia | 139.0 x 220.7 | 30,679 | phase margin 82.29 / 85.57 / 79.04 deg (at least 60) |
+| bias_gen | 139.0 x 653.2 | 90,791 | start-up within 1 % 64.1 / 82.5 / 51.3 us (at most 100) |
+| injection_bias | 139.0 x 513.6 | 71,386 | dump offset 10.81 / 11.78 / 9.76 mV (at most 20) |
+| sample_hold | 95.8 x 37.7 | 3,608 | droop over one line 0.055 / 0.046 / 0.352 mV (at most 1) |
+| level_shifter | 10.0 x 20.1 | 201, thirteen in a channel | delay 2.62 / 3.87 / 2.12 ns (at most 100) |
+
+The cells add up to 226,800 um2. They are not yet assembled into one macro,
+so the wire loads between them (x, vc, vcm, out and test in
+`spice/channel.spice`) are still estimates.
+
+![injection_core](doc/layout_injection_core.png) ![ctia](doc/layout_ctia.png) ![sample_hold](doc/layout_sample_hold.png)
+
+![bias_gen](doc/layout_bias_gen.png) ![injection_bias](doc/layout_injection_bias.png) ![level_shifter](doc/layout_level_shifter.png)
 
 ## Layout of the repository
 
