@@ -15,7 +15,7 @@ import math
 from . import trim
 from .command import run
 from .gain import DESIGN_GAIN
-from .tester import Tester, TesterError, environment, worst
+from .tester import SPARSE, Tester, TesterError, environment, worst
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 25.0
@@ -100,7 +100,9 @@ def main(argv=None):
     conditions = [(env["vdd"], env["temp"])] if corner_only else CONDITIONS
     for temp in sorted({temp for _, temp in conditions}):
         print(f"range_{int(temp)}c = {range_for(temp)}")
-    tester = Tester(env)
+    # A line that starts with row_en high did not finish in 15 minutes under
+    # KLU, so this bench solves with Sparse.
+    tester = Tester(env, solver=SPARSE)
     before, after = [], []
     for mismatch in MISMATCH:
         tag = "plus" if mismatch > 0 else "minus"

@@ -26,6 +26,7 @@ NO_PSEUDO_TRANSIENT = "optran 1 1 1 0 0 0"
 # at ngspice's default truncation error (trtol 7); trtol 1 carries them
 # through and moves a line that passes both ways by under 1 uV.
 STEP_TOO_SMALL = "Timestep too small"
+SPARSE = "sparse"           # the linear solver of a deck that KLU cannot carry
 DEFAULT_TRTOL = 7
 TIGHT_TRTOL = 1
 
@@ -89,14 +90,14 @@ def read_file(path):
         return handle.read()
 
 
-def deck(header, netlist, bench="benches/lib/tester.spice"):
+def deck(header, netlist, bench="benches/lib/tester.spice", solver=""):
     """The tester deck: the corner's header and cells, then the project's levels above them."""
     parts = ["* tester line of the channel", read_file(header), read_file(netlist),
              f".include {STDCELL}"]
     for relative in ("spice/channel.spice", "benches/lib/bolometer.spice",
                      "benches/lib/sequencer_drive.spice", bench):
         parts.append(read_file(os.path.join(ROOT, relative)).replace("$ROOT", ROOT))
-    parts.append(".options method=gear reltol=1e-4")
+    parts.append(f".options method=gear reltol=1e-4 {solver}".rstrip())
     parts.append(".end")
     return "\n".join(parts)
 
@@ -107,11 +108,11 @@ class Tester:
     Another bench deck with more elements names its thermal nodes.
     """
 
-    def __init__(self, env, bench="benches/lib/tester.spice", thermal_nodes=THERMAL_NODES):
+    def __init__(self, env, bench="benches/lib/tester.spice", thermal_nodes=THERMAL_NODES, solver=""):
         self.env = env
         self.thermal_nodes = tuple(thermal_nodes)
         self.spice = Session(os.path.join(env["dir"], "ngspice.log"), OSDI)
-        self.spice.load(deck(env["header"], env["netlist"], bench))
+        self.spice.load(deck(env["header"], env["netlist"], bench, solver))
         self.spice.command("save v(out) " + " ".join(self.start_nodes()))
         self.params = {}
         self.reruns = []

@@ -64,7 +64,7 @@ def test_cells(capsys):
     _, out, _ = generate(VALUES, capsys)
     rows = table(out)
     assert rows["gain"][1:] == ["0.45 to 0.55 V/pC", "0.50025", "0.46", "fast_hot",
-                                "extracted core, schematic rest (labelled schematic)"]
+                                "extracted cells (labelled schematic)"]
     assert rows["pedestal"][2:5] == ["-19.57 to 7.64", "-19.57", "typical sample 1"]
     assert rows["trim_population"][3:] == ["260.5 (beyond limit)", "fast_hot", "model"]
     assert rows["sequencer_bench"][5] == "RTL, Icarus"
@@ -200,3 +200,11 @@ def test_reads_project_configuration():
     assert names[0] == "gain" and names[-4:] == ["pairs", "gain_low", "trim_monotonic", "current_noise_ratio"]
     assert "netd_stretch" in stretch and "netd_stretch" not in names
     assert typical == "typical"
+
+
+def test_configured_netlists_are_the_extracted_cells():
+    row = {"figure": "gain.conversion_v_per_pc"}
+    configured = [("typical", 0.5, "configured"), ("slow_cold", 0.51, "configured")]
+    assert datasheet_table.source(row, configured) == "extracted cells"
+    mixed = configured + [("fast_hot", 0.49, "schematic")]
+    assert datasheet_table.source(row, mixed) == "extracted cells (labelled schematic)"

@@ -280,3 +280,15 @@ def test_other_spice_errors_are_not_rerun():
         fake.line(2.7, 0.0, 5, 3)
     assert fake.reruns == []
     assert sum(text.startswith("tran") for text in fake.spice.commands) == 1
+
+
+# LINEAR SOLVER
+
+def test_deck_takes_the_solver_after_the_header(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".option seed=1 reltol=1e-4 method=gear klu\n")
+    netlist.write_text("* cells\n")
+    default = tester.deck(str(header), str(netlist))
+    assert ".options method=gear reltol=1e-4\n" in default
+    sparse = tester.deck(str(header), str(netlist), solver=tester.SPARSE)
+    assert sparse.index("klu") < sparse.index(".options method=gear reltol=1e-4 sparse")
