@@ -87,8 +87,7 @@ def resistor_band(canvas, resistors, y, spines):
 
 def bias_gen():
     canvas = Canvas('bias_gen')
-    step = (RIGHT - LEFT - 4.0) / (len(BIAS_SPINES) - 1)
-    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(BIAS_SPINES)}
+    spines = spine_positions(BIAS_SPINES)
     stack = Stack(canvas, spines, 0.0)
 
     # SINK MIRROR

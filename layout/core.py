@@ -387,6 +387,12 @@ def centroids(fingers):
 LEFT, RIGHT = 1.5, 138.5        # rows; the cell is 140 um wide with its well and oxide margins
 
 
+def spine_positions(nets):
+    """Metal3 spines spread evenly over the cell, 2 um in from either row edge."""
+    step = (RIGHT - LEFT - 4.0) / (len(nets) - 1)
+    return {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(nets)}
+
+
 class Stack:
     """Places rows upwards, each centred between LEFT and RIGHT."""
 

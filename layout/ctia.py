@@ -26,8 +26,7 @@ CAPACITOR_ROWS = [
 
 def ctia():
     canvas = Canvas('ctia')
-    step = (RIGHT - LEFT - 4.0) / (len(CTIA_SPINES) - 1)
-    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(CTIA_SPINES)}
+    spines = spine_positions(CTIA_SPINES)
     stack = Stack(canvas, spines, 0.0)
     stack.tie('p', 'vss', gap=0.0)
 

@@ -165,8 +165,7 @@ def chain(name, ends, count):
 
 def injection_bias():
     canvas = Canvas('injection_bias')
-    step = (RIGHT - LEFT - 4.0) / (len(BIAS_SPINES) - 1)
-    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(BIAS_SPINES)}
+    spines = spine_positions(BIAS_SPINES)
     stack = Stack(canvas, spines, 0.0)
 
     # CGA

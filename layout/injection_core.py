@@ -35,8 +35,7 @@ def switch(name, drain, gate, source, kind, width, length):
 
 def injection_core():
     canvas = Canvas('injection_core')
-    step = (RIGHT - LEFT - 4.0) / (len(INJECTION_SPINES) - 1)
-    spines = {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(INJECTION_SPINES)}
+    spines = spine_positions(INJECTION_SPINES)
     stack = Stack(canvas, spines, 0.0)
 
     # MA, ITS SLICE AND MAR
