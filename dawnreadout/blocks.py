@@ -7,7 +7,7 @@ import numpy as np
 
 from . import model
 from .ngspice import Session, SpiceError
-from .tester import (BIAS_DROP, BIAS_WINDOW, NO_PSEUDO_TRANSIENT, OSDI, ROOT, SUPPLY_TOLERANCE,
+from .tester import (BIAS_DROP, BIAS_WINDOW, NO_PSEUDO_TRANSIENT, OSDI, ROOT, SPARSE, SUPPLY_TOLERANCE,
                      TesterError, read_file)
 
 INJECTION_BENCH = ("benches/lib/injection_block.spice", "benches/lib/injection_dc.spice")
@@ -54,7 +54,9 @@ def block_deck(header_text, netlist, bench):
     parts = ["* block run of the channel", header_text, read_file(netlist)]
     for relative in ("benches/lib/bolometer.spice", "benches/lib/array_loads.spice", *bench):
         parts.append(read_file(os.path.join(ROOT, relative)))
-    parts.append(".options method=gear reltol=1e-4")
+    # The block runs' operating point at 3.6 V and 50 C fails under KLU, so
+    # they solve with Sparse.
+    parts.append(f".options method=gear reltol=1e-4 {SPARSE}")
     parts.append(".end")
     return "\n".join(parts)
 
