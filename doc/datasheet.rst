@@ -268,16 +268,16 @@ copies of the trimmed Cint array.
      - above 35 C, up to 50 C
 
 The output window is 1 V wide and centred on mid-scale, the output held on a
-ref_read line. The model bench puts mid-scale at 1.667 V at typical, 1.855 V
-at slow_cold and 1.434 V at fast_hot (block runs of the CI run at commit
-b6021f8, injection_core and ctia extracted).
+ref_read line. The model bench puts mid-scale at 1.668 V at typical, 1.855 V
+at slow_cold and 1.436 V at fast_hot (block runs of the CI run at commit
+11e921e, every cell extracted).
 
 At 25 C ambient in high gain, 30, 35 and 40 C skin scenes all land above
 mid-scale, the warmer scene higher. In the scene bench of the CI run at
-commit b6021f8 (``.ci/run``, typical, injection_core and ctia extracted)
-the 40 C scene lay 152.3 mV above the 30 C scene, and the largest of the
-three outputs lay 174.4 mV from mid-scale (325.6 mV of headroom to the edge
-of the 1 V window). The scene_span and scene_headroom rows of the table below
+commit 11e921e (``.ci/run``, typical, every cell extracted) the 40 C scene
+lay 150.6 mV above the 30 C scene, and the largest of the three outputs lay
+172.6 mV from mid-scale (327.4 mV of headroom to the edge of the 1 V
+window). The scene_span and scene_headroom rows of the table below
 give the figures of the current run.
 
 Electrical characteristics
@@ -302,10 +302,10 @@ trims a pair at +3 % and a pair at -3 % bolometer mismatch in each of six
 device mismatch samples at 25 C and 3.3 V, then reads each at 2.7 and 3.6 V,
 0 and 50 C. Every line starts from its own checked operating point in the
 read phase and goes through the rise of row_en, as a line in use does. In
-the CI run at commit b6021f8 (typical, injection_core and ctia extracted)
-the trim codes were 5 to 7 for +3 % and 22 to 25 for -3 %. The pedestal
-before trim was -295 to +220 mV and after trim -21.84 to +16.96 mV, the
-worst being sample 4. The pedestal row of the table gives the current run,
+the CI run at commit 11e921e (typical, every cell extracted) the trim codes
+were 3 to 7 for +3 % and 21 to 25 for -3 %. The pedestal before trim was
+-329 to +235 mV and after trim -19.54 to +17.32 mV, the worst being
+sample 6. The pedestal row of the table gives the current run,
 and the trim_corners row the same trim read at each corner's own supply and
 temperature.
 
@@ -317,16 +317,16 @@ injection device spreads drawn with the covariance of six mismatch samples of
 the injection block. The pairs are trimmed at 25 C and 3.3 V with the shutter
 closed and then read at 2.7 and 3.6 V, 0 and 50 C.
 
-The model bench at typical in the CI run at commit b6021f8 (injection_core
-and ctia extracted in its block runs) gave the figures below. The search took
-five frames for every pair, and the trim codes spread from 3 to 25. In 5 of
-the 1000 pairs a trim slice weighs less than the slices below it. The search
-ends on the best of all 32 codes for every pair at typical and fast_hot and
-for all but one at slow_cold, 0.057 code from it (the trim_error row).
-Without device mismatch the smallest step between adjacent codes is 1.0000,
-0.9999 and 1.0027 units at typical, slow_cold and fast_hot (the
-trim_monotonic row); over the six mismatch seeds it is 0.65, 0.62 and
-0.68 units, from code 15 to 16. The trim_population row of the table gives the
+The model bench at typical in the CI run at commit 11e921e (every cell
+extracted in its block runs) gave the figures below. The search took five
+frames for most pairs and six for a pair still negative at code 1, and the
+trim codes spread from 1 to 27. In 23 of the 1000 pairs a trim slice weighs
+less than the slices below it. The search ends on the best of all 32 codes
+for every pair at slow_cold and for all but two at typical and fast_hot,
+0.12 code from it (the trim_error row). Without device mismatch the smallest
+step between adjacent codes is 1.0002, 1.0000 and 1.0032 units at typical,
+slow_cold and fast_hot (the trim_monotonic row); over the six mismatch
+seeds it is 0.42, 0.37 and 0.47 units, from code 15 to 16. The trim_population row of the table gives the
 worst trimmed pedestal at each corner.
 
 .. list-table:: Model population of 1000 pairs, typical process (mV)
@@ -337,33 +337,33 @@ worst trimmed pedestal at each corner.
      - Sigma
      - Worst magnitude
    * - before trim, code 16, 3.3 V, 25 C
-     - -60.38
-     - 132.56
-     - 350.34
+     - -58.53
+     - 137.15
+     - 376.18
    * - after trim, 3.3 V, 25 C
      -
-     - 7.75
-     - 21.73
+     - 7.73
+     - 25.06
    * - after trim, 2.7 V, 0 C
-     - +4.76
-     - 1.77
+     - +4.79
+     - 1.76
      -
    * - after trim, 2.7 V, 50 C
-     - +8.90
-     - 6.76
+     - +9.18
+     - 6.77
      -
    * - after trim, 3.6 V, 0 C
-     - +0.16
-     - 1.77
+     - +0.25
+     - 1.76
      -
    * - after trim, 3.6 V, 50 C
-     - -13.34
-     - 6.76
+     - -12.69
+     - 6.78
      -
    * - after trim, the four conditions above together
      -
-     - 9.71
-     - 31.20
+     - 9.56
+     - 30.89
 
 .. figure:: pedestal_histogram.png
    :width: 80 %
@@ -402,10 +402,9 @@ Power-up
 --------
 
 The startup bench (``benches/startup.sp``, bias_gen with the CTIA, the S/H
-and the injection input as loads, 10 us supply ramp, schematic, no device
-mismatch) gave the following times from the start of the ramp. The figures
-are those of the bias_gen table in the design notes. The startup row of the
-table above holds the bias settling of the current run.
+and the injection input as loads, 10 us supply ramp, all three cells
+extracted, no device mismatch) gave the following times from the start of
+the ramp in the CI run at commit 11e921e.
 
 .. list-table::
    :header-rows: 1
@@ -415,25 +414,24 @@ table above holds the bias settling of the current run.
      - vcm within 1 mV
      - Fast settle released
    * - typical
-     - 58.6 us
-     - 289 us
-     - 888 us
+     - 64.0 us
+     - 401 us
+     - 1112 us
    * - slow_cold
-     - 74.4 us
-     - 562 us
-     - 1036 us
+     - 82.8 us
+     - 490 us
+     - 998 us
    * - fast_hot
-     - 47.4 us
-     - 226 us
-     - 688 us
+     - 51.3 us
+     - 299 us
+     - 1063 us
 
-Over a wider set (scratch copies of the same deck on the schematic, tt, ss
-and ff at 2.7 and 3.6 V, 0 and 50 C, and tt with mismatch seeds 1 to 4) the
-release came 0.56 to 1.27 ms after the ramp, every
-time after vcm had settled. A line read before vcm has settled is not valid.
-The first line to be used must therefore start at least 1.27 ms after the
-supply ramp, the latest release seen. The CI run at commit b6021f8 gave
-47.7 us for the bias at fast_hot, with injection_core and ctia extracted.
+At the four crossings of the ranges (``make crossings``, schematic) the
+release came 0.75 to 1.35 ms after the ramp, the latest at ss, 3.6 V, 0 C,
+every time after vcm had settled. A line read before vcm has settled is not
+valid, so the first line to be used must start at least 1.35 ms after the
+supply ramp. A wider set with mismatch seeds (0.56 to 1.27 ms) was run on
+the former MIM timer capacitor and not again.
 
 Area
 ----
@@ -578,13 +576,13 @@ Known limits
   at every corner.
 - The start of every line kicks the gate of MB through its overlap
   capacitance, and the gate filter returns it within the integration. It
-  puts 49 to 51 fC on x at 3.3 V and 25 C and up to 203 fC at 3.6 V and
-  50 C (pedestal bench of the CI run at commit b6021f8). Every transistor
+  puts 47 to 49 fC on x at 3.3 V and 25 C and up to 195 fC at 3.6 V and
+  50 C (pedestal bench of the CI run at commit 11e921e). Every transistor
   figure includes it, because every line goes through the rise of row_en,
   and the 25 C trim absorbs its 25 C part. The model carries it as a
   measured line-start charge that scales with the blind current, which
   holds at typical and slow_cold; at fast_hot the charge grows more slowly
-  than the current and the model reads up to 3.9 mV low (model_agreement).
+  than the current and the model reads up to 3.7 mV low (model_agreement).
 - The six cells are drawn and extracted but not yet assembled into one
   macro, so the wiring between them (x, vc, vcm, out and test) is an
   estimate in every channel bench.

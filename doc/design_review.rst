@@ -385,5 +385,6 @@ current-noise goal, not a repair.
        square, so 17 channels fit the recommended total. Ch has vss on its
        bottom plate.
      - DRC of every drawn cell in its own configuration (``signoff run
-       signoff/CELL.toml``, CI run at commit RUNCOMMIT); the abutted pair's
-       DRC comes with the assembled macro
+       signoff/CELL.toml``, SIGNOFF PASS for all six in the CI run at
+       commit 11e921e); the abutted pair's DRC comes with the assembled
+       macro

@@ -42,22 +42,21 @@ with row_en, like the pixel's row switch.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone with an
-empty HOME at commit b6021f8 (`signoff run` whole on every configuration,
-25 min 5 s on 8 cores). Runs of the same benches at commits 13136de and
-8f39a94 took 27 min 5 s and 19 min 57 s, as the machine's speed varied, and
-gave the same figures except the model's rows, which b6021f8 changed. Its verdict was SIGNOFF OPEN: the only row that failed,
+empty HOME at commit 11e921e (`signoff run` whole on every configuration,
+27 min 2 s on 8 cores). Its verdict was SIGNOFF OPEN: the only row that failed,
 current_noise_ratio, stands in `signoff/pending` and is held out of reach
-after three recorded attempts. The two drawn cells, injection_core and
-ctia, each passed DRC, LVS and their own row (SIGNOFF PASS in
-`signoff/injection_core.toml` and `signoff/ctia.toml`). The datasheet,
-`doc/datasheet.rst`, gives the same run's figures as a table of limit,
-typical and worst.
+after three recorded attempts. Each of the six drawn cells passed DRC, LVS
+and its own row (SIGNOFF PASS in `signoff/CELL.toml`, table under Layout).
+The datasheet, `doc/datasheet.rst`, gives the same run's figures as a table
+of limit, typical and worst.
 
-Every channel bench simulates the extracted netlists of injection_core and
-ctia (Magic's extraction with its capacitors, fingers merged), and the
-schematics of bias_gen, injection_bias, sample_hold and the level shifters,
-which are not drawn yet. signoff therefore labels these rows "on the
-schematic". Every bench hangs the array's loads on col and blind
+Every channel bench simulates the extracted netlists of all six cells
+(Magic's extraction with its capacitors, fingers merged), and the kit's
+logic cells that drive the channel in the benches (sg13g2_buf_1,
+sg13g2_and2_1 and sg13g2_or2_1) from the kit's own layout, so every row
+below is judged extracted and signoff marks it "met", gain and NETD at
+every corner included. The wiring between the cells is still estimated
+(Layout). Every bench hangs the array's loads on col and blind
 (`benches/lib/array_loads.spice`: 2.79 pF on the column and 0.94 pF on the
 blind port at typical, switches as the kit's devices and the wire from the
 kit's extraction rules). Corners are typical (tt, 3.3 V, 25 C), slow_cold
@@ -67,45 +66,47 @@ gain wherever the mode matters.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.50024 | 0.50532 | 0.49328 | met |
-| gain_low, range high (V/pC) | 0.1125 to 0.1375 | 0.12601 | 0.12639 | 0.12483 | met |
-| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0091 | 0.0076 | 0.0067 | met |
-| output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.1002 | 1.1000 | 1.1002 | met |
-| netd, estimated from .noise (mK) | at most 100 | 29.16 | 51.93 | 29.91 (low gain) | met |
-| phase_margin, worse of the two modes (deg) | at least 60 | 81.39 | 82.34 | 80.05 | met |
-| trim_corners (mV) | +-250 | +8.96 | +6.09 | -19.68 (low gain) | met |
-| pedestal after trim, six mismatch samples (mV) | +-250 | -21.84 to +16.96 | | | met |
-| pairs, consecutive lines (mV) | +-250 | +8.93 | +5.20 | -24.99 (low gain) | met |
-| contrast_step (mV) | at least 3 | 26.31 | 5.57 | 23.45 (low gain) | met |
-| contrast_headroom (mV) | at least 0 | 425.4 | 488.6 | 412.5 | met |
-| startup, bias within 1 % (us) | at most 100 | 58.6 | 74.4 | 47.7 | met |
-| power at 3.3 V (uW) | at most 60 | 35.59 | | | met |
-| scene_span, 30 to 40 C (mV) | at least 130 | 152.3 | | | met |
-| scene_headroom (mV) | at least 0 | 325.6 | | | met |
-| model_agreement, model against the whole channel (% FS) | at most 2 | 0.103 | 0.085 | 0.392 (low gain) | met |
-| trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 31.20 | 34.14 | 30.97 | met |
-| trim_error, the model's search against the best code (codes) | at most 1 | 0.000 | 0.057 | 0.000 | met |
-| trim_monotonic, smallest step between codes (units) | at least 0.5 | 1.0000 | 0.9999 | 1.0027 | met |
-| sequencer_bench, failures | 0 | 0 | | | met |
-| sequencer_reset, unknown outputs after reset | 0 | 0 | | | met |
-| setup_slack, routed sequencer, slow and fast corners (ns) | at least 0 | 1597.84 | | | met |
-| hold_slack (ns) | at least 0 | 0.10 | | | met |
-| route_violations | 0 | 0 | | | met |
-| current_noise_ratio, worst from 100 Hz to 8 kHz | at most 1.5 | 2.097 | 1.658 | 2.756 | out of reach, three recorded attempts |
+| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.49843 | 0.50334 | 0.50636 | met, extracted |
+| gain_low, range high (V/pC) | 0.1125 to 0.1375 | 0.12584 | 0.12618 | 0.12791 | met, extracted |
+| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0067 | 0.0079 | 0.0087 | met, extracted |
+| output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.0999 | 1.0999 | 1.0999 | met, extracted |
+| netd, estimated from .noise (mK) | at most 100 | 29.17 | 52.37 | 29.47 (low gain) | met, extracted |
+| phase_margin, worse of the two modes (deg) | at least 60 | 81.39 | 82.34 | 80.04 | met, extracted |
+| trim_corners (mV) | +-250 | +9.49 | +5.94 | -17.85 (low gain) | met, extracted |
+| pedestal after trim, six mismatch samples (mV) | +-250 | -19.54 to +17.32 | | | met, extracted |
+| pairs, consecutive lines (mV) | +-250 | +9.48 | +5.05 | -24.54 (low gain) | met, extracted |
+| contrast_step (mV) | at least 3 | 25.93 | 5.52 | 23.13 (low gain) | met, extracted |
+| contrast_headroom (mV) | at least 0 | 426.3 | 488.7 | 413.5 | met, extracted |
+| startup, bias within 1 % (us) | at most 100 | 64.0 | 82.8 | 51.3 | met, extracted |
+| power at 3.3 V (uW) | at most 60 | 35.91 | | | met, extracted |
+| scene_span, 30 to 40 C (mV) | at least 130 | 150.6 | | | met, extracted |
+| scene_headroom (mV) | at least 0 | 327.4 | | | met, extracted |
+| model_agreement, model against the whole channel (% FS) | at most 2 | 0.092 | 0.084 | 0.368 (low gain) | met, model against extracted |
+| trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 30.89 | 32.81 | 29.79 | met, model |
+| trim_error, the model's search against the best code (codes) | at most 1 | 0.123 | 0.000 | 0.123 | met, model |
+| trim_monotonic, smallest step between codes (units) | at least 0.5 | 1.0002 | 1.0000 | 1.0032 | met, extracted block runs |
+| sequencer_bench, failures | 0 | 0 | | | met, RTL |
+| sequencer_reset, unknown outputs after reset | 0 | 0 | | | met, RTL |
+| setup_slack, routed sequencer, slow and fast corners (ns) | at least 0 | 1597.84 | | | met, routed layout |
+| hold_slack (ns) | at least 0 | 0.10 | | | met, routed layout |
+| route_violations | 0 | 0 | | | met, routed layout |
+| current_noise_ratio, worst from 100 Hz to 8 kHz | at most 1.5 | 2.086 | 1.653 | 2.739 | out of reach, three recorded attempts |
 
 - Every tester line (gain, inl, trim, pedestal, pairs) starts from the
   checked operating point of the read phase, row_en low, and goes through
   the rise of row_en as in use, so the kick that the rise puts on MB's gate
-  is in every figure. The pedestal bench prints it at each condition: 49 to
-  51 fC into x at 3.3 V and 25 C, 5.7 to 5.9 fC at 2.7 V and 0 C, 78 to
-  82 fC at 2.7 V and 50 C, 11.5 to 11.7 fC at 3.6 V and 0 C and 198 to
-  203 fC at 3.6 V and 50 C over the six samples. The 25 C trim absorbs its
-  25 C part.
-- The pedestal samples trimmed to codes 5 to 7 (+3 %) and 22 to 25 (-3 %)
-  from a pedestal before trim of -295 to +220 mV; the worst after trim is
-  sample 4 at -21.84 mV. No line falls back on a pseudo-transient.
+  is in every figure. The pedestal bench prints it at each condition: 47.2
+  to 48.7 fC into x at 3.3 V and 25 C, 5.4 to 5.6 fC at 2.7 V and 0 C,
+  73.9 to 77.7 fC at 2.7 V and 50 C, 11.2 to 11.3 fC at 3.6 V and 0 C and
+  189.5 to 195.1 fC at 3.6 V and 50 C over the six samples. The 25 C trim
+  absorbs its 25 C part.
+- The pedestal samples trimmed to codes 3 to 7 (+3 %) and 21 to 25 (-3 %)
+  from a pedestal before trim of -329 to +235 mV; the worst after trim is
+  sample 6 at -19.54 mV. No line falls back on a pseudo-transient, and no
+  line of any bench needed the rerun at trtol 1 (lines_rerun is 0
+  everywhere).
 - The pairs bench reads two pairs on consecutive lines of one transient and
-  compares pair B with its own tester line: -7.23, -0.89 and -5.12 mV at
+  compares pair B with its own tester line: -7.52, -0.89 and -6.42 mV at
   typical, slow_cold and fast_hot (line_start_error_mv), where it was
   -35.8 mV at fast_hot while tester lines started with row_en high.
 - The sequencer holds the read phase while rst_n is low (row_en low), so a
@@ -116,30 +117,33 @@ gain wherever the mode matters.
   partition noise of the ratio trim set the floor; the three attempts on
   injection_bias are recorded in `doc/attempts/` and the design notes.
 - The model (`dawnreadout/model.py`) takes every parameter from block runs
-  at its corner, on the extracted injection_core and ctia, and is compared
+  at its corner, on the six extracted cells, and is compared
   with four lines of the whole channel with the sequencer in the loop: a
   ref_read line (mid-scale), no scene at code 16 (both sides' fractions and
   sources, and the line-start charge moved to another current and code),
   +10 K at code 10 (scene power and the lower slices) and +20 K at code 20
   (the larger signal through the CTIA and follower). Its line-start charge
   is taken at code 24 and R0 +20 %, a condition that no compared line uses
-  (45.0, 3.3 and 176.1 fC at typical, slow_cold and fast_hot), and scales
+  (44.5, 3.3 and 173.0 fC at typical, slow_cold and fast_hot), and scales
   with the blind current, as a kick through MB's transconductance does.
   Held at a constant it read 3.3 to 4.7 mV high at typical (CI run at
-  8f39a94); scaled, the compared lines agree within 1.0 mV at typical and
-  slow_cold, and differ by up to 3.9 mV at fast_hot, where the charge grows more
-  slowly than the current. The model's NETD (29.19, 52.01 and 29.92 mK) is
+  8f39a94); scaled, the compared lines agree within 0.9 mV at typical and
+  slow_cold, and the model reads up to 3.7 mV low at fast_hot, where the
+  charge grows more slowly than the current. The model's NETD (29.20, 52.46
+  and 29.48 mK) is
   derived from the netd deck's noise terms with the model's gain and
   responsivity, so it is no check of the model.
 - The population trims 1000 pairs (+-3 % mismatch, R0 at -20 %, device
   spreads from six mismatch runs) one search step a frame: the pedestal
-  before trim has a sigma of 123 to 137 mV, and after trim 9.7 to 10.2 mV
+  before trim has a sigma of 127 to 141 mV, and after trim 9.6 to 10.1 mV
   over 2.7 and 3.6 V, 0 and 50 C. Over the six mismatch seeds the smallest
-  trim step is 0.65, 0.62 and 0.68 units at typical, slow_cold and
-  fast_hot, all from code 15 to 16 (slices bench), and the search's final
-  comparison keeps a backward step within one code (trim_error).
+  trim step is 0.42, 0.37 and 0.47 units at typical, slow_cold and
+  fast_hot, all from code 15 to 16 in seed 3 (slices bench), and the
+  search's final comparison keeps a backward step within one code
+  (trim_error, 0.12 code at most).
 - The four planted faults are caught: the CTIA's Miller capacitor left out
-  of the schematic and the layout script (phase_margin fails), a swapped
+  of the schematic and the layout script (phase_margin fails at -23.6 to
+  -18.0 degrees), a swapped
   cross-connection in the common-centroid pair of the layout script (LVS
   fails), MB's 16-unit slice drawn at half weight in both (trim_monotonic
   fails at -7.18 to -7.20 units; the trimmed population stays at 31 to
@@ -211,6 +215,9 @@ CTIA's pbias) are hv MOS capacitors. The channel holds 9,857.5 um2 of MIM in
 18 devices (Cint, Crange, Cc and Ch; the sum of w x l of every cap_cmim in
 the netlists), none larger than 51.59 um square, so 17 channels fit the
 174,800 um2 that the kit's deck recommends for a layout (MIM.gR).
+
+The own rows below come from each cell's configuration in the CI run at
+commit 11e921e.
 
 | Cell | Size (um) | Area (um2) | Own row, extracted: typical / slow_cold / fast_hot |
 |---|---|---|---|
