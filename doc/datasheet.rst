@@ -270,11 +270,11 @@ copies of the trimmed Cint array.
 The output window is 1 V wide and centred on mid-scale, the output held on a
 ref_read line. The model bench puts mid-scale at 1.668 V at typical, 1.855 V
 at slow_cold and 1.436 V at fast_hot (block runs of the CI run at commit
-11e921e, every cell extracted).
+f5ff4bb, every cell extracted).
 
 At 25 C ambient in high gain, 30, 35 and 40 C skin scenes all land above
 mid-scale, the warmer scene higher. In the scene bench of the CI run at
-commit 11e921e (``.ci/run``, typical, every cell extracted) the 40 C scene
+commit f5ff4bb (``.ci/run``, typical, every cell extracted) the 40 C scene
 lay 150.6 mV above the 30 C scene, and the largest of the three outputs lay
 172.6 mV from mid-scale (327.4 mV of headroom to the edge of the 1 V
 window). The scene_span and scene_headroom rows of the table below
@@ -302,7 +302,7 @@ trims a pair at +3 % and a pair at -3 % bolometer mismatch in each of six
 device mismatch samples at 25 C and 3.3 V, then reads each at 2.7 and 3.6 V,
 0 and 50 C. Every line starts from its own checked operating point in the
 read phase and goes through the rise of row_en, as a line in use does. In
-the CI run at commit 11e921e (typical, every cell extracted) the trim codes
+the CI run at commit f5ff4bb (typical, every cell extracted) the trim codes
 were 3 to 7 for +3 % and 21 to 25 for -3 %. The pedestal before trim was
 -329 to +235 mV and after trim -19.54 to +17.32 mV, the worst being
 sample 6. The pedestal row of the table gives the current run,
@@ -317,7 +317,7 @@ injection device spreads drawn with the covariance of six mismatch samples of
 the injection block. The pairs are trimmed at 25 C and 3.3 V with the shutter
 closed and then read at 2.7 and 3.6 V, 0 and 50 C.
 
-The model bench at typical in the CI run at commit 11e921e (every cell
+The model bench at typical in the CI run at commit f5ff4bb (every cell
 extracted in its block runs) gave the figures below. The search took five
 frames for most pairs and six for a pair still negative at code 1, and the
 trim codes spread from 1 to 27. In 23 of the 1000 pairs a trim slice weighs
@@ -404,7 +404,7 @@ Power-up
 The startup bench (``benches/startup.sp``, bias_gen with the CTIA, the S/H
 and the injection input as loads, 10 us supply ramp, all three cells
 extracted, no device mismatch) gave the following times from the start of
-the ramp in the CI run at commit 11e921e.
+the ramp in the CI run at commit f5ff4bb.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +507,8 @@ Curves
 ------
 
 The model's curves come from the parameters of block runs at the corner (the
-model bench), not from a fit to the whole channel. The model bench holds the
+model bench), not from a fit to the whole channel. The curves below were made
+by ``make datasheet-plots`` at commit f5ff4bb, every cell extracted. The model bench holds the
 model against the whole channel in the model_agreement row.
 
 .. figure:: output_vs_scene.png
@@ -577,7 +578,7 @@ Known limits
 - The start of every line kicks the gate of MB through its overlap
   capacitance, and the gate filter returns it within the integration. It
   puts 47 to 49 fC on x at 3.3 V and 25 C and up to 195 fC at 3.6 V and
-  50 C (pedestal bench of the CI run at commit 11e921e). Every transistor
+  50 C (pedestal bench of the CI run at commit f5ff4bb). Every transistor
   figure includes it, because every line goes through the rise of row_en,
   and the 25 C trim absorbs its 25 C part. The model carries it as a
   measured line-start charge that scales with the blind current, which

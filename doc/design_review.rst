@@ -386,5 +386,5 @@ current-noise goal, not a repair.
        bottom plate.
      - DRC of every drawn cell in its own configuration (``signoff run
        signoff/CELL.toml``, SIGNOFF PASS for all six in the CI run at
-       commit 11e921e); the abutted pair's DRC comes with the assembled
+       commit f5ff4bb); the abutted pair's DRC comes with the assembled
        macro

@@ -42,8 +42,8 @@ with row_en, like the pixel's row switch.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone with an
-empty HOME at commit 11e921e (`signoff run` whole on every configuration,
-27 min 2 s on 8 cores). Its verdict was SIGNOFF OPEN: the only row that failed,
+empty HOME at commit f5ff4bb (`signoff run` whole on every configuration,
+25 min 30 s on 8 cores). Its verdict was SIGNOFF OPEN: the only row that failed,
 current_noise_ratio, stands in `signoff/pending` and is held out of reach
 after three recorded attempts. Each of the six drawn cells passed DRC, LVS
 and its own row (SIGNOFF PASS in `signoff/CELL.toml`, table under Layout).
@@ -66,9 +66,9 @@ gain wherever the mode matters.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.49843 | 0.50334 | 0.50636 | met, extracted |
+| gain, after the 25 C gain trim (V/pC) | 0.45 to 0.55 | 0.49843 | 0.50334 | 0.50637 | met, extracted |
 | gain_low, range high (V/pC) | 0.1125 to 0.1375 | 0.12584 | 0.12618 | 0.12791 | met, extracted |
-| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0067 | 0.0079 | 0.0087 | met, extracted |
+| inl at 2.7 V, 0 C (% FS) | at most 0.5 | 0.0066 | 0.0080 | 0.0087 | met, extracted |
 | output_span at 2.7 V, 0 C (V) | at least 1.0 | 1.0999 | 1.0999 | 1.0999 | met, extracted |
 | netd, estimated from .noise (mK) | at most 100 | 29.17 | 52.37 | 29.47 (low gain) | met, extracted |
 | phase_margin, worse of the two modes (deg) | at least 60 | 81.39 | 82.34 | 80.04 | met, extracted |
@@ -81,7 +81,7 @@ gain wherever the mode matters.
 | power at 3.3 V (uW) | at most 60 | 35.91 | | | met, extracted |
 | scene_span, 30 to 40 C (mV) | at least 130 | 150.6 | | | met, extracted |
 | scene_headroom (mV) | at least 0 | 327.4 | | | met, extracted |
-| model_agreement, model against the whole channel (% FS) | at most 2 | 0.092 | 0.084 | 0.368 (low gain) | met, model against extracted |
+| model_agreement, model against the whole channel (% FS) | at most 2 | 0.093 | 0.084 | 0.368 (low gain) | met, model against extracted |
 | trim_population, 1000 pairs trimmed by the model (mV) | at most 250 | 30.89 | 32.81 | 29.79 | met, model |
 | trim_error, the model's search against the best code (codes) | at most 1 | 0.123 | 0.000 | 0.123 | met, model |
 | trim_monotonic, smallest step between codes (units) | at least 0.5 | 1.0002 | 1.0000 | 1.0032 | met, extracted block runs |
@@ -106,7 +106,7 @@ gain wherever the mode matters.
   line of any bench needed the rerun at trtol 1 (lines_rerun is 0
   everywhere).
 - The pairs bench reads two pairs on consecutive lines of one transient and
-  compares pair B with its own tester line: -7.52, -0.89 and -6.42 mV at
+  compares pair B with its own tester line: -7.53, -0.89 and -6.41 mV at
   typical, slow_cold and fast_hot (line_start_error_mv), where it was
   -35.8 mV at fast_hot while tester lines started with row_en high.
 - The sequencer holds the read phase while rst_n is low (row_en low), so a
@@ -217,7 +217,7 @@ the netlists), none larger than 51.59 um square, so 17 channels fit the
 174,800 um2 that the kit's deck recommends for a layout (MIM.gR).
 
 The own rows below come from each cell's configuration in the CI run at
-commit 11e921e.
+commit f5ff4bb.
 
 | Cell | Size (um) | Area (um2) | Own row, extracted: typical / slow_cold / fast_hot |
 |---|---|---|---|
