@@ -387,10 +387,11 @@ def centroids(fingers):
 LEFT, RIGHT = 1.5, 138.5        # rows; the cell is 140 um wide with its well and oxide margins
 
 
-def spine_positions(nets):
-    """Metal3 spines spread evenly over the cell, 2 um in from either row edge."""
-    step = (RIGHT - LEFT - 4.0) / (len(nets) - 1)
-    return {net: snap(LEFT + 2.0 + step * index) for index, net in enumerate(nets)}
+def spine_positions(nets, left=LEFT + 2.0, right=RIGHT - 2.0):
+    """Metal3 spines spread evenly from left to right, by default 2 um in
+    from either row edge."""
+    step = (right - left) / (len(nets) - 1)
+    return {net: snap(left + step * index) for index, net in enumerate(nets)}
 
 
 class Stack:
@@ -402,10 +403,11 @@ class Stack:
         self.top = y
         self.after_tie = True
 
-    def row(self, row):
+    def row(self, row, x=None):
+        """Place a row above the last, centred unless its left edge x is given."""
         gap = 0.45 if self.after_tie else 0.3
         y = snap(self.top + gap - row.bottom)
-        row.draw(self.canvas, row.left(), y, self.spines)
+        row.draw(self.canvas, row.left() if x is None else x, y, self.spines)
         self.top = y + row.top
         self.after_tie = False
         return y

@@ -12,16 +12,6 @@ PORTS = ['vdd', 'vss', 'ib_sh', 'vc', 'out', 'sample', 'sample_b']
 PORT_SPINES = ['vc', 'sample', 'sample_b', 'ib_sh', 'out', 'vdd', 'vss']
 
 
-def place(stack, row, x):
-    """Stack.row at a given left edge instead of the centre."""
-    gap = 0.45 if stack.after_tie else 0.3
-    y = snap(stack.top + gap - row.bottom)
-    row.draw(stack.canvas, x, y, stack.spines)
-    stack.top = y + row.top
-    stack.after_tie = False
-    return y
-
-
 def hold_capacitor(canvas, x, y, spines):
     """Ch with its top plate taken left on TopMetal1 to the hold spine at
     mid-height, and its bottom plate left on Metal5 to a vss line near its
@@ -73,14 +63,14 @@ def sample_hold():
 
     stack = Stack(canvas, spines, 0.0)
     stack.tie('p', 'vss', gap=0.0, left=left - 1.5, right=right)
-    place(stack, row_n, right - row_n.width)
+    stack.row(row_n, right - row_n.width)
     stack.tie('p', 'vss', left=left - 1.5, right=right)
 
     # PMOS SWITCHES AND MIRROR, IN THE WELL AT VDD
     well_gap(stack, 1.24)
     bottom = stack.tie('n', 'vdd', left=left - 1.0, right=right) - 0.62
-    place(stack, row_p, right - row_p.width)
-    place(stack, row_m, right - row_m.width)
+    stack.row(row_p, right - row_p.width)
+    stack.row(row_m, right - row_m.width)
     top = stack.tie('n', 'vdd', left=left - 1.0, right=right) + TIE_WIDTH + 0.62
     canvas.box(NWELL, left - 1.62, bottom, right + 0.62, top)
     well_gap(stack, 1.24)
@@ -90,7 +80,7 @@ def sample_hold():
     well_gap(stack, 1.24)
     start = right - row_f.width - 1.0
     bottom = stack.tie('n', 'out', left=start, right=right) - 0.62
-    place(stack, row_f, right - row_f.width)
+    stack.row(row_f, right - row_f.width)
     top = stack.tie('n', 'out', left=start, right=right) + TIE_WIDTH + 0.62
     canvas.box(NWELL, start - 0.62, bottom, right + 0.62, top)
     canvas.box(THICKOX, LEFT - 1.0, -1.0, right + 1.0, top + 0.4)
