@@ -25,26 +25,13 @@ def rail(canvas, kind, net, y, spines):
     return y + TIE_WIDTH
 
 
-def lengthen_stubs(canvas, least=0.75):
-    """Stretch every Metal2 stub shorter than least along its track. A track
-    whose strip lies beside its own spine is a single via pad, under M2.d."""
-    index = canvas.layout.layer(*METAL2)
-    pieces = db.Region(canvas.top.shapes(index)).merged()
-    for piece in pieces.each():
-        box = piece.bbox().to_dtype(canvas.layout.dbu)
-        if box.width() < least and box.height() < 0.3:
-            grow = (least - box.width()) / 2
-            canvas.box(METAL2, box.left - grow, box.bottom, box.right + grow, box.top)
-
-
 def place(canvas, row, y, spines):
     row.draw(canvas, snap((WIDTH - row.width) / 2), y, spines)
 
 
 def level_shifter():
     canvas = Canvas('level_shifter')
-    step = (WIDTH - 2.0) / (len(SPINES) - 1)
-    spines = {net: snap(1.0 + step * index) for index, net in enumerate(SPINES)}
+    spines = spine_positions(SPINES, 1.0, WIDTH - 1.0)
 
     # INPUT INVERTER PMOS, IN THE WELL AT VLOGIC
     vlogic = WELL
@@ -89,7 +76,6 @@ def level_shifter():
     for net in ('out', 'out_b'):
         canvas.spine_reach[net] = (canvas.spine_reach[net][0], height - 0.2)
     canvas.spines(spines)
-    lengthen_stubs(canvas)
     canvas.label(METAL3, 'in', spines['in'], 0.1)
     canvas.label(METAL3, 'out', spines['out'], height - 0.1)
     canvas.label(METAL3, 'out_b', spines['out_b'], height - 0.1)
